@@ -1,0 +1,148 @@
+Calibration logic smoke test
+
+* SUPPLIES
+.param vdd=1.8
+.param target=21
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../rtl/cosim/calibration_logic.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* CLOCK AND RESET
+* The first clock edge comes at 125 ns, so the reset state is seen before it.
+* rst_n is released at 1.1 us, pulled low mid-search at 7.6 us and released
+* again at 8.1 us.
+Vclk clk_src 0 PULSE(0 {vdd} 125n 1n 1n 124n 250n)
+Rclk clk_src clk 1k
+Vrst rst_src 0 PWL(0 0 1.1u 0 1.101u {vdd} 7.6u {vdd} 7.601u 0 8.1u 0 8.101u {vdd})
+Rrst rst_src rst_n 1k
+
+* DUT
+Xlogic clk rst_n decision code0 code1 code2 code3 code4 autozero reset integrate strobe done
++ vdd vss calibration_logic
+
+* LOADS
+Ccode0 code0 vss 20f          $ estimate: trim switches and wire
+Ccode1 code1 vss 20f          $ estimate: trim switches and wire
+Ccode2 code2 vss 20f          $ estimate: trim switches and wire
+Ccode3 code3 vss 20f          $ estimate: trim switches and wire
+Ccode4 code4 vss 20f          $ estimate: trim switches and wire
+Cautozero autozero vss 20f    $ estimate: switch gates and wire
+Creset reset vss 20f          $ estimate: switch gates and wire
+Cintegrate integrate vss 20f  $ estimate: switch gates and wire
+Cstrobe strobe vss 20f        $ estimate: comparator clock and wire
+Cdone done vss 20f            $ estimate: wire
+
+* COMPARATOR MODEL
+* The binary-weighted sum sits at vdd*code/31, so the latched decision is
+* code > target. The resistors are large to keep the buffer drop well under
+* half a step (29 mV).
+Rsum4 code4 sum 100k
+Rsum3 code3 sum 200k
+Rsum2 code2 sum 400k
+Rsum1 code1 sum 800k
+Rsum0 code0 sum 1.6meg
+
+.model above_threshold adc_bridge in_low={vdd*(target+0.5)/31} in_high={vdd*(target+0.5)/31}
+.model strobe_threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model latch d_dff
+.model decision_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+Aabove [sum] [above_d] above_threshold
+Astrobe [strobe] [strobe_d] strobe_threshold
+Alatch above_d strobe_d null null decision_d decision_n latch
+Adecision [decision_d] [decision_src] decision_out
+Rdecision decision_src decision 1k
+
+* EXPECTED VALUES
+* Read back by the control block, so target is set in one place.
+Vexpected expected 0 {target}
+Rexpected expected 0 1meg
+
+* CONTROL
+.control
+set num_threads=1
+tran 2n 25.5u
+
+let failures = 0
+meas tran vdd_v find v(vdd) at=1u
+meas tran code_expected find v(expected) at=1u
+
+* reset state before the first clock edge, after release, and during the restart
+foreach at 100n 1u 7.8u
+  meas tran c4 find v(code4) at=$at
+  meas tran c3 find v(code3) at=$at
+  meas tran c2 find v(code2) at=$at
+  meas tran c1 find v(code1) at=$at
+  meas tran c0 find v(code0) at=$at
+  meas tran az find v(autozero) at=$at
+  meas tran rs find v(reset) at=$at
+  meas tran ig find v(integrate) at=$at
+  meas tran st find v(strobe) at=$at
+  meas tran dn find v(done) at=$at
+  let low = vdd_v/10
+  let high = vdd_v - low
+  if c4 > high & c3 < low & c2 < low & c1 < low & c0 < low & rs > high & az < low & ig < low & st < low & dn < low
+    echo "check reset state at $at ok"
+  else
+    echo "check reset state at $at FAILED"
+    let failures = failures + 1
+  end
+end
+
+* mid-search just before the restart: bit 3 on trial and integrating
+meas tran c3 find v(code3) at=7.5u
+meas tran ig find v(integrate) at=7.5u
+if c3 > high & ig > high
+  echo "check search running at 7.5u ok"
+else
+  echo "check search running at 7.5u FAILED"
+  let failures = failures + 1
+end
+
+* final code, every bit at a rail
+let code = 0
+let weight = 1
+let levels_ok = 1
+foreach bit code0 code1 code2 code3 code4
+  meas tran level find v($bit) at=25.4u
+  if level > high
+    let code = code + weight
+  else
+    if level > low
+      let levels_ok = 0
+    end
+  end
+  let weight = 2*weight
+end
+echo "code = $&code"
+if code = code_expected & levels_ok = 1
+  echo "check code ok"
+else
+  echo "check code FAILED (expected $&code_expected, rails ok $&levels_ok)"
+  let failures = failures + 1
+end
+
+* done after the last release: 67 clock periods plus 150 ns of phase
+let mid = vdd_v/2
+meas tran release when v(rst_n)=mid rise=2
+meas tran done_at when v(done)=mid rise=1
+let done_us = (done_at - release)*1e6
+echo "done_us = $&done_us"
+if done_us > 16.775 & done_us < 16.79
+  echo "check done time ok"
+else
+  echo "check done time FAILED (expected 16.775 to 16.79)"
+  let failures = failures + 1
+end
+
+rusage time
+if failures = 0
+  echo "logic_smoke PASS"
+  quit 0
+end
+echo "logic_smoke FAIL ($&failures)"
+quit 1
+.endc
+.end

@@ -1,0 +1,53 @@
+.subckt biquad in out vcm nbias ncas pcas vdd vss
+
+* INTEGRATORS
+xota1 in vcm v1 nbias ncas pcas vdd vss ota
+xota2 vcm out v1 nbias ncas pcas vdd vss ota
+xota3 v1 vcm out nbias ncas pcas vdd vss ota
+xota4 vcm out out nbias ncas pcas vdd vss ota  $ damping, the same unit cell
+
+* C1, 24 TILES
+xc1_0 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.59 pF tiles; C1 = 24 tiles = sqrt(2)*C keeps v1 no larger than out
+xc1_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_2 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_3 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_4 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_5 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_6 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_7 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_8 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_9 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_10 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_11 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_12 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_13 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_14 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_15 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_16 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_17 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_18 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_19 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_20 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_21 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_22 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_23 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* C2, 12 TILES
+xc2_0 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ C2 = C/sqrt(2), so Q = sqrt(C2/C1) = 0.707
+xc2_1 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_2 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_3 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_4 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_5 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_6 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_7 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_8 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_9 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_10 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_11 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* WIRE LOAD ESTIMATES
+cw_v1 v1 vss 20f    $ estimate
+cw_out out vss 20f  $ estimate
+
+.ends biquad
