@@ -1,13 +1,14 @@
 .subckt biquad in out vcm nbias ncas pcas vdd vss
 
 * INTEGRATORS
+* sqrt(C1*C2) = 17.03 tiles = Cr, so the replica sets omega0 = gm/C.
 xota1 in vcm v1 nbias ncas pcas vdd vss ota
 xota2 vcm out v1 nbias ncas pcas vdd vss ota
 xota3 v1 vcm out nbias ncas pcas vdd vss ota
 xota4 vcm out out nbias ncas pcas vdd vss ota  $ damping, the same unit cell
 
-* C1, 24 TILES
-xc1_0 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.59 pF tiles; C1 = 24 tiles = sqrt(2)*C keeps v1 no larger than out
+* C1, 29 TILES
+xc1_0 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.59 pF tiles; C1 larger than sqrt(2)*C keeps v1 below out
 xc1_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc1_2 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc1_3 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -31,9 +32,14 @@ xc1_20 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc1_21 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc1_22 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc1_23 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_24 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_25 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_26 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_27 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1_28 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
-* C2, 12 TILES
-xc2_0 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ C2 = C/sqrt(2), so Q = sqrt(C2/C1) = 0.707
+* C2, 10 TILES
+xc2_0 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ sqrt(C2/C1) = 0.587 offsets the Q rise from the OTAs' 3.8 deg lag at 1 MHz
 xc2_1 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_2 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_3 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -43,8 +49,6 @@ xc2_6 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_7 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_8 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_9 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xc2_10 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xc2_11 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * WIRE LOAD ESTIMATES
 cw_v1 v1 vss 20f    $ estimate

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Calibration from rst_n release to done, then the filter's response at the code found."""
+
+import sys
+
+import filterbench as fb
+import measure
+
+AVERAGE = 2e-6  # supply current is averaged over this long after done
+STOP = 21e-6
+
+
+def transient_deck(env):
+    return f"""calibration transient
+{fb.includes(env, logic=True)}
+
+{fb.references()}
+* INPUT AT REST, LOGIC SUPPLY APART
+vin_source in_s 0 {{vdd/2}}
+rin in_s in 1k
+vdig vdig 0 {{vdd}}
+vclk clk_s 0 pulse(0 {{vdd}} 125n 1n 1n 124n {fb.CLOCK_PERIOD})
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 {fb.RELEASE} 0 {fb.RELEASE + 1e-9} {{vdd}})
+rrst rst_s rst_n 1k
+
+* DUT
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset integrate strobe
++ decision vdd 0 filter
+xlogic clk rst_n decision code0 code1 code2 code3 code4 autozero reset integrate strobe done
++ vdig 0 calibration_logic
+
+* CONTROL
+.save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
+.control
+set num_threads=1
+tran 2n {STOP}
+meas tran done_at when v(done)={env["vdd"] / 2} rise=1
+let done_us = (done_at - {fb.RELEASE}) * 1e6
+echo "done_us = $&done_us"
+let average_from = done_at
+let average_to = done_at + {AVERAGE}
+meas tran supply_a avg i(vdd) from=$&average_from to=$&average_to
+let supply_ma = -supply_a * 1e3
+echo "supply_ma = $&supply_ma"
+meas tran bit0 find v(code0) at={STOP - 10e-9}
+meas tran bit1 find v(code1) at={STOP - 10e-9}
+meas tran bit2 find v(code2) at={STOP - 10e-9}
+meas tran bit3 find v(code3) at={STOP - 10e-9}
+meas tran bit4 find v(code4) at={STOP - 10e-9}
+.endc
+.end
+"""
+
+
+def ac_deck(env, code):
+    return f"""filter response at a fixed code
+{fb.includes(env)}
+
+{fb.references()}
+* INPUT AND CODE
+vin_source in_s 0 dc {{vdd/2}} ac 1
+rin in_s in 1k
+{fb.code_sources(code)}
+* DUT
+vhigh high 0 {{vdd}}
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 0 high 0 0 decision vdd 0 filter
+
+* CONTROL
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1k 10meg
+let response = v(out)
+wrdata response.txt response
+.endc
+.end
+"""
+
+
+def bits(log, vdd):
+    code = 0
+    for bit in range(5):
+        level = fb.value(log, f"bit{bit}")
+        if abs(level) < 0.1 * vdd:
+            continue
+        if abs(level - vdd) < 0.1 * vdd:
+            code |= 1 << bit
+            continue
+        raise fb.BenchError(f"code{bit} sits at {level} V, between the rails")
+    return code
+
+
+def main():
+    env = fb.environment()
+    log = fb.run(transient_deck(env), "transient", env)
+    done_us = fb.value(log, "done_us")
+    supply_ma = fb.value(log, "supply_ma")
+    code = bits(log, env["vdd"])
+
+    fb.run(ac_deck(env, code), "response", env)
+    data = measure.read_wrdata(env["dir"] / "response.txt")
+    freq, response = data["frequency"], data["response"]
+    measure.print_figure("cutoff_mhz", measure.cutoff_hz(freq, response) / 1e6)
+    measure.print_figure("butterworth_error_db", measure.butterworth_error_db(freq, response))
+    measure.print_figure("done_us", done_us)
+    measure.print_figure("supply_ma", supply_ma)
+    measure.print_figure("code", code)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fb.BenchError, measure.MeasureError) as error:
+        sys.exit(f"calibration: {error}")

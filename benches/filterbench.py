@@ -1,0 +1,96 @@
+"""Decks around the whole filter, shared by the command benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+CLOCK_PERIOD = 250e-9
+RELEASE = 1.0e-6  # rst_n rises between clock edges
+STEP_MV = 25.0
+THRESHOLD_MV = 314.0
+
+
+class BenchError(RuntimeError):
+    """A simulation or its environment failed."""
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {' '.join(missing)}")
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(env[name]).is_file():
+            raise BenchError(f"{name} names no file: {env[name]}")
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["dir"] = pathlib.Path(env["SIGNOFF_DIR"])
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    return env
+
+
+def includes(env, logic=False):
+    lines = [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+    ]
+    for cell in ("biquad", "replica", "core", "filter"):
+        lines.append(f".include {ROOT}/circuit/{cell}.spice")
+    if logic:
+        lines.append(f".include {ROOT}/rtl/cosim/calibration_logic.spice")
+    return "\n".join(lines)
+
+
+def references():
+    """Bench side of the filter's ports: sources with their real impedances."""
+    return f"""* SUPPLY AND REFERENCES
+vdd vdd 0 {{vdd}}
+vcm_source vcm_s 0 {{vdd/2}}
+rcm vcm_s vcm 1k
+vstep_source vstep_s 0 {{vdd/2 + {STEP_MV / 1000}}}
+rstep vstep_s vstep 1k
+vthr_source vthr_s 0 {{vdd/2 + {THRESHOLD_MV / 1000}}}
+rthr vthr_s vthr 1k
+iref vdd iref 10u
+riref vdd iref 10meg
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF next stage
+"""
+
+
+def code_sources(code):
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} out of range")
+    return "\n".join(f"vcode{bit} code{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(5)) + "\n"
+
+
+def run(deck_text, name, env, timeout=3000):
+    """Runs one deck in the bench folder and returns its output; any failure raises."""
+    path = env["dir"] / f"{name}.sp"
+    path.write_text(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice timed out") from error
+    log = result.stdout + result.stderr
+    (env["dir"] / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}")
+    bad = re.findall(r"^(?:Error|.*failed!|.*[Ss]imulation interrupted).*$", log, re.M)
+    if bad:
+        raise BenchError(f"{name}: {bad[0].strip()}")
+    return log
+
+
+def value(log, name):
+    """The value of a `name = number` line that a deck printed; raises when absent or garbled."""
+    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if len(matches) != 1:
+        raise BenchError(f"{name}: expected one line, found {len(matches)}")
+    try:
+        return float(matches[0])
+    except ValueError as error:
+        raise BenchError(f"{name}: not a number: {matches[0]}") from error
