@@ -1,11 +1,16 @@
 .subckt biquad in out vcm nbias ncas pcas vdd vss
+xloop in out vcm v1 v1 out nbias ncas pcas vdd vss biquad_loop
+.ends biquad
+
+* The loops of OTA3 and OTA4 close outside this level, so a stability bench can break them.
+.subckt biquad_loop in out vcm v1 ota3_in ota4_in nbias ncas pcas vdd vss
 
 * INTEGRATORS
 * sqrt(C1*C2) = 17.03 tiles = Cr, so the replica sets omega0 = gm/C.
 xota1 in vcm v1 nbias ncas pcas vdd vss ota
 xota2 vcm out v1 nbias ncas pcas vdd vss ota
-xota3 v1 vcm out nbias ncas pcas vdd vss ota
-xota4 vcm out out nbias ncas pcas vdd vss ota  $ damping, the same unit cell
+xota3 ota3_in vcm out nbias ncas pcas vdd vss ota
+xota4 vcm ota4_in out nbias ncas pcas vdd vss ota  $ damping, the same unit cell
 
 * C1, 29 TILES
 xc1_0 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.59 pF tiles; C1 larger than sqrt(2)*C keeps v1 below out
@@ -54,4 +59,4 @@ xc2_9 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 cw_v1 v1 vss 20f    $ estimate
 cw_out out vss 20f  $ estimate
 
-.ends biquad
+.ends biquad_loop
