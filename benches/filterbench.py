@@ -94,3 +94,57 @@ def value(log, name):
         return float(matches[0])
     except ValueError as error:
         raise BenchError(f"{name}: not a number: {matches[0]}") from error
+
+
+def trimmed_deck(env, title, analysis):
+    """The whole filter with its code found by a successive-approximation search on the replica
+    (the same phases as the logic, one bit a transient), then `analysis` at that code."""
+    return f"""{title}
+{includes(env)}
+.param code=16
+.param b0={{code - 2*floor(code/2)}} b1={{floor(code/2) - 2*floor(code/4)}}
+.param b2={{floor(code/4) - 2*floor(code/8)}} b3={{floor(code/8) - 2*floor(code/16)}}
+.param b4={{floor(code/16)}}
+
+{references()}
+* CODE AND ONE BIT'S PHASES, 1 NS EDGES
+vcode0 code0 0 {{b0*vdd}}
+vcode1 code1 0 {{b1*vdd}}
+vcode2 code2 0 {{b2*vdd}}
+vcode3 code3 0 {{b3*vdd}}
+vcode4 code4 0 {{b4*vdd}}
+vautozero autozero 0 pwl(0 {{vdd}} 750n {{vdd}} 751n 0)
+vreset reset 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0 3.4u 0 3.401u {{vdd}})
+vintegrate integrate 0 pwl(0 0 1u 0 1.001u {{vdd}} 3u {{vdd}} 3.001u 0)
+vstrobe strobe 0 pwl(0 0 3u 0 3.001u {{vdd}} 3.25u {{vdd}} 3.251u 0)
+
+* DUT
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset integrate strobe
++ decision vdd 0 filter
+
+* CONTROL
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set code = 0
+foreach weight 16 8 4 2 1
+  let trial = $code + $weight
+  alterparam code = $&trial
+  reset
+  save v(decision) v(vdd)
+  tran 2n 3.45u
+  meas tran decided find v(decision) at=3.4u
+  meas tran supply find v(vdd) at=3.4u
+  if decided < supply/2
+    set code = $&trial
+  end
+  destroy all
+end
+echo "code = $code"
+alterparam code = $code
+reset
+{analysis}
+.endc
+.end
+"""

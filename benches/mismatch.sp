@@ -57,9 +57,9 @@ set fixed_hz = $&cutoff_hz
 
 * bisection of the threshold offset, 0.6 mV resolution
 * Each tran opens a new plot, so the bounds live in shell variables.
-set low = -0.02
-set high = 0.02
-repeat 6
+set low = -0.04
+set high = 0.04
+repeat 7
   let middle = ($low + $high)/2
   set middle = $&middle
   alterparam offset = $middle

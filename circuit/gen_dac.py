@@ -2,6 +2,7 @@
 """Types out circuit/dac.spice: the unit current sources of the DAC are a regular array."""
 
 import pathlib
+import sys
 
 UNIT_P = "sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 TAIL_N = "sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58"
@@ -78,7 +79,12 @@ def main():
         ".ends dac",
     ]
     path = pathlib.Path(__file__).with_name("dac.spice")
-    path.write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    if "--check" in sys.argv[1:]:
+        if not path.is_file() or path.read_text() != text:
+            sys.exit(f"{path} is not what circuit/gen_dac.py writes; run it and commit the result")
+        return
+    path.write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+"""Third harmonic for 60 mVpp at 200 kHz at the code a trim search on the replica finds."""
+
+import sys
+
+import filterbench as fb
+import measure
+
+FREQUENCY = 200e3
+PERIODS = 4  # analysed, after two periods of settling
+STOP = (PERIODS + 2) / FREQUENCY
+
+ANALYSIS = f"""save v(out)
+option reltol=1e-5
+alter vin_source sin(0 1 1)
+tran 2n {STOP} 0 2n
+wrdata output.txt v(out)"""
+
+
+def main():
+    env = fb.environment()
+    deck = fb.trimmed_deck(env, "third harmonic at the trimmed code", ANALYSIS)
+    source = f"vin_source in_s 0 dc {{vdd/2}} sin({{vdd/2}} 0.03 {FREQUENCY:g})\nrin in_s in 1k\n"
+    deck = deck.replace("xfilter in out", source + "xfilter in out", 1)
+    deck = deck.replace("alter vin_source sin(0 1 1)\n", "")
+    log = fb.run(deck, "hd3", env)
+    data = measure.read_wrdata(env["dir"] / "output.txt")
+    hd3 = measure.hd3_dbc(data["time"], data["v(out)"], FREQUENCY, PERIODS)
+    measure.print_figure("hd3_dbc", hd3)
+    measure.print_figure("code", fb.value(log, "code"))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fb.BenchError, measure.MeasureError) as error:
+        sys.exit(f"hd3: {error}")
