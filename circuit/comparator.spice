@@ -1,17 +1,17 @@
 .subckt comparator inp inn clk decision vdd vss
 
 * INPUT PAIR AND TAIL
-* W=8 L=0.15 for a fast tail edge
-Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 16 um2 each for about 1.2 mV pair sigma
-Xinp dl inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xinn dr inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W=2 so that the tail, not the pair, sets the current and the pair runs at low overdrive
+Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 24 um2 each for 1.0 mV pair sigma, wide for gain ahead of the latch
+Xinp dl inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xinn dr inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * REGENERATIVE LATCH
-* W=4 L=0.5 for regeneration gm, with area enough that the latch adds little offset
-Xlatchnl outl outr dl vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlatchnr outr outl dr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W=4 L=0.5 because the pfet Vt spread is the larger one
+* W=8 L=0.5, its Vt offset reaches the input at about 0.2, L=1 would slow regeneration
+Xlatchnl outl outr dl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xlatchnr outr outl dr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W=4 L=0.5, switches on late and adds little offset
 Xlatchpl outl outr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlatchpr outr outl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

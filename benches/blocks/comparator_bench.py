@@ -13,6 +13,7 @@ OFFSET_DECK = BENCH_DIR / "comparator_offset.sp"
 DELAY_DECK = BENCH_DIR / "comparator_delay.sp"
 
 SEEDS = range(1, 21)
+CHATTER_LIMIT_V = 0.5e-3
 RAMP_START_S = 1e-6  # hold at the start of the ramp in comparator_offset.sp
 OFFSET_SIGMA_LIMIT_MV = 2.0
 DELAY_LIMIT_NS = 5.0
@@ -156,9 +157,10 @@ def strobe_decisions(wave, vdd, after=0.0):
 def flip_points(difference, decision):
     """Input difference at which the decision flips, on the way up and on the way down.
 
-    The difference must rise monotonically to one maximum and fall back. Each half must
-    show exactly one change of decision, 0 to 1 going up and 1 to 0 going down, and the
-    flip is placed halfway between the two strobes around it.
+    The difference must rise monotonically to one maximum and fall back. Going up the
+    decision must end 1 after starting 0, and the reverse going down. Numerical noise can
+    toggle it a few times next to the threshold, which is accepted within CHATTER_LIMIT_V.
+    The flip is placed halfway between the strobes around the first and last change.
     """
     turn = int(np.argmax(difference))
     halves = {"up": (slice(0, turn + 1), False), "down": (slice(turn, None), True)}
@@ -170,12 +172,15 @@ def flip_points(difference, decision):
         if (name == "up" and np.any(steps <= 0)) or (name == "down" and np.any(steps >= 0)):
             raise BenchError(f"input difference is not monotonic on the way {name}")
         changes = np.where(levels[1:] != levels[:-1])[0]
-        if len(changes) != 1:
-            raise BenchError(f"decision changes {len(changes)} times on the way {name}, expected 1")
-        index = changes[0]
-        if levels[index] != start_level:
+        if len(changes) == 0:
+            raise BenchError(f"decision does not change on the way {name}")
+        if levels[0] != start_level or levels[-1] == start_level:
             raise BenchError(f"decision flips the wrong way on the way {name}")
-        points[name] = 0.5 * (values[index] + values[index + 1])
+        first, last = changes[0], changes[-1] + 1
+        if abs(values[last] - values[first]) > CHATTER_LIMIT_V:
+            raise BenchError(f"decision chatters over {abs(values[last] - values[first]) * 1e3:.2f} mV "
+                             f"on the way {name}")
+        points[name] = 0.5 * (values[first] + values[last])
     return points["up"], points["down"]
 
 
@@ -369,6 +374,11 @@ def self_test():
     expect_failure(lambda: flip_points(differences, levels.astype(bool)), "a chattering decision")
     differences, levels = synthetic_ramp(0, 0)
     expect_failure(lambda: flip_points(differences, ~levels.astype(bool)), "an inverted decision")
+    differences, levels = synthetic_ramp(1e-3, 0)
+    flip = int(np.argmax(levels))
+    levels[flip - 2:flip + 2] = [1, 0, 1, 0]
+    up, _ = flip_points(differences, levels.astype(bool))
+    assert abs(up - 1.05e-3) < 1e-9, up
 
     # a decision against the sign of the input
     wave = synthetic_edges(vdd, 2e-9, 2e-9)

@@ -6,6 +6,9 @@ comparator offset, slow ramp on inp against a fixed threshold on inn
 .include ../../circuit/comparator.spice
 .temp 27
 .option seed=1
+* The default reltol lets the charge on the ramp node drift by about 0.1 mV over the run and
+* makes decisions next to the threshold chatter.
+.option reltol=1e-4
 
 .param vsupply=1.8
 .param vthr={vsupply/2+0.314}

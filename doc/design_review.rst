@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed. Each finding below was shown by a concrete
+case. The last column names the run that covers it in this project. Figures quoted there come
+from the schematic (no block is drawn yet).
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The replica's own input offset adds to the 25 mV step. With σVos near 1 mV the
+       calibrated cut-off spreads by about 4 % (σ) and ff_cold can ask for a code below 0.
+     - serious
+     - Replica auto-zeroed in its reset clocks on a hold capacitor Ch (two tiles); Cr kept off
+       that loop; a half-size dummy on the auto-zero switch.
+     - cutoff_mismatch (30 samples); ``make replica-offset`` prints the residual per seed
+   * - 2
+     - StrongARM kickback reaches vthr through the bench's 1 kΩ but the ramp through Cr,
+       worth about 20 mV of threshold error.
+     - serious
+     - Cv = Cr (17 tiles) on vthr inside the core.
+     - cutoff_typical, cutoff; ``make comparator-offset`` with vthr through 1 kΩ and Cv
+   * - 3
+     - The replica measures gm at 25 mV, below small-signal gm, so the cut-off lands high,
+       worst at ff_cold.
+     - serious
+     - Pair sized for moderate inversion, typical part absorbed at tt, spread budgeted.
+     - cutoff at every corner; ``make ota-gm`` prints the large-signal error
+   * - 4
+     - HD3 taken for one OTA, while v1 swings 1.43 times out and four cells add.
+     - serious
+     - Node scaling by C1 > C2, four identical cells.
+     - hd3 at every corner
+   * - 5
+     - Mirror matching and a high mirror pole cannot coexist.
+     - serious
+     - Mirrors sized for matching (fp2 15 to 37 MHz over code and corner); the Q rise from
+       their phase lag is offset at tt in the C1/C2 ratio.
+     - stability at codes 0 and 31; cutoff_mismatch; ``make ota-gm`` prints fp2
+   * - 6
+     - pfet_01v8 needs 1.0 to 1.25 V of VSG; a PMOS pair cannot conduct at vcm.
+     - serious
+     - NMOS pair in isolated p-wells with body at the tail; stack checked at ss_cold.
+     - every row at ss_cold; ``make headroom`` prints VDS − Vdsat of each device
+   * - 7
+     - The reset switch at vcm is nearly off at ss_cold.
+     - minor
+     - Switches at vcm with body at their source; the ramp's join is a transmission gate.
+     - cutoff at ss_cold and ss_hot
+   * - 8
+     - Finite replica gain raises the cut-off by 6.28/A0.
+     - minor
+     - A0 is 74 to 78 dB in ``make ota-gm``, so the term is below 0.15 %.
+     - cutoff at every corner
+   * - 9
+     - Flicker noise with the kit's model exceeds the first budget at short lengths.
+     - minor
+     - L = 3 µm on the pair, L = 4 µm on the NMOS mirror, C = 10 pF.
+     - noise at 27 and 85 C
+   * - 10
+     - The tuning range I_u·(16 + code) leaves no room at ff_cold.
+     - minor
+     - Superseded by the second review's case 1 below.
+     - cutoff at ff_cold and ss_hot; calibration prints the code
+
+Cases of the second review
+--------------------------
+
+Both cases held for the plan as written.
+
+* **DAC range.** With the plan's I_u·(14 + code) and iref/25, the first cut of the replica could
+  not reach the threshold at ss_hot even at code 31 (291 mV at code 28, ``make replica-ramp``).
+  The DAC is now I_u·(12 + code) with I_u near 0.40 µA, and the input pair is wider, so the
+  search lands on code 3 at ff_cold and 20 at ss_hot. The project's own row code_range holds
+  the code within 2 to 29 at every corner.
+* **Replica bias line.** A shared nbias cannot make the replica's tail half a unit smaller at
+  every code. The DAC now has a second output, nbias_replica, carrying I_u·(11.5 + code) from
+  an array of its own with a half unit made of two units in series. The filter and the core
+  route it to the replica's tail only.
