@@ -66,15 +66,11 @@ def code_sources(code):
     return "\n".join(f"vcode{bit} code{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(5)) + "\n"
 
 
-def run(deck_text, name, env, timeout=3000):
+def run(deck_text, name, env):
     """Runs one deck in the bench folder and returns its output; any failure raises."""
     path = env["dir"] / f"{name}.sp"
     path.write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice timed out") from error
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True, text=True)
     log = result.stdout + result.stderr
     (env["dir"] / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -94,6 +90,26 @@ def value(log, name):
         return float(matches[0])
     except ValueError as error:
         raise BenchError(f"{name}: not a number: {matches[0]}") from error
+
+
+# One bit a transient, as the logic does it: a trial bit stays set unless the comparator finds
+# the ramp above vthr at the end of the phases of trimmed_deck.
+TRIM_SEARCH = """set code = 0
+foreach weight 16 8 4 2 1
+  let trial = $code + $weight
+  alterparam code = $&trial
+  reset
+  save v(decision) v(vdd)
+  tran 2n 3.45u
+  meas tran decided find v(decision) at=3.4u
+  meas tran supply find v(vdd) at=3.4u
+  if decided < supply/2
+    set code = $&trial
+  end
+  destroy all
+end
+echo "code = $code"
+"""
 
 
 def trimmed_deck(env, title, analysis):
@@ -127,22 +143,7 @@ xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set code = 0
-foreach weight 16 8 4 2 1
-  let trial = $code + $weight
-  alterparam code = $&trial
-  reset
-  save v(decision) v(vdd)
-  tran 2n 3.45u
-  meas tran decided find v(decision) at=3.4u
-  meas tran supply find v(vdd) at=3.4u
-  if decided < supply/2
-    set code = $&trial
-  end
-  destroy all
-end
-echo "code = $code"
-alterparam code = $code
+{TRIM_SEARCH}alterparam code = $code
 reset
 {analysis}
 .endc

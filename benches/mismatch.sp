@@ -48,8 +48,8 @@ xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset 
 .save v(decision) v(xfilter.ramp) v(vdd) v(out)
 .control
 set num_threads=1
-ac dec 40 100k 3meg
-meas ac dc_db find vdb(out) at=100k
+ac dec 200 1k 3meg
+meas ac dc_db find vdb(out) at=1k
 let corner_db = dc_db - 3.0103
 meas ac cutoff_hz when vdb(out)=$&corner_db fall=1
 
