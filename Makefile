@@ -1,7 +1,7 @@
 CONFIG := signoff/foretunefilter.toml
 BLOCK := python3 benches/blocks/run.py
 
-.PHONY: all calibration test unit signoff blocks dac-netlist ota-gm dac-steps replica-ramp replica-offset headroom
+.PHONY: all calibration test unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset headroom response-plot
 
 all: cosim dac-netlist calibration
 
@@ -44,6 +44,11 @@ replica-ramp:
 replica-offset:
 	for seed in 1 2 3 4 5 6 7 8 9 10; do \
 	  $(BLOCK) benches/blocks/replica_offset.sp tt --seed $$seed || exit 1; done
+
+# DATASHEET PLOT
+# Reads the calibration runs of the last `signoff run`; needs matplotlib.
+response-plot:
+	python3 doc/plot_response.py build/signoff/foretunefilter
 
 include mk/cosim.mk
 include mk/comparator.mk

@@ -16,6 +16,10 @@ Operating point
   pole from 15 to 37 MHz over code and corner (``make ota-gm``).
 * The replica's residual offset after auto-zero is 0.03 to 0.08 mV over seeds 1 to 3
   (``make replica-offset``).
+* The comparator's offset has σ = 1.17 mV over seeds 1 to 20 at tt, with vthr through 1 kΩ and
+  Cv, and it decides ±1 mV within 1.91 ns at ss_cold and 2.03 ns at ss_hot
+  (``make comparator-offset``, ``make comparator-delay``). Its kickback, about 13 mV, lands on
+  both inputs alike.
 
 Failures and fixes
 ------------------
@@ -44,14 +48,16 @@ Q of 0.86 from the OTAs' phase lag
    C1 = 29 and C2 = 10 tiles, whose ratio offsets the lag at tt while sqrt(C1·C2) stays at
    17 tiles, equal to Cr. The cut-off then reads 0.989 MHz at tt.
 
+Comparator offset spread the mismatch estimate
+   A first comparator with a 16 µm² pair and small latch devices gave a threshold spread of
+   σ = 11 mV in the mismatch bench and an estimate from −10.3 to +8.8 % over 30 samples.
+   Cause: the latch devices' offset reached the input almost undivided. Fix: an input pair of
+   W = 32 µm, L = 1 µm ahead of latch nfets of W = 12 µm, with a weak tail so the pair runs at
+   low overdrive.
+
 Open points
 -----------
 
 * At ss_hot with code 31 and the ramp at its top, the output cascode sits 14 mV into triode
   (``make headroom``, run at ss_hot by hand). The search ends at code 20 there, so the
   calibration is not affected, but the margin is thin.
-* A first comparator with small latch devices gave a threshold spread of σ = 11 mV and a
-  mismatch estimate from −10.3 to +8.8 % over 30 samples. Cause: latch-device offset reached
-  the input almost undivided. Fix: a wider input pair ahead of larger latch devices; the
-  estimate is now −3.4 to +4.5 % (``signoff sim signoff/foretunefilter.toml mismatch
-  --corner tt``).

@@ -79,7 +79,7 @@ Cases of the second review
 Both cases held for the plan as written.
 
 * **DAC range.** With the plan's I_u·(14 + code) and iref/25, the first cut of the replica could
-  not reach the threshold at ss_hot even at code 31 (291 mV at code 28, ``make replica-ramp``).
+  not reach the threshold at ss_hot even at code 31 (291 mV at code 28 in that cut's ``make replica-ramp``, schematic).
   The DAC is now I_u·(12 + code) with I_u near 0.40 µA, and the input pair is wider, so the
   search lands on code 3 at ff_cold and 20 at ss_hot. The project's own row code_range holds
   the code within 2 to 29 at every corner.

@@ -56,10 +56,28 @@ def variant(text, deck_dir, process=None, vdd=None, temp=None, seed=None):
             path = (deck_dir / path).resolve()
         return match.group(1) + str(path)
 
-    return re.sub(r"^(\.include\s+)(\S+)", absolute, text, flags=re.MULTILINE | re.IGNORECASE)
+    return re.sub(r"^(\.include[ \t]+)(\S+)", absolute, text, flags=re.MULTILINE | re.IGNORECASE)
 
 
 # SIMULATION
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
+         "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg]?)[a-z]*",
+                         word.lower())
+    if not match:
+        raise BenchError(f"cannot read {word!r} as a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def stop_time(text):
+    lines = re.findall(r"^[ \t]*\.?tran[ \t]+(\S+)[ \t]+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(lines) != 1:
+        raise BenchError(f"deck has {len(lines)} tran lines, expected exactly 1")
+    return spice_number(lines[0][1])
 
 def run_deck(text, work_dir, name, data_file):
     work_dir.mkdir(parents=True, exist_ok=True)
@@ -80,7 +98,8 @@ def run_deck(text, work_dir, name, data_file):
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
     for line in (result.stdout + result.stderr).splitlines():
-        if re.match(r"\s*error", line, re.IGNORECASE) or "fatal" in line.lower():
+        lowered = line.lower()
+        if re.match(r"\s*error", lowered) or "fatal" in lowered or "too small" in lowered:
             raise BenchError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
     if not data.exists():
         raise BenchError(f"ngspice wrote no {data}, see {log}")
@@ -118,6 +137,15 @@ def read_wrdata(path, names):
         raise BenchError(f"{path} time goes backwards")
     table = table[np.append(steps > 0, True)]
     return {name: table[:, index] for name, index in columns.items()}
+
+
+def simulate(text, work_dir, name, data_file, names):
+    data = run_deck(text, work_dir, name, data_file)
+    wave = read_wrdata(data, names)
+    stop = stop_time(text)
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{data} ends at {wave['time'][-1]:.4g} s before the stop time {stop:.4g} s")
+    return wave
 
 
 # MEASUREMENTS
@@ -194,6 +222,7 @@ def edge_delays(wave, vdd):
     decision_falls = crossings(time, wave["v(decision)"], half, rising=False)
     difference = wave["v(inp)"] - wave["v(inn)"]
     delays = {"rise": [], "fall": []}
+    explained = 0
     for edge in clock_rises:
         later_falls = clock_falls[clock_falls > edge]
         if len(later_falls) == 0:
@@ -203,12 +232,17 @@ def edge_delays(wave, vdd):
         level = np.interp(end, time, wave["v(decision)"]) > half
         if level != expected:
             raise BenchError(f"wrong decision for the strobe at {edge * 1e9:.1f} ns")
-        for kind, events in (("rise", decision_rises), ("fall", decision_falls)):
-            inside = events[(events > edge) & (events < end)]
-            if len(inside) > 1:
-                raise BenchError(f"decision glitches in the strobe at {edge * 1e9:.1f} ns")
-            if len(inside) == 1:
-                delays[kind].append(inside[0] - edge)
+        rises = decision_rises[(decision_rises > edge) & (decision_rises < end)]
+        falls = decision_falls[(decision_falls > edge) & (decision_falls < end)]
+        if len(rises) + len(falls) > 1:
+            raise BenchError(f"decision glitches in the strobe at {edge * 1e9:.1f} ns")
+        if len(rises):
+            delays["rise"].append(rises[0] - edge)
+        if len(falls):
+            delays["fall"].append(falls[0] - edge)
+        explained += len(rises) + len(falls)
+    if explained != len(decision_rises) + len(decision_falls):
+        raise BenchError("decision moves while clk is low")
     if not delays["rise"] or not delays["fall"]:
         raise BenchError("the waveform needs at least one rising and one falling decision")
     return max(delays["rise"]), max(delays["fall"])
@@ -231,10 +265,9 @@ def report(name, value):
 
 
 def offset_run(work_dir, process, seed, vdd=1.8):
-    text = variant(OFFSET_DECK.read_text(), BENCH_DIR, process=process, seed=seed)
-    name = f"offset_{process}_seed{seed}"
-    data = run_deck(text, work_dir, name, "comparator_offset.dat")
-    wave = read_wrdata(data, ["v(strobe)", "v(decision)", "v(inp)", "v(inn)"])
+    text = variant(OFFSET_DECK.read_text(), BENCH_DIR, process=process, vdd=vdd, seed=seed)
+    wave = simulate(text, work_dir, f"offset_{process}_seed{seed}", "comparator_offset.dat",
+                    ["v(strobe)", "v(decision)", "v(inp)", "v(inn)"])
     difference, decision = strobe_decisions(wave, vdd, after=RAMP_START_S)
     up, down = flip_points(difference, decision)
     return up * 1e3, down * 1e3
@@ -267,8 +300,8 @@ def delay_bench(work_dir):
     worst = {}
     for name, process, vdd, temp in DELAY_CORNERS:
         text = variant(DELAY_DECK.read_text(), BENCH_DIR, process=process, vdd=vdd, temp=temp)
-        data = run_deck(text, work_dir, f"delay_{name}", "comparator_delay.dat")
-        wave = read_wrdata(data, ["v(strobe)", "v(clk)", "v(decision)", "v(inp)", "v(inn)"])
+        wave = simulate(text, work_dir, f"delay_{name}", "comparator_delay.dat",
+                        ["v(strobe)", "v(clk)", "v(decision)", "v(inp)", "v(inn)"])
         rise, fall = edge_delays(wave, vdd)
         worst[name] = max(rise, fall) * 1e9
         report(f"{name}.delay_rise_ns", rise * 1e9)
@@ -309,14 +342,19 @@ def synthetic_ramp(offset, hysteresis, count=101, span=5e-3):
     return differences, levels.astype(int)
 
 
-def synthetic_edges(vdd, rise_delay, fall_delay, period=500e-9):
+def synthetic_edges(vdd, rise_delays, fall_delays, period=500e-9):
+    """Strobes with alternating overdrive, the decision rising and falling after the delays given."""
     time, clock, decision, inp = [0.0], [0.0], [0.0], [1.164 - 1e-3]
+    rise_delays, fall_delays = list(rise_delays), list(fall_delays)
     level = 0
-    for index in range(4):
+    for index in range(1 + len(rise_delays) + len(fall_delays)):
         start = 100e-9 + index * period
         new_level = index % 2
         difference = 1e-3 if new_level else -1e-3
-        delay = rise_delay if new_level > level else fall_delay
+        if new_level == level:
+            delay = 1e-9
+        else:
+            delay = (rise_delays if new_level else fall_delays).pop(0)
         for moment, clock_value, output in (
                 (start - 200e-9, 0, level), (start - 1e-9, 0, level), (start, 0, level),
                 (start + 1e-9, vdd, level), (start + 0.5e-9 + delay - 0.1e-9, vdd, level),
@@ -355,10 +393,10 @@ def self_test():
         assert abs(down - (offset - hysteresis / 2)) <= step, (down, offset)
 
     # delays with known rise and fall, worst picked in both orders
-    for rise, fall in ((2e-9, 3e-9), (3e-9, 2e-9)):
-        measured_rise, measured_fall = edge_delays(synthetic_edges(vdd, rise, fall), vdd)
-        assert abs(measured_rise - rise) < 0.1e-9, (measured_rise, rise)
-        assert abs(measured_fall - fall) < 0.1e-9, (measured_fall, fall)
+    for rises, falls in (((2e-9, 3e-9), (1e-9, 4e-9)), ((3e-9, 2e-9), (4e-9, 1e-9))):
+        measured_rise, measured_fall = edge_delays(synthetic_edges(vdd, rises, falls), vdd)
+        assert abs(measured_rise - 3e-9) < 0.1e-9, measured_rise
+        assert abs(measured_fall - 4e-9) < 0.1e-9, measured_fall
 
     # statistics
     mean, sigma = offset_statistics([1.0, -1.0, 3.0])
@@ -380,8 +418,18 @@ def self_test():
     up, _ = flip_points(differences, levels.astype(bool))
     assert abs(up - 1.05e-3) < 1e-9, up
 
+    # a glitch inside a strobe and a decision that moves while clk is low
+    wave = synthetic_edges(vdd, [2e-9], [2e-9])
+    glitch = (wave["time"] > 101e-9) & (wave["time"] < 200e-9)
+    wave["v(decision)"] = np.where(glitch, vdd, wave["v(decision)"])
+    expect_failure(lambda: edge_delays(wave, vdd), "a glitch inside a strobe")
+    wave = synthetic_edges(vdd, [2e-9], [2e-9])
+    late = (wave["time"] > 390e-9) & (wave["time"] < 410e-9)
+    wave["v(decision)"] = np.where(late, vdd, wave["v(decision)"])
+    expect_failure(lambda: edge_delays(wave, vdd), "a decision moving while clk is low")
+
     # a decision against the sign of the input
-    wave = synthetic_edges(vdd, 2e-9, 2e-9)
+    wave = synthetic_edges(vdd, [2e-9], [2e-9])
     wave["v(inp)"] = 2 * 1.164 - wave["v(inp)"]
     expect_failure(lambda: edge_delays(wave, vdd), "a wrong decision")
 
@@ -405,12 +453,19 @@ def self_test():
         (folder / "repeated.dat").write_text(good.replace(" 2e-9 ", " 1e-9 "))
         assert len(read_wrdata(folder / "repeated.dat", names)["time"]) == 2
 
+    # numbers and stop times
+    assert abs(spice_number("101u") - 101e-6) < 1e-18 and spice_number("2.5") == 2.5
+    assert abs(spice_number("-3mV") + 3e-3) < 1e-15 and spice_number("2meg") == 2e6
+    expect_failure(lambda: spice_number("1x5"), "a garbled number")
+    assert abs(stop_time("set x\ntran 1n 2500n\n") - 2.5e-6) < 1e-15
+    expect_failure(lambda: stop_time("op\n"), "a deck without tran")
+
     # deck variants
-    deck = ".lib /kit/sky130.lib.spice tt\n.param vsupply=1.8\n.temp 27\n.option seed=1\n"
+    deck = ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vsupply=1.8\n.temp 27\n.option seed=1\n"
     text = variant(deck, BENCH_DIR, process="ss", vdd=1.7, temp=-40, seed=7)
-    assert ".lib /kit/sky130.lib.spice ss\n" in text and ".param vsupply=1.7\n" in text
+    assert ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n" in text and ".param vsupply=1.7\n" in text
     assert ".temp -40\n" in text and ".option seed=7\n" in text
-    expect_failure(lambda: variant(".lib /kit/sky130.lib.spice tt\n", BENCH_DIR, seed=3),
+    expect_failure(lambda: variant(".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n", BENCH_DIR, seed=3),
                    "a deck without a seed line")
     print("self test passed")
 

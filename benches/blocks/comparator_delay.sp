@@ -27,8 +27,9 @@ Rthr thrsource inn 1k
 Xcv inn vss cap10p
 
 * RAMP INPUT
-* The overdrive sign flips 200 ns before each strobe after the first, so that every strobe
-* moves the decision: -, +, -, +, -.
+* The overdrive sign alternates from strobe to strobe (-, +, -, +, -), so every strobe after
+* the first moves the decision. Each step comes 200 ns before its strobe and settles through
+* 1 kOhm into 10 pF, a 10 ns time constant.
 Vramp rampsource vss pwl(0 {vlow} 400n {vlow} 401n {vhigh} 900n {vhigh} 901n {vlow}
 + 1400n {vlow} 1401n {vhigh} 1900n {vhigh} 1901n {vlow})
 Rramp rampsource inp 1k
@@ -36,11 +37,13 @@ Xcramp inp vss cap10p
 
 * DUT
 Xdut inp inn clk decision vdd vss comparator
+* estimated wire to the logic
 Cwdecision decision vss 5f
 Adecision [decision] [decision_logic] decision_bridge
 .model decision_bridge adc_bridge(in_low={0.3*vsupply} in_high={0.7*vsupply})
 
 * 10 PF MIM CAPACITOR
+* 17 tiles of 17 um by 17 um, 0.59 pF each
 .subckt cap10p top bottom
 X1 top bottom sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 X2 top bottom sky130_fd_pr__cap_mim_m3_1 w=17 l=17

@@ -31,10 +31,10 @@ Rthr thrsource inn 1k
 Xcv inn vss cap10p
 
 * RAMP INPUT
-* The replica OTA drives the ramp as a current source, so the bench does too: +-4 nA into
-* 10 pF moves inp by 0.1 mV a strobe, up by 2*span and back down. A resistive source would
-* recharge the node during each decision and keep part of every kickback charge. Only a
-* 1 GOhm resistor to the start level sets the operating point.
+* The replica OTA drives the ramp as a current source, and so does this bench. A current of
+* 4 nA into 10 pF moves inp by 0.1 mV a strobe, up by 2*span and then back down. A resistive
+* source would recharge the node during each decision and keep part of every kickback
+* charge. The 1 GOhm resistor to the start level only sets the operating point.
 .param slope={2*span/ramptime}
 Vstart startlevel vss {vthr-span}
 Rstart startlevel inp 1G
@@ -44,11 +44,13 @@ Xcramp inp vss cap10p
 
 * DUT
 Xdut inp inn clk decision vdd vss comparator
+* estimated wire to the logic
 Cwdecision decision vss 5f
 Adecision [decision] [decision_logic] decision_bridge
 .model decision_bridge adc_bridge(in_low={0.3*vsupply} in_high={0.7*vsupply})
 
 * 10 PF MIM CAPACITOR
+* 17 tiles of 17 um by 17 um, 0.59 pF each
 .subckt cap10p top bottom
 X1 top bottom sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 X2 top bottom sky130_fd_pr__cap_mim_m3_1 w=17 l=17
