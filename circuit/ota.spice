@@ -16,9 +16,9 @@ xmt3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.5
 xmt4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit
 
 * PMOS LOADS AND MIRRORS
-* Strong inversion (gm/ID about 7.5) buys matching at a fixed mirror pole. VSG stays under
-* 1.35 V at ss_cold.
-xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ sigma(K) about 1.5 %, pole near 28 MHz
+* Strong inversion (gm/ID about 7.5) buys matching at a fixed mirror pole. VSG reaches 1.42 V
+* at ss_cold and code 31, where the pair still keeps 56 mV of VDS margin.
+xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ sigma(K) about 1.4 %; mirror pole 15 to 37 MHz
 xm4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matched to xm3
 xm5 d5 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ K = 1 copy of xm4
 xm6 d6 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ K = 1 copy of xm3

@@ -29,7 +29,7 @@ xch1 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * transmission gate.
 xsj ramp reset_n out out sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ joins Cr to the output
 xsk ramp reset out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ carries the top of the ramp
-xsr ramp reset vcm vcm sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ clears 10 pF within one clock at ss_cold
+xsr ramp reset vcm vcm sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ clears Cr within the reset phase at ss_cold
 xcr_0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ Cr = C = sqrt(C1*C2), 17 tiles
 xcr_1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcr_2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17

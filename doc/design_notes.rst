@@ -12,6 +12,8 @@ Operating point
 * Each OTA runs at I_u·(12 + code) of tail current, with I_u near 0.40 µA from iref/23. The
   search lands on code 10 at tt, 11 at ss_cold, 20 at ss_hot and 3 at ff_cold
   (``signoff sim signoff/foretunefilter.toml calibration --corner CORNER``).
+* The DAC's filter line gives 4.77 µA at code 0 and 17.1 µA at code 31 at tt, and the replica
+  line sits 0.52 of a unit below it at both ends (``make dac-steps``).
 * gm runs from 45 µS at code 0 to 107 µS at code 31 at tt, A0 from 74 to 78 dB and the mirror
   pole from 15 to 37 MHz over code and corner (``make ota-gm``).
 * The replica's residual offset after auto-zero is 0.03 to 0.08 mV over seeds 1 to 3

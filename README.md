@@ -42,10 +42,31 @@ approximation over the code, one bit every 13 clocks, and is done after 68 clock
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from the `signoff run` recorded in
-`doc/results.md`, which names the run.
+Every figure below comes from the schematic (no block is drawn yet) and was printed by
+`signoff run signoff/foretunefilter.toml` under `.ci/run` on a clean clone, on 2026-12-25,
+with signoff 1.6c. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C, high MiM),
+ss_hot (1.7 V, 85 °C, high MiM) and ff_cold (1.9 V, −40 °C, low MiM).
 
-RESULTS_TABLE
+| Row | Limit | Worst (where) | Range over the run | Status |
+|---|---|---|---|---|
+| Cut-off after calibration, typical | 0.95 to 1.05 MHz | 0.989 MHz (tt) | | met |
+| Cut-off after calibration, every corner | 0.95 to 1.05 MHz | 0.974 MHz (ss_hot) | 0.974 to 0.999 | met |
+| Calibration time after rst_n release | ≤ 20 µs | 16.88 µs | | met |
+| Supply current after calibration, tt | ≤ 0.3 mA | 0.140 mA | | met |
+| Cut-off error from mismatch, 30 samples at tt | ±8 % | +4.35 % (sample 14) | −3.59 to +4.35 % | met |
+| Output noise, 10 kHz to 1 MHz, tt | ≤ 150 µV rms | 98.1 µV (85 °C) | 88.9 (27 °C) to 98.1 | met |
+| Output noise, stretch goal | ≤ 90 µV rms | 98.1 µV (85 °C) | | missed (stretch) |
+| HD3, 60 mVpp at 200 kHz | ≤ −38 dBc | −44.4 dBc (ff_cold) | −51.6 to −44.4 | met |
+| Error against Butterworth, stretch goal | ≤ 0.5 dB | 0.47 dB (ss_hot) | 0.38 to 0.47 | met (stretch) |
+| Phase margin, codes 0 and 31 | ≥ 55° | 67.3° (ff_cold, code 31) | 67.3 to 69.1 | met |
+| Calibrated code | 2 to 29 | 3 (ff_cold) | 3 (ff_cold) to 20 (ss_hot) | met |
+| Model against transistors | ±3 % | | | not built |
+| Logic bench, reset test, flow | | | | not built |
+
+![Calibrated response at the four corners, schematic](doc/response.png)
+
+The plot shows the response after calibration at each corner of that run against the ideal
+1 MHz Butterworth response.
 
 ## Use
 
