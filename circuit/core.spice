@@ -1,4 +1,3 @@
-* Drawn together as one matched core: the biquad, the replica and Cv share one tile array.
 .subckt core in out vcm step vthr ramp autozero reset integrate nbias nbias_replica ncas pcas vdd vss
 
 xbiquad in out vcm nbias ncas pcas vdd vss biquad

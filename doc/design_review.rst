@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Each finding below was shown by a concrete
-case. The last column names the run that covers it in this project. Figures quoted there come
-from the schematic (no block is drawn yet).
+The plan went through a design review before any circuit existed. Each finding below was
+shown by a concrete case. The last column names the run that covers it in this project.
+Figures quoted there come from the schematic (no block is drawn yet).
 
 Findings of the first review
 ----------------------------

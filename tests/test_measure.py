@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -45,8 +47,18 @@ def butterworth(freq, f0):
 
 # WRDATA FROM NGSPICE
 
-def test_rc_ac_file_reads_complex_vectors():
-    data = read_wrdata(CASES / "rc_lowpass_ac.txt")
+@pytest.fixture(scope="module")
+def rc_run(tmp_path_factory):
+    """The tables that tests/cases/rc_lowpass.sp writes, made afresh by ngspice."""
+    folder = tmp_path_factory.mktemp("rc_lowpass")
+    shutil.copy(CASES / "rc_lowpass.sp", folder)
+    result = subprocess.run(["ngspice", "-b", "rc_lowpass.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+def test_rc_ac_file_reads_complex_vectors(rc_run):
+    data = read_wrdata(rc_run / "rc_lowpass_ac.txt")
     assert list(data) == ["frequency", "v(out)", "v(in)"]
     assert data["frequency"].size == 81
     assert data["frequency"][0] == pytest.approx(1e4)
@@ -55,14 +67,14 @@ def test_rc_ac_file_reads_complex_vectors():
     assert data["v(out)"][0].imag < 0
 
 
-def test_rc_ac_file_cutoff():
-    data = read_wrdata(CASES / "rc_lowpass_ac.txt")
+def test_rc_ac_file_cutoff(rc_run):
+    data = read_wrdata(rc_run / "rc_lowpass_ac.txt")
     gain = data["v(out)"] / data["v(in)"]
     assert cutoff_hz(data["frequency"], gain) == pytest.approx(RC_CUTOFF, rel=1e-3)
 
 
-def test_rc_ac_file_butterworth_error():
-    data = read_wrdata(CASES / "rc_lowpass_ac.txt")
+def test_rc_ac_file_butterworth_error(rc_run):
+    data = read_wrdata(rc_run / "rc_lowpass_ac.txt")
     freq = data["frequency"]
     band = (freq >= 1e4) & (freq <= 1e6 * (1 + 1e-6))
     x = freq[band] / 1e6
@@ -73,8 +85,8 @@ def test_rc_ac_file_butterworth_error():
     assert expected == pytest.approx(0.8175, abs=5e-3)
 
 
-def test_rc_noise_file_integrates_resistor_noise():
-    data = read_wrdata(CASES / "rc_lowpass_noise.txt")
+def test_rc_noise_file_integrates_resistor_noise(rc_run):
+    data = read_wrdata(rc_run / "rc_lowpass_noise.txt")
     assert list(data) == ["frequency", "onoise_spectrum"]
     assert not np.iscomplexobj(data["onoise_spectrum"])
     spread = math.atan(1e6 / RC_CUTOFF) - math.atan(1e4 / RC_CUTOFF)
@@ -83,8 +95,8 @@ def test_rc_noise_file_integrates_resistor_noise():
     assert measured == pytest.approx(expected, rel=2e-3)
 
 
-def test_rc_tran_file_step_crossing():
-    data = read_wrdata(CASES / "rc_lowpass_tran.txt")
+def test_rc_tran_file_step_crossing(rc_run):
+    data = read_wrdata(rc_run / "rc_lowpass_tran.txt")
     assert list(data) == ["time", "v(out)", "v(in)"]
 
     # 1 ns ramp starting at 10 ns, then a settled exponential

@@ -1,6 +1,6 @@
 RC low-pass reference for the wrdata reader tests
-* Generates rc_lowpass_ac.txt, rc_lowpass_noise.txt and rc_lowpass_tran.txt
-* in the working folder. Run from tests/cases with: ngspice -b rc_lowpass.sp
+* Generates rc_lowpass_ac.txt, rc_lowpass_noise.txt and rc_lowpass_tran.txt in the
+* working folder; tests/test_measure.py runs it in a temporary folder.
 
 * SOURCE
 V1 in 0 dc 0 ac 1 pulse(0 1 10n 1n 1n 2u 4u)
