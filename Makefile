@@ -15,7 +15,8 @@ calibration: cosim
 	signoff sim $(CONFIG) calibration --corner tt --out build/calibration_tt
 
 # TESTS
-test: all unit logic-smoke signoff
+# signoff run repeats the calibration at tt, so the tests need only what it builds on.
+test: cosim dac-netlist unit logic-smoke signoff
 
 unit:
 	python3 -m pytest -p no:cacheprovider -q tests

@@ -112,9 +112,10 @@ echo "code = $code"
 """
 
 
-def trimmed_deck(env, title, analysis):
-    """The whole filter with its code found by a successive-approximation search on the replica
-    (the same phases as the logic, one bit a transient), then `analysis` at that code."""
+def trimmed_deck(env, title, source, analysis):
+    """The whole filter, fed at `in` by the SPICE source line `source` (named vin_source) through
+    1 kOhm, with its code found by a successive-approximation search on the replica (the same
+    phases as the logic, one bit a transient), then `analysis` at that code."""
     return f"""{title}
 {includes(env)}
 .param code=16
@@ -133,6 +134,10 @@ vautozero autozero 0 pwl(0 {{vdd}} 750n {{vdd}} 751n 0)
 vreset reset 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0 3.4u 0 3.401u {{vdd}})
 vintegrate integrate 0 pwl(0 0 1u 0 1.001u {{vdd}} 3u {{vdd}} 3.001u 0)
 vstrobe strobe 0 pwl(0 0 3u 0 3.001u {{vdd}} 3.25u {{vdd}} 3.251u 0)
+
+* INPUT
+{source}
+rin in_s in 1k
 
 * DUT
 xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset integrate strobe

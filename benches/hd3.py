@@ -12,17 +12,14 @@ STOP = (PERIODS + 2) / FREQUENCY
 
 ANALYSIS = f"""save v(out)
 option reltol=1e-5
-alter vin_source sin(0 1 1)
 tran 2n {STOP} 0 2n
 wrdata output.txt v(out)"""
 
 
 def main():
     env = fb.environment()
-    deck = fb.trimmed_deck(env, "third harmonic at the trimmed code", ANALYSIS)
-    source = f"vin_source in_s 0 dc {{vdd/2}} sin({{vdd/2}} 0.03 {FREQUENCY:g})\nrin in_s in 1k\n"
-    deck = deck.replace("xfilter in out", source + "xfilter in out", 1)
-    deck = deck.replace("alter vin_source sin(0 1 1)\n", "")
+    source = f"vin_source in_s 0 dc {{vdd/2}} sin({{vdd/2}} 0.03 {FREQUENCY:g})"
+    deck = fb.trimmed_deck(env, "third harmonic at the trimmed code", source, ANALYSIS)
     log = fb.run(deck, "hd3", env)
     data = measure.read_wrdata(env["dir"] / "output.txt")
     hd3 = measure.hd3_dbc(data["time"], data["v(out)"], FREQUENCY, PERIODS)

@@ -13,7 +13,7 @@ cut-off error from mismatch, replica ramp with comparator and biquad at a fixed 
 .include circuit/replica.spice
 .include circuit/core.spice
 .include circuit/filter.spice
-.param code=10 offset=0
+.param offset=0
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

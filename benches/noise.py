@@ -15,8 +15,8 @@ wrdata density.txt density"""
 
 def main():
     env = fb.environment()
-    deck = fb.trimmed_deck(env, "output noise at the trimmed code", ANALYSIS)
-    deck = deck.replace("xfilter in out", "vin_source in_s 0 dc {vdd/2} ac 1\nrin in_s in 1k\nxfilter in out", 1)
+    source = "vin_source in_s 0 dc {vdd/2} ac 1"
+    deck = fb.trimmed_deck(env, "output noise at the trimmed code", source, ANALYSIS)
     log = fb.run(deck, "noise", env)
     data = measure.read_wrdata(env["dir"] / "density.txt")
     rms = measure.integrated_noise_rms(data["frequency"], data["density"], 10e3, 1e6)
