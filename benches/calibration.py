@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Calibration from rst_n release to done, then the filter's response at the code found."""
 
+import math
 import sys
 
 import filterbench as fb
@@ -8,6 +9,19 @@ import measure
 
 AVERAGE = 2e-6  # supply current is averaged over this long after done
 STOP = 21e-6
+CLOCK_DELAY = 125e-9  # first rising clock edge
+BITS = 5
+SYNC_CLOCKS = 2
+BIT_CLOCKS = 13
+STROBE_PHASE = 12
+
+
+def strobe_edges():
+    """Clock edges that raise strobe: the search starts one edge after the synchroniser's two,
+    and each bit strobes in its last phase. The deck checks every strobe against them."""
+    first = CLOCK_DELAY + math.ceil((fb.RELEASE - CLOCK_DELAY) / fb.CLOCK_PERIOD) * fb.CLOCK_PERIOD
+    start = first + SYNC_CLOCKS * fb.CLOCK_PERIOD
+    return [start + (STROBE_PHASE + bit * BIT_CLOCKS) * fb.CLOCK_PERIOD for bit in range(BITS)]
 
 
 def transient_deck(env):
@@ -19,11 +33,11 @@ def transient_deck(env):
 vin_source in_s 0 {{vdd/2}}
 rin in_s in 1k
 vdig vdig 0 {{vdd}}
-vclk clk_s 0 pulse(0 {{vdd}} 125n 1n 1n 124n {fb.CLOCK_PERIOD})
+vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY} 1n 1n 124n {fb.CLOCK_PERIOD})
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 {fb.RELEASE} 0 {fb.RELEASE + 1e-9} {{vdd}})
 rrst rst_s rst_n 1k
-
+{fb.fine_steps(strobe_edges())}
 * DUT
 xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset integrate strobe
 + decision vdd 0 filter
@@ -31,11 +45,11 @@ xlogic clk rst_n decision code0 code1 code2 code3 code4 autozero reset integrate
 + vdig 0 calibration_logic
 
 * CONTROL
-.save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
+.save v(done) v(strobe) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
 .control
 set num_threads=1
 tran 2n {STOP}
-meas tran done_at when v(done)={env["vdd"] / 2} rise=1
+{strobe_checks(env["vdd"])}meas tran done_at when v(done)={env["vdd"] / 2} rise=1
 let done_us = (done_at - {fb.RELEASE}) * 1e6
 echo "done_us = $&done_us"
 let average_from = done_at
@@ -51,6 +65,23 @@ meas tran bit4 find v(code4) at={STOP - 10e-9}
 .endc
 .end
 """
+
+
+def strobe_checks(vdd):
+    lines = []
+    for bit, edge in enumerate(strobe_edges(), start=1):
+        lines.append(f"meas tran strobe{bit} when v(strobe)={vdd / 2} rise={bit}")
+        lines.append(f"let strobe_late{bit} = (strobe{bit} - {edge:.6e}) * 1e9")
+        lines.append(f'echo "strobe_late{bit}_ns = $&strobe_late{bit}"')
+    return "\n".join(lines) + "\n"
+
+
+def check_strobes(log):
+    """Every strobe must rise inside its fine-step window, or the decision rests on the solver."""
+    for bit in range(1, BITS + 1):
+        late = fb.value(log, f"strobe_late{bit}_ns")
+        if not 0 <= late <= fb.FINE_SPAN * 1e9 / 4:
+            raise fb.BenchError(f"strobe {bit} rose {late:.3g} ns after its clock edge, outside its fine steps")
 
 
 def ac_deck(env, code):
@@ -95,6 +126,7 @@ def bits(log, vdd):
 def main():
     env = fb.environment()
     log = fb.run(transient_deck(env), "transient", env)
+    check_strobes(log)
     done_us = fb.value(log, "done_us")
     supply_ma = fb.value(log, "supply_ma")
     code = bits(log, env["vdd"])

@@ -12,6 +12,11 @@ RELEASE = 1.0e-6  # rst_n rises between clock edges
 STEP_MV = 25.0
 THRESHOLD_MV = 314.0
 
+# A StrongARM fed a few millivolts can latch the wrong way when the solver steps past its
+# regeneration, so every deck that decides holds the step to FINE_STEP for FINE_SPAN after a strobe.
+FINE_STEP = 0.1e-9
+FINE_SPAN = 20e-9
+
 
 class BenchError(RuntimeError):
     """A simulation or its environment failed."""
@@ -32,13 +37,42 @@ def environment():
     return env
 
 
+# Each schematic file and the cells it instantiates.
+HIERARCHY = {
+    "filter": ("core", "dac", "comparator"),
+    "core": ("biquad", "replica"),
+    "biquad": ("ota",),
+    "replica": ("ota",),
+    "ota": (),
+    "dac": (),
+    "comparator": (),
+}
+
+
+def schematic_files(netlist_text):
+    """Schematic files the filter needs beyond the cells that the netlist defines; a cell that
+    the netlist defines (drawn and extracted, or a listed schematic) brings its children."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    files = []
+
+    def need(cell):
+        if cell in defined or cell in files:
+            return
+        files.append(cell)
+        for child in HIERARCHY[cell]:
+            need(child)
+
+    need("filter")
+    return [ROOT / "circuit" / f"{cell}.spice" for cell in reversed(files)]
+
+
 def includes(env, logic=False):
     lines = [
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
     ]
-    for cell in ("biquad", "replica", "core", "filter"):
-        lines.append(f".include {ROOT}/circuit/{cell}.spice")
+    netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+    lines += [f".include {path}" for path in schematic_files(netlist)]
     if logic:
         lines.append(f".include {ROOT}/rtl/cosim/calibration_logic.spice")
     return "\n".join(lines)
@@ -52,12 +86,32 @@ vcm_source vcm_s 0 {{vdd/2}}
 rcm vcm_s vcm 1k
 vstep_source vstep_s 0 {{vdd/2 + {STEP_MV / 1000}}}
 rstep vstep_s vstep 1k
-vthr_source vthr_s 0 {{vdd/2 + {THRESHOLD_MV / 1000}}}
+.param threshold_offset=0
+vthr_source vthr_s 0 {{vdd/2 + {THRESHOLD_MV / 1000} + threshold_offset}}
 rthr vthr_s vthr 1k
 iref vdd iref 10u
 riref vdd iref 10meg
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF next stage
 """
+
+
+def fine_steps(starts, span=FINE_SPAN, step=FINE_STEP):
+    """A source on a node of its own with a corner every `step` for `span` after each start.
+
+    ngspice stops at every corner of a PWL source, so no step there is longer than `step`.
+    """
+    count = round(span / step)
+    if count < 1 or not starts:
+        raise BenchError("fine steps need a span longer than the step and at least one start")
+    starts = sorted(starts)
+    if starts[0] <= step or any(later - earlier <= span + step for earlier, later in zip(starts, starts[1:])):
+        raise BenchError(f"fine-step windows start too early or overlap: {starts}")
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start + index * step:.6e} {index % 2}" for index in range(count + 1)]
+        points.append(f"{start + (count + 1) * step:.6e} 0")
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "vfine fine 0 pwl(" + "\n+ ".join(lines) + ")\nrfine fine 0 1meg\n"
 
 
 def code_sources(code):
@@ -92,17 +146,20 @@ def value(log, name):
         raise BenchError(f"{name}: not a number: {matches[0]}") from error
 
 
+STROBE = 3.0e-6  # strobe edge of the phases in phases_deck; the logic samples at DECIDED
+DECIDED = 3.24e-6
+
 # One bit a transient, as the logic does it: a trial bit stays set unless the comparator finds
-# the ramp above vthr at the end of the phases of trimmed_deck.
-TRIM_SEARCH = """set code = 0
+# the ramp above vthr at the end of the phases of phases_deck.
+TRIM_SEARCH = f"""set code = 0
 foreach weight 16 8 4 2 1
   let trial = $code + $weight
   alterparam code = $&trial
   reset
   save v(decision) v(vdd)
-  tran 2n 3.45u
-  meas tran decided find v(decision) at=3.4u
-  meas tran supply find v(vdd) at=3.4u
+  tran 2n {DECIDED + 20e-9:.4g}
+  meas tran decided find v(decision) at={DECIDED:.4g}
+  meas tran supply find v(vdd) at={DECIDED:.4g}
   if decided < supply/2
     set code = $&trial
   end
@@ -112,13 +169,13 @@ echo "code = $code"
 """
 
 
-def trimmed_deck(env, title, source, analysis):
+def phases_deck(env, title, source, control, code=16):
     """The whole filter, fed at `in` by the SPICE source line `source` (named vin_source) through
-    1 kOhm, with its code found by a successive-approximation search on the replica (the same
-    phases as the logic, one bit a transient), then `analysis` at that code."""
+    1 kOhm, at the parameter `code`, with one bit's phases of the logic; `control` is the body
+    of the control block."""
     return f"""{title}
 {includes(env)}
-.param code=16
+.param code={code}
 .param b0={{code - 2*floor(code/2)}} b1={{floor(code/2) - 2*floor(code/4)}}
 .param b2={{floor(code/4) - 2*floor(code/8)}} b3={{floor(code/8) - 2*floor(code/16)}}
 .param b4={{floor(code/16)}}
@@ -134,7 +191,7 @@ vautozero autozero 0 pwl(0 {{vdd}} 750n {{vdd}} 751n 0)
 vreset reset 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0 3.4u 0 3.401u {{vdd}})
 vintegrate integrate 0 pwl(0 0 1u 0 1.001u {{vdd}} 3u {{vdd}} 3.001u 0)
 vstrobe strobe 0 pwl(0 0 3u 0 3.001u {{vdd}} 3.25u {{vdd}} 3.251u 0)
-
+{fine_steps([STROBE])}
 * INPUT
 {source}
 rin in_s in 1k
@@ -148,9 +205,14 @@ xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{TRIM_SEARCH}alterparam code = $code
-reset
-{analysis}
+{control}
 .endc
 .end
 """
+
+
+def trimmed_deck(env, title, source, analysis):
+    """phases_deck with its code found by a successive-approximation search on the replica (one
+    bit a transient), then `analysis` at that code."""
+    control = f"{TRIM_SEARCH}alterparam code = $code\nreset\n{analysis}"
+    return phases_deck(env, title, source, control)

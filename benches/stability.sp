@@ -1,7 +1,11 @@
-stability of the biquad loop and of the damping cell
+stability of the biquad loop, the damping cell and the replica in auto-zero
 
 * INCLUDES
+* The loops are broken inside biquad_loop and replica_loop, which the flat extracted core does
+* not have, so this bench runs on the schematic OTAs.
+.include circuit/ota.spice
 .include circuit/biquad.spice
+.include circuit/replica.spice
 .param code=0
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
 .param b3={floor(code/8) - 2*floor(code/16)} b4={floor(code/16)}
@@ -36,27 +40,42 @@ cbreak_b test_b drive_b 1
 vdrive_b drive_b 0 dc 0 ac 1
 xload_b out_b 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* REPLICA AUTO-ZERO LOOP, BROKEN AT THE OTA'S INVERTING INPUT
+* Auto-zero and reset asserted, integrate low: the output drives Ch through xsa and Cr is off.
+vstep_c step_c 0 {vdd/2 + 0.025}
+xloop_c step_c vcm ramp_c vdd vdd 0 hold_c test_c nbias_replica ncas pcas vdd 0 replica_loop
+lbreak_c hold_c test_c 1e6
+cbreak_c test_c drive_c 1
+vdrive_c drive_c 0 dc 0 ac 1
+
 * CONTROL
 .control
 set num_threads=1
 ac dec 50 10k 1g
 let loop_a = -v(v1_a)/v(test_a)
 let loop_b = -v(out_b)/v(test_b)
+let loop_c = -v(hold_c)/v(test_c)
 let gain_a = abs(loop_a)
 let gain_b = abs(loop_b)
+let gain_c = abs(loop_c)
 * The damping loop's gain peaks at the biquad's resonance, where its phase steps by 180 deg
 * either way, so the margins use the wrapped phase.
 let phase_a = ph(loop_a)*180/pi
 let phase_b = ph(loop_b)*180/pi
+let phase_c = ph(loop_c)*180/pi
 meas ac unity_a when gain_a=1 fall=last
 meas ac unity_b when gain_b=1 fall=last
+meas ac unity_c when gain_c=1 fall=last
 meas ac angle_a find phase_a at=unity_a
 meas ac angle_b find phase_b at=unity_b
+meas ac angle_c find phase_c at=unity_c
 let margin_a = 180 - abs(angle_a)
 let margin_b = 180 - abs(angle_b)
-let worst = min(margin_a, margin_b)
+let margin_c = 180 - abs(angle_c)
+let worst = min(min(margin_a, margin_b), margin_c)
 echo "biquad_margin_deg = $&margin_a"
 echo "damping_margin_deg = $&margin_b"
+echo "autozero_margin_deg = $&margin_c"
 echo "phase_margin_deg = $&worst"
 .endc
 .end

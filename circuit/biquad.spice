@@ -54,9 +54,7 @@ xc2_6 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_7 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_8 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_9 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-
-* WIRE LOAD ESTIMATES
-cw_v1 v1 vss 20f    $ estimate
-cw_out out vss 20f  $ estimate
+xc2_10 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2_11 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 .ends biquad_loop

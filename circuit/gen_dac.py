@@ -8,6 +8,8 @@ UNIT_P = "sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 TAIL_N = "sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58"
 REF_N = "sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 SWITCH_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+PCAS_P = "sky130_fd_pr__pfet_01v8 w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58"
+NCAS_N = "sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 FIXED_UNITS = 12
 REFERENCE_UNITS = 23
 
@@ -65,9 +67,9 @@ def main():
         "* Both track the DAC current, so the output devices keep their VDS margin over the code range.",
         f"xmpc0 pcas nbias vss vss {TAIL_N}  $ two tail units: half the tail current",
         f"xmpc1 pcas nbias vss vss {TAIL_N}",
-        "xmpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 3/8 of the OTA mirror W/L: about 0.1 V of VDS margin on the mirror",
-        "xmnc ncas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of xmpcd",
-        "xmncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ an eighth of the OTA mirror's W/L",
+        f"xmpcd pcas pcas vdd vdd {PCAS_P}  $ sets the VDS margin of xm6, 55 to 120 mV over corners and codes",
+        f"xmnc ncas pcas vdd vdd {PCAS_P}  $ copy of xmpcd",
+        f"xmncd ncas ncas vss vss {NCAS_N}  $ half the W/L of the OTA's xm8: 58 to 135 mV of VDS margin on it",
         "",
         "* WIRE LOAD ESTIMATES",
         "cw_nbias nbias vss 50f  $ estimate, line to five OTAs",

@@ -1,4 +1,10 @@
 .subckt replica step vcm ramp autozero reset integrate nbias ncas pcas vdd vss
+xloop step vcm ramp autozero reset integrate hold hold nbias ncas pcas vdd vss replica_loop
+.ends replica
+
+* The auto-zero loop closes at the OTA's inverting input outside this level, so a stability
+* bench can break it.
+.subckt replica_loop step vcm ramp autozero reset integrate hold ota_inn nbias ncas pcas vdd vss
 
 * PHASE INVERTERS
 xia autozero_n autozero vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -15,14 +21,25 @@ xsv drive integrate_n vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xss drive integrate step step sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xsv
 
 * INTEGRATOR
-xota drive hold out nbias ncas pcas vdd vss ota
+xota drive ota_inn out nbias ncas pcas vdd vss ota
 
 * AUTO-ZERO
-* Cr stays off this loop, so it settles with tau = Ch/gm, about 20 ns.
-xsa hold autozero out out sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ small: its charge lands on Ch
-xsd hold autozero_n hold out sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy takes back the charge of xsa
-xch0 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ Ch, two tiles: 1.2 pF keeps the injection residue under 0.1 mV
-xch1 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* Both bodies sit on hold, the lowest node once the ramp rises, so no junction on hold is
+* forward-biased while integrating. Cr stays off this loop, so it settles with tau = Ch/gm.
+xsa hold autozero out hold sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ small: its charge lands on Ch
+xsd hold autozero_n hold hold sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ sized in simulation to cancel xsa's charge on hold
+
+* CH, 8 TILES
+* 4.7 pF holds the step's coupling through xm2's Cgs to about 0.5 mV and lowers the auto-zero
+* loop's crossing for 75 deg of margin.
+xch_0 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ Ch
+xch_1 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xch_2 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xch_3 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xch_4 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xch_5 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xch_6 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xch_7 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * RAMP CAPACITOR
 * The ramp ends 0.3 V above vcm, where an nfet alone is off at ss_cold, so the join is a
@@ -30,7 +47,7 @@ xch1 hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xsj ramp reset_n out out sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ joins Cr to the output
 xsk ramp reset out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ carries the top of the ramp
 xsr ramp reset vcm vcm sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ clears Cr within the reset phase at ss_cold
-xcr_0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ Cr = C = sqrt(C1*C2), 17 tiles
+xcr_0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ Cr, 17 tiles: with the extracted wiring the search lands near code 11 at tt
 xcr_1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcr_2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcr_3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -48,9 +65,4 @@ xcr_14 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcr_15 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcr_16 ramp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
-* WIRE LOAD ESTIMATES
-cw_out out vss 10f    $ estimate
-cw_hold hold vss 5f   $ estimate
-cw_ramp ramp vss 20f  $ estimate, includes the comparator's route
-
-.ends replica
+.ends replica_loop

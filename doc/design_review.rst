@@ -87,3 +87,60 @@ Both cases held for the plan as written.
   every code. The DAC now has a second output, nbias_replica, carrying I_u·(11.5 + code) from
   an array of its own with a half unit made of two units in series. The filter and the core
   route it to the replica's tail only.
+
+Findings of the review of the first cut
+---------------------------------------
+
+A reviewer read the first cut, its benches and a clean CI run, and ran short decks built from
+those benches. Each finding below was shown by such a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - With ``tran 2n`` the StrongARM, fed 4.4 mV at ff_cold and code 4, latched the wrong way;
+       with a 0.1 ns step it latched the right way.
+     - serious
+     - Every bench that decides holds the step to 0.1 ns for 20 ns after each strobe, by
+       breakpoints of a source on a node of its own. The calibration bench checks that every
+       strobe of the logic rises inside its window.
+     - ``make comparator-step`` (±1 mV at 2 ns and 0.05 ns, four corners); the calibration rows
+       at every corner
+   * - 12
+     - The hold node moved 1.4 to 3.2 mV during integration, through xm2's Cgs and through the
+       auto-zero switch and dummy, whose bodies sat on the ramp.
+     - serious
+     - Bodies of the switch and dummy on hold, the dummy 0.7 µm wide, Ch 8 tiles, Cr 18 tiles
+       to keep the swing. In the layout hold is shielded from the ramp.
+     - ``make replica-hold`` at every corner and crossing; cutoff at every corner
+   * - 13
+     - The mismatch estimate kept the replica's half unit, so it was centred about 1.6 % high.
+     - minor
+     - The estimate now takes the geometric mean of the sample's cut-offs at the code and the
+       code below, which is half a code lower.
+     - cutoff_mismatch; ``make mismatch-loop`` on the same seeds
+   * - 14
+     - The kickback recovered on vthr through 1 kΩ but not on the ramp, which biased decisions
+       toward "ramp below vthr" by 1 to 3 mV.
+     - minor
+     - vthr is sampled onto Cv while reset is high, so during the strobe both inputs sit on
+       equal capacitors with no resistive path.
+     - ``make comparator-offset`` against ``make comparator-offset-direct``
+   * - 15
+     - The replica in auto-zero had 49.3° of phase margin at ff_cold, code 31.
+     - serious
+     - The loop is in the stability bench. The larger Ch lowers its crossing.
+     - stability at codes 0 and 31 on every corner
+   * - 16
+     - With the systematic error, quantisation and mismatch the corner distributions reached
+       about −9 % at ss_hot. The specification judges mismatch at tt only, so no row failed.
+     - minor
+     - The spread is recorded in the design notes, and the systematic terms of findings 11, 12
+       and 14 are removed before drawing.
+     - ``make crossings``; ``make mismatch-300``; ``make mismatch-loop``

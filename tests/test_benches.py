@@ -3,10 +3,14 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import calibration
 import filterbench as fb
+import measure
+import mismatch
+import mismatch_loop
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -53,6 +57,22 @@ def test_environment_refuses_missing_netlist(monkeypatch, tmp_path):
         fb.environment()
 
 
+# SCHEMATICS AROUND THE NETLIST
+
+def names(paths):
+    return sorted(path.stem for path in paths)
+
+
+def test_schematic_files_add_what_the_netlist_lacks():
+    leaves = ".subckt ota a b\n.ends\n.SUBCKT dac c\n.ends\n.subckt comparator d\n.ends\n"
+    assert names(fb.schematic_files(leaves)) == ["biquad", "core", "filter", "replica"]
+    drawn = ".subckt core a b\n.ends\n.subckt dac c\n.ends\n.subckt comparator d\n.ends\n"
+    assert names(fb.schematic_files(drawn)) == ["filter"]
+    core_alone = "* extracted\n.subckt core a b\n.ends\n"
+    assert names(fb.schematic_files(core_alone)) == ["comparator", "dac", "filter"]
+    assert len(fb.schematic_files("")) == 7
+
+
 # CODE FROM THE LOGIC'S OUTPUT LEVELS
 
 def levels(*volts):
@@ -76,6 +96,55 @@ def test_code_sources_refuse_out_of_range():
     with pytest.raises(fb.BenchError):
         fb.code_sources(32)
     assert "vcode4 code4 0 {1*vdd}" in fb.code_sources(16)
+
+
+# FINE STEPS AT THE STROBE
+
+def test_fine_steps_hold_the_step_inside_each_window(tmp_path):
+    deck = f"""fine steps
+vslow slow 0 pwl(0 0 10u 1)
+rslow slow 0 1k
+{fb.fine_steps([2e-6, 5e-6])}.control
+set wr_singlescale
+tran 2n 6u
+wrdata steps.txt v(slow)
+.endc
+.end
+"""
+    run_deck(tmp_path, deck)
+    time = np.loadtxt(tmp_path / "steps.txt")[:, 0]
+    steps = np.diff(time)
+    for start in (2e-6, 5e-6):
+        inside = (time[:-1] >= start) & (time[1:] <= start + fb.FINE_SPAN)
+        assert inside.sum() >= fb.FINE_SPAN / fb.FINE_STEP
+        assert steps[inside].max() <= fb.FINE_STEP * 1.001
+    assert steps[(time[:-1] > 3e-6) & (time[1:] < 4.9e-6)].min() > 10 * fb.FINE_STEP
+
+
+def test_fine_steps_refuse_overlapping_or_missing_windows():
+    with pytest.raises(fb.BenchError):
+        fb.fine_steps([3e-6, 3e-6 + fb.FINE_SPAN / 2])
+    with pytest.raises(fb.BenchError):
+        fb.fine_steps([])
+    with pytest.raises(fb.BenchError):
+        fb.fine_steps([0.0])
+
+
+def test_strobe_edges_follow_the_logic_schedule():
+    # release at 1 us, clock edges at 125 ns + k * 250 ns: the search starts at 1.625 us
+    expected = [4.625e-6 + bit * 3.25e-6 for bit in range(5)]
+    assert np.allclose(calibration.strobe_edges(), expected, rtol=0, atol=1e-12)
+
+
+def strobe_log(*lates):
+    return "".join(f"strobe_late{bit}_ns = {late}\n" for bit, late in enumerate(lates, start=1))
+
+
+def test_check_strobes_refuses_a_late_early_or_missing_strobe():
+    calibration.check_strobes(strobe_log(3.1, 3.1, 3.1, 3.1, 3.1))
+    for lates in ((3.1, 3.1, 3.1, 3.1, 9), (-1, 3.1, 3.1, 3.1, 3.1), (3.1, 3.1, 3.1, 3.1)):
+        with pytest.raises(fb.BenchError):
+            calibration.check_strobes(strobe_log(*lates))
 
 
 # TRIM SEARCH
@@ -102,45 +171,74 @@ def test_trim_search_finds_the_target(tmp_path, target):
 # MISMATCH ESTIMATE
 
 def mismatch_stand_in(offset_mv):
-    # The control block of the mismatch deck around a stand-in: a 1 MHz RC for the filter, a ramp
-    # from 0.9 V to 1.2 V over the integration window, and a comparator with a known offset.
-    deck = (ROOT / "benches/mismatch.sp").read_text()
-    control = deck[deck.index("* CONTROL"):]
+    # The control block of the mismatch bench around a stand-in: an RC whose cut-off is
+    # code/10 MHz for the filter, a ramp from 0.9 V to 1.2 V over the integration window, and a
+    # comparator with a known offset.
     return f"""mismatch stand-in
-.param vdd=1.8 offset=0
+.param vdd=1.8 code=10 threshold_offset=0
 vdd vdd 0 {{vdd}}
-vthr vthr 0 {{vdd/2 + 0.314 + offset}}
+vthr vthr 0 {{vdd/2 + 0.314 + threshold_offset}}
 vin_source in 0 dc 0 ac 1
-r1 in out 1k
+r1 in out {{1k*10/code}}
 c1 out 0 159.155p
 xfilter vthr vdd decision stand_in
 .subckt stand_in vthr vdd decision
 vramp ramp 0 pwl(0 0.9 1u 0.9 3u 1.2)
 bdecision decision 0 v = v(ramp) > v(vthr) + {offset_mv / 1000} ? v(vdd) : 0
 .ends
-{control}"""
+.control
+set wr_singlescale
+set wr_vecnames
+{mismatch.control(10)}.endc
+.end
+"""
 
 
 @pytest.mark.parametrize("offset_mv", [5.0, -5.0])
-def test_mismatch_estimate_has_the_known_answer(tmp_path, offset_mv):
+def test_mismatch_control_finds_the_trip_point(tmp_path, offset_mv):
     log = run_deck(tmp_path, mismatch_stand_in(offset_mv))
 
-    # The search is at balance where vthr = 1.2 V - offset, so the swing of 0.3 V must move by
-    # 14 mV + offset and the cut-off in proportion.
-    expected = ((1 + (0.014 + offset_mv / 1000) / 0.3) - 1) * 100
-    assert math.isclose(fb.value(log, "cutoff_error_pct"), expected, abs_tol=0.15)
+    # The comparator trips where 1.2 V = 1.214 V + threshold offset + its own offset.
+    assert math.isclose(fb.value(log, "trip_mv"), -14 - offset_mv, abs_tol=0.6)
     assert math.isclose(fb.value(log, "swing_mv"), 300, abs_tol=0.5)
+    for name, cutoff in (("fixed", 1e6), ("lower", 0.9e6)):
+        data = measure.read_wrdata(tmp_path / f"response_{name}.txt")
+        assert math.isclose(measure.cutoff_hz(data["frequency"], data["response"]), cutoff, rel_tol=2e-3)
+
+
+def test_calibrated_cutoff_has_the_known_answer():
+    # A swing of 300 mV that trips 15 mV low must grow to 315 mV, 5 % more gm, and the half
+    # code between 0.9 and 1 MHz takes sqrt(0.9) of the cut-off.
+    assert math.isclose(mismatch.calibrated_cutoff_hz(1e6, 0.9e6, -15, 300), 1.05e6 * math.sqrt(0.9), rel_tol=1e-9)
+    assert math.isclose(mismatch.calibrated_cutoff_hz(1e6, 0.9e6, 15, 300), 0.95e6 * math.sqrt(0.9), rel_tol=1e-9)
+    assert math.isclose(mismatch.calibrated_cutoff_hz(2e6, 1.8e6, 0, 300), 2e6 * math.sqrt(0.9), rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (1e6, 1.1e6, 0, 300),  # the code below is faster
+    (1e6, 0.9e6, 300, 300),  # trips past the whole swing
+    (1e6, 0.9e6, 0, -300),
+    (float("nan"), 0.9e6, 0, 300),
+    (1e6, 0.9e6, "12", 300),
+])
+def test_calibrated_cutoff_refuses_garbled_inputs(arguments):
+    with pytest.raises(measure.MeasureError):
+        mismatch.calibrated_cutoff_hz(*arguments)
+
+
+def test_mismatch_control_needs_a_code_below():
+    with pytest.raises(fb.BenchError):
+        mismatch.control(0)
 
 
 # STABILITY MARGINS
 
-def loop_stand_in(pole_a, pole_b):
+def loop_stand_in(pole_a, pole_b, pole_c):
     # Each loop is an integrator crossing at 1 MHz times one pole, as the deck's probes see it.
     deck = (ROOT / "benches/stability.sp").read_text()
     control = deck[deck.index("* CONTROL"):]
     loops = []
-    for name, pole in (("a", pole_a), ("b", pole_b)):
-        node = "v1_a" if name == "a" else "out_b"
+    for name, pole, node in (("a", pole_a, "v1_a"), ("b", pole_b, "out_b"), ("c", pole_c, "hold_c")):
         loops.append(f"""vdrive_{name} test_{name} 0 dc 0 ac 1
 g{name} int_{name} 0 test_{name} 0 {2 * math.pi * 1e6 * 1e-9}
 c{name} int_{name} 0 1n
@@ -163,9 +261,57 @@ def integrator_pole_margin(pole):
     return 90 - math.degrees(math.atan(low / pole))
 
 
-@pytest.mark.parametrize("poles", [(1e6, 3e6), (3e6, 1e6)])
+@pytest.mark.parametrize("poles", [(1e6, 3e6, 2e6), (3e6, 1e6, 2e6), (3e6, 2e6, 1e6)])
 def test_stability_margin_is_the_worse_loop(tmp_path, poles):
     log = run_deck(tmp_path, loop_stand_in(*poles))
     assert math.isclose(fb.value(log, "biquad_margin_deg"), integrator_pole_margin(poles[0]), abs_tol=0.5)
     assert math.isclose(fb.value(log, "damping_margin_deg"), integrator_pole_margin(poles[1]), abs_tol=0.5)
+    assert math.isclose(fb.value(log, "autozero_margin_deg"), integrator_pole_margin(poles[2]), abs_tol=0.5)
     assert math.isclose(fb.value(log, "phase_margin_deg"), integrator_pole_margin(1e6), abs_tol=0.5)
+
+
+# REPLICA HOLD NODE
+
+def hold_stand_in(peak, final, instance="xrep"):
+    # hold falls 0.2 mV as auto-zero ends, then moves to peak and settles at final while the
+    # ramp rises 314 mV.
+    deck = (ROOT / "benches/blocks/replica_hold.sp").read_text()
+    control = deck[deck.index("* CONTROL"):]
+    return f"""hold stand-in
+.subckt stand_in ramp
+vhold hold 0 pwl(0 0.9 0.74u 0.9 0.76u 0.8998 1u 0.8998 2u {peak} 3u {final} 3.05u {final})
+rhold hold 0 1k
+.ends
+{instance} ramp stand_in
+vramp ramp 0 pwl(0 0.9 1u 0.9 3u 1.214 3.05u 1.214)
+""" + control
+
+
+@pytest.mark.parametrize("peak, final, largest, end", [(0.9008, 0.9003, 1.0, 0.5), (0.899, 0.8995, 0.8, -0.3)])
+def test_hold_drift_is_the_largest_movement_after_auto_zero(tmp_path, peak, final, largest, end):
+    log = run_deck(tmp_path, hold_stand_in(peak, final))
+    assert math.isclose(fb.value(log, "hold_injection_mv"), -0.2, abs_tol=0.01)
+    assert math.isclose(fb.value(log, "hold_drift_max_mv"), largest, abs_tol=0.01)
+    assert math.isclose(fb.value(log, "hold_drift_end_mv"), end, abs_tol=0.01)
+    assert math.isclose(fb.value(log, "swing_mv"), 314, abs_tol=0.1)
+
+
+def test_hold_drift_needs_the_hold_node(tmp_path):
+    log = run_deck(tmp_path, hold_stand_in(0.9008, 0.9003, instance="xother"))
+    assert "failed!" in log
+    with pytest.raises(fb.BenchError):
+        fb.value(log, "hold_drift_max_mv")
+
+
+# LOOP AGAINST ESTIMATE
+
+def test_summary_gives_mean_sigma_and_the_furthest_value():
+    assert np.allclose(mismatch_loop.summary([1.0, -3.0]), (-1.0, 2 * math.sqrt(2), -3.0))
+    assert np.allclose(mismatch_loop.summary([-3.0, 1.0]), (-1.0, 2 * math.sqrt(2), -3.0))
+    assert np.allclose(mismatch_loop.summary([3.0, -1.0, 1.0]), (1.0, 2.0, 3.0))
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [float("nan"), 1.0], ["a", "b"]])
+def test_summary_refuses_short_or_garbled_input(values):
+    with pytest.raises(measure.MeasureError):
+        mismatch_loop.summary(values)

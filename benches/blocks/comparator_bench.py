@@ -2,15 +2,18 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 
 import numpy as np
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH_DIR))
+import run as runner  # noqa: E402
+
 OFFSET_DECK = BENCH_DIR / "comparator_offset.sp"
 DELAY_DECK = BENCH_DIR / "comparator_delay.sp"
+STEP_DECK = BENCH_DIR / "comparator_step.sp"
 
 SEEDS = range(1, 21)
 CHATTER_LIMIT_V = 0.5e-3
@@ -19,44 +22,15 @@ OFFSET_SIGMA_LIMIT_MV = 2.0
 DELAY_LIMIT_NS = 5.0
 DELAY_LIMIT_CORNER = "ss_cold"
 
-# name, process, vdd, temp
-DELAY_CORNERS = [
-    ("ss_cold", "ss", 1.7, -40),
-    ("ss_hot", "ss", 1.7, 85),
-    ("tt", "tt", 1.8, 27),
-    ("ff_cold", "ff", 1.9, -40),
-]
+DELAY_CORNERS = ["ss_cold", "ss_hot", "tt", "ff_cold"]
+STEP_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+STEP_OVERDRIVES_MV = [1.0, -1.0]
+STEP_DIFFERENCE_TOLERANCE_MV = 0.2
+STEP_SPLIT_MIN = 0.8  # outl and outr apart, in vdd, late in the strobe
 
 
 class BenchError(Exception):
     pass
-
-
-# DECK VARIANTS
-
-def variant(text, deck_dir, process=None, vdd=None, temp=None, seed=None):
-    """Return the deck text with corner lines replaced and includes made absolute."""
-    replacements = []
-    if process is not None:
-        replacements.append((r"^(\.lib[ \t]+\S+[ \t]+)\S+[ \t]*$", r"\g<1>" + process))
-    if vdd is not None:
-        replacements.append((r"^\.param[ \t]+vsupply[ \t]*=[ \t]*\S+[ \t]*$", f".param vsupply={vdd}"))
-    if temp is not None:
-        replacements.append((r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp}"))
-    if seed is not None:
-        replacements.append((r"^\.option[ \t]+seed[ \t]*=[ \t]*\S+[ \t]*$", f".option seed={seed}"))
-    for pattern, replacement in replacements:
-        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE | re.IGNORECASE)
-        if count != 1:
-            raise BenchError(f"deck has {count} lines matching {pattern!r}, expected exactly 1")
-
-    def absolute(match):
-        path = pathlib.Path(match.group(2))
-        if not path.is_absolute():
-            path = (deck_dir / path).resolve()
-        return match.group(1) + str(path)
-
-    return re.sub(r"^(\.include[ \t]+)(\S+)", absolute, text, flags=re.MULTILINE | re.IGNORECASE)
 
 
 # SIMULATION
@@ -78,33 +52,6 @@ def stop_time(text):
     if len(lines) != 1:
         raise BenchError(f"deck has {len(lines)} tran lines, expected exactly 1")
     return spice_number(lines[0][1])
-
-def run_deck(text, work_dir, name, data_file):
-    work_dir.mkdir(parents=True, exist_ok=True)
-    deck = work_dir / f"{name}.sp"
-    log = work_dir / f"{name}.log"
-    data = work_dir / data_file
-    deck.write_text(text)
-    if data.exists():
-        data.unlink()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work_dir,
-                                capture_output=True, text=True, timeout=1800)
-    except FileNotFoundError as error:
-        raise BenchError(f"ngspice not found: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{deck} timed out") from error
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        lowered = line.lower()
-        if re.match(r"\s*error", lowered) or "fatal" in lowered or "too small" in lowered:
-            raise BenchError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
-    if not data.exists():
-        raise BenchError(f"ngspice wrote no {data}, see {log}")
-    return data
-
 
 def read_wrdata(path, names):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
@@ -139,10 +86,24 @@ def read_wrdata(path, names):
     return {name: table[:, index] for name, index in columns.items()}
 
 
-def simulate(text, work_dir, name, data_file, names):
-    data = run_deck(text, work_dir, name, data_file)
-    wave = read_wrdata(data, names)
-    stop = stop_time(text)
+def vdd_of(corner):
+    if corner not in runner.CORNERS:
+        raise BenchError(f"unknown corner {corner}")
+    return runner.CORNERS[corner][1]
+
+
+def execute(deck, corner, folder, seed=None, settings=(), data=None):
+    try:
+        return runner.run(deck, corner, seed, settings, folder, data)
+    except runner.RunError as error:
+        raise BenchError(str(error)) from error
+
+
+def simulate(deck, corner, folder, names, seed=None, settings=()):
+    data = deck.stem + ".dat"
+    folder, _ = execute(deck, corner, folder, seed, settings, data)
+    wave = read_wrdata(folder / data, names)
+    stop = stop_time(deck.read_text())
     if wave["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{data} ends at {wave['time'][-1]:.4g} s before the stop time {stop:.4g} s")
     return wave
@@ -258,23 +219,64 @@ def offset_statistics(offsets):
     return float(np.mean(values)), sigma
 
 
+# STEP DECISIONS
+
+def figures(lines):
+    """name: value from the `TAG: name = number` lines that run.py returns."""
+    values = {}
+    for line in lines:
+        match = re.fullmatch(r"\S+: (\w+)\s*=\s*(\S+)", line.strip())
+        if not match:
+            raise BenchError(f"cannot read {line!r}")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise BenchError(f"{match.group(1)} is not a number: {match.group(2)}") from error
+    return values
+
+
+def step_case(values, overdrive_mv):
+    """Decisions at the coarse and the fine step; a disagreement or a wrong decision raises."""
+    decisions = {}
+    for step in ("coarse", "fine"):
+        for name in (f"decision_{step}", f"difference_{step}_mv", f"split_{step}"):
+            if name not in values:
+                raise BenchError(f"the deck printed no {name}")
+        if values[f"split_{step}"] < STEP_SPLIT_MIN:
+            raise BenchError(f"the latch did not regenerate at the {step} step")
+        difference = values[f"difference_{step}_mv"]
+        if abs(difference - overdrive_mv) > STEP_DIFFERENCE_TOLERANCE_MV:
+            raise BenchError(f"held inputs differ by {difference:.3f} mV at the {step} step, "
+                             f"not {overdrive_mv:+.1f} mV")
+        decision = values[f"decision_{step}"]
+        if decision not in (0.0, 1.0):
+            raise BenchError(f"decision at the {step} step is {decision}, not 0 or 1")
+        decisions[step] = int(decision)
+    expected = int(overdrive_mv > 0)
+    if decisions["coarse"] != decisions["fine"]:
+        raise BenchError(f"decision {decisions['coarse']} at 2 ns against {decisions['fine']} at 0.05 ns")
+    if decisions["fine"] != expected:
+        raise BenchError(f"decision {decisions['fine']} where {expected} is right")
+    return decisions["coarse"], decisions["fine"]
+
+
 # RUNS
 
 def report(name, value):
     print(f"{name} = {value:.4g}", flush=True)
 
 
-def offset_run(work_dir, process, seed, vdd=1.8):
-    text = variant(OFFSET_DECK.read_text(), BENCH_DIR, process=process, vdd=vdd, seed=seed)
-    wave = simulate(text, work_dir, f"offset_{process}_seed{seed}", "comparator_offset.dat",
-                    ["v(strobe)", "v(decision)", "v(inp)", "v(inn)"])
-    difference, decision = strobe_decisions(wave, vdd, after=RAMP_START_S)
+def offset_run(work_dir, corner, seed, held):
+    folder = work_dir / (f"{corner}_held{held}" + ("" if seed is None else f"_seed{seed}"))
+    wave = simulate(OFFSET_DECK, corner, folder, ["v(strobe)", "v(decision)", "v(inp)", "v(inn)"],
+                    seed=seed, settings=[f"held={held}"])
+    difference, decision = strobe_decisions(wave, vdd_of(corner), after=RAMP_START_S)
     up, down = flip_points(difference, decision)
     return up * 1e3, down * 1e3
 
 
-def offset_bench(work_dir):
-    up, down = offset_run(work_dir, "tt", 1)
+def offset_bench(work_dir, held):
+    up, down = offset_run(work_dir, "tt", None, held)
     report("tt.flip_up_mv", up)
     report("tt.flip_down_mv", down)
     report("tt.offset_mv", 0.5 * (up + down))
@@ -282,7 +284,7 @@ def offset_bench(work_dir):
 
     offsets = []
     for seed in SEEDS:
-        up, down = offset_run(work_dir, "tt_mm", seed)
+        up, down = offset_run(work_dir, "tt", seed, held)
         offset = 0.5 * (up + down)
         offsets.append(offset)
         report(f"tt_mm.seed{seed}.offset_mv", offset)
@@ -296,19 +298,37 @@ def offset_bench(work_dir):
         raise BenchError(f"offset sigma {sigma:.3f} mV exceeds {OFFSET_SIGMA_LIMIT_MV} mV")
 
 
-def delay_bench(work_dir):
+def delay_bench(work_dir, corners=DELAY_CORNERS):
     worst = {}
-    for name, process, vdd, temp in DELAY_CORNERS:
-        text = variant(DELAY_DECK.read_text(), BENCH_DIR, process=process, vdd=vdd, temp=temp)
-        wave = simulate(text, work_dir, f"delay_{name}", "comparator_delay.dat",
+    for corner in corners:
+        wave = simulate(DELAY_DECK, corner, work_dir / corner,
                         ["v(strobe)", "v(clk)", "v(decision)", "v(inp)", "v(inn)"])
-        rise, fall = edge_delays(wave, vdd)
-        worst[name] = max(rise, fall) * 1e9
-        report(f"{name}.delay_rise_ns", rise * 1e9)
-        report(f"{name}.delay_fall_ns", fall * 1e9)
-        report(f"{name}.delay_ns", worst[name])
-    if worst[DELAY_LIMIT_CORNER] > DELAY_LIMIT_NS:
+        rise, fall = edge_delays(wave, vdd_of(corner))
+        worst[corner] = max(rise, fall) * 1e9
+        report(f"{corner}.delay_rise_ns", rise * 1e9)
+        report(f"{corner}.delay_fall_ns", fall * 1e9)
+        report(f"{corner}.delay_ns", worst[corner])
+    if worst.get(DELAY_LIMIT_CORNER, 0) > DELAY_LIMIT_NS:
         raise BenchError(f"{DELAY_LIMIT_CORNER} delay exceeds {DELAY_LIMIT_NS} ns")
+
+
+def step_bench(work_dir, corners=STEP_CORNERS):
+    failures = 0
+    for corner in corners:
+        for overdrive in STEP_OVERDRIVES_MV:
+            case = f"{corner} {overdrive:+.0f} mV"
+            try:
+                _, lines = execute(STEP_DECK, corner, work_dir / f"{corner}_{overdrive:+.0f}mv",
+                                   settings=[f"overdrive={overdrive:g}m"])
+                coarse, fine = step_case(figures(lines), overdrive)
+            except BenchError as error:
+                failures += 1
+                print(f"{case}: FAIL, {error}", flush=True)
+                continue
+            print(f"{case}: decision {coarse} at 2 ns (0.1 ns over the strobe), {fine} at 0.05 ns, agree",
+                  flush=True)
+    if failures:
+        raise BenchError(f"{failures} of {len(corners) * len(STEP_OVERDRIVES_MV)} cases failed")
 
 
 # SELF TEST
@@ -460,28 +480,53 @@ def self_test():
     assert abs(stop_time("set x\ntran 1n 2500n\n") - 2.5e-6) < 1e-15
     expect_failure(lambda: stop_time("op\n"), "a deck without tran")
 
-    # deck variants
-    deck = ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vsupply=1.8\n.temp 27\n.option seed=1\n"
-    text = variant(deck, BENCH_DIR, process="ss", vdd=1.7, temp=-40, seed=7)
-    assert ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n" in text and ".param vsupply=1.7\n" in text
-    assert ".temp -40\n" in text and ".option seed=7\n" in text
-    expect_failure(lambda: variant(".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n", BENCH_DIR, seed=3),
-                   "a deck without a seed line")
+    # step decisions, right and wrong
+    good = {"difference_coarse_mv": 1.0, "difference_fine_mv": 0.98, "decision_coarse": 1.0,
+            "decision_fine": 1.0, "split_coarse": 1.0, "split_fine": 0.99}
+    assert step_case(good, 1.0) == (1, 1)
+    low = dict(good, difference_coarse_mv=-1.0, difference_fine_mv=-1.0, decision_coarse=0.0,
+               decision_fine=0.0)
+    assert step_case(low, -1.0) == (0, 0)
+    expect_failure(lambda: step_case(dict(good, decision_coarse=0.0), 1.0), "a disagreement")
+    expect_failure(lambda: step_case(dict(low, decision_fine=1.0), -1.0), "a disagreement")
+    expect_failure(lambda: step_case(good, -1.0), "a decision against the overdrive")
+    expect_failure(lambda: step_case(dict(good, difference_fine_mv=2.0), 1.0), "an input twice too large")
+    expect_failure(lambda: step_case(dict(good, decision_fine=0.5), 1.0), "a decision between levels")
+    expect_failure(lambda: step_case(dict(low, split_coarse=0.02), -1.0), "a latch that never fired")
+    missing = dict(good)
+    del missing["decision_fine"]
+    expect_failure(lambda: step_case(missing, 1.0), "a missing decision")
+    lines = ["tt_overdrive1m: difference_coarse_mv = 1", "tt_overdrive1m: decision_coarse = 1",
+             "tt_overdrive1m: level               =  1.800460e+00"]
+    assert figures(lines) == {"difference_coarse_mv": 1.0, "decision_coarse": 1.0, "level": 1.80046}
+    expect_failure(lambda: figures(["tt: decision_fine = x1"]), "a garbled figure")
+    expect_failure(lambda: figures(["decision_fine = 1"]), "a line without its tag")
+
+    # corners come from the runner
+    assert vdd_of("ss_cold") == 1.7 and vdd_of("ff_cold") == 1.9
+    expect_failure(lambda: vdd_of("nokit"), "an unknown corner")
     print("self test passed")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Comparator block benches")
-    parser.add_argument("bench", choices=["offset", "delay", "selftest"])
+    parser.add_argument("bench", choices=["offset", "delay", "step", "selftest"])
     parser.add_argument("--work-dir", default="build/comparator",
-                        help="folder for generated decks, logs and waveforms")
+                        help="folder for the run folders of the decks")
+    parser.add_argument("--held", type=int, choices=[0, 1], default=1,
+                        help="offset bench: 1 samples vthr onto Cv as the core does, "
+                             "0 keeps it on Cv through 1 kOhm during the strobe")
+    parser.add_argument("--corners", nargs="+", choices=sorted(runner.CORNERS),
+                        help="delay and step benches: these corners in place of the usual four")
     arguments = parser.parse_args()
     work_dir = pathlib.Path(arguments.work_dir).resolve()
     try:
         if arguments.bench == "offset":
-            offset_bench(work_dir)
+            offset_bench(work_dir, arguments.held)
         elif arguments.bench == "delay":
-            delay_bench(work_dir)
+            delay_bench(work_dir, arguments.corners or DELAY_CORNERS)
+        elif arguments.bench == "step":
+            step_bench(work_dir, arguments.corners or STEP_CORNERS)
         else:
             self_test()
     except BenchError as error:

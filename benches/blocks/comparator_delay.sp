@@ -1,24 +1,21 @@
 comparator delay, clk edge to decision with 1 mV overdrive
 
-* KIT
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+* INCLUDES
+.include header.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../circuit/comparator.spice
-.temp -40
-
-.param vsupply=1.7
-.param vthr={vsupply/2+0.314}
+.include ROOT/circuit/comparator.spice
+.param vthr={vdd/2+0.314}
 .param overdrive=1m
 .param vlow={vthr-overdrive}
 .param vhigh={vthr+overdrive}
 
 * SUPPLIES
-Vdd vdd 0 {vsupply}
+Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * CLOCK
 * Strobes rise at 100 ns + k*500 ns and stay high for 250 ns like the logic strobe.
-Vstrobe strobe vss pulse(0 {vsupply} 100n 1n 1n 249n 500n)
+Vstrobe strobe vss pulse(0 {vdd} 100n 1n 1n 249n 500n)
 Xclkbuf strobe vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * THRESHOLD INPUT
@@ -40,7 +37,7 @@ Xdut inp inn clk decision vdd vss comparator
 * estimated wire to the logic
 Cwdecision decision vss 5f
 Adecision [decision] [decision_logic] decision_bridge
-.model decision_bridge adc_bridge(in_low={0.3*vsupply} in_high={0.7*vsupply})
+.model decision_bridge adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
 
 * 10 PF MIM CAPACITOR
 * 17 tiles of 17 um by 17 um, 0.59 pF each
@@ -70,7 +67,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 100p 2500n
+save v(strobe) v(clk) v(decision) v(inp) v(inn)
+tran 100p 2500n 0 100p
 wrdata comparator_delay.dat v(strobe) v(clk) v(decision) v(inp) v(inn)
 .endc
 

@@ -1,11 +1,13 @@
-headroom of the ota stack
+headroom of the ota stack in the biquad and in the replica
 
 * INCLUDES
 .include header.spice
 .include ROOT/circuit/ota.spice
 .include ROOT/circuit/dac.spice
 .param code=31
-.param offset=0
+.param swing=0.03
+.param ramp_top=0.314
+.param step=0.025
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
 .param b3={floor(code/8) - 2*floor(code/16)} b4={floor(code/16)}
 
@@ -21,37 +23,66 @@ vc3 code3 0 {b3*vdd}
 vc4 code4 0 {b4*vdd}
 xdac iref code0 code1 code2 code3 code4 nbias nbias_replica ncas pcas vdd 0 dac
 
-* DUT, OUTPUT HELD AT VCM PLUS OFFSET
-vout out 0 {vdd/2 + offset}
-xa vcm vcm out nbias ncas pcas vdd 0 ota
+* BIQUAD CELLS AT THE TOP AND BOTTOM OF THE SWING
+* Inputs and output move together, so the pair and the PMOS output see the top and the tail
+* and the NMOS output see the bottom.
+vhigh high 0 {vdd/2 + swing}
+vlow low 0 {vdd/2 - swing}
+xhigh high high high nbias ncas pcas vdd 0 ota
+xlow low low low nbias ncas pcas vdd 0 ota
+
+* REPLICA AT THE START AND THE TOP OF THE RAMP
+* Only the ramp below vthr has to be linear, so the top is vcm plus the 314 mV threshold.
+vdrive drive 0 {vdd/2 + step}
+vstart start 0 {vdd/2}
+vtop top 0 {vdd/2 + ramp_top}
+xstart drive vcm start nbias_replica ncas pcas vdd 0 ota
+xtop drive vcm top nbias_replica ncas pcas vdd 0 ota
 
 * CONTROL
-* Each figure is VDS - Vdsat of one device; the ramp's top (offset=0.314) is the worst case
-* for the output devices.
+* Each figure is VDS - Vdsat in mV, the worst of the four cells for a device and the worst of
+* the devices for a cell.
 .control
 set num_threads=1
 op
-let margin_m1 = (abs(@m.xa.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xm1.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo "margin_m1_mv = $&margin_m1"
-let margin_m2 = (abs(@m.xa.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xm2.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo "margin_m2_mv = $&margin_m2"
-let margin_mt1 = (abs(@m.xa.xmt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xmt1.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo "margin_mt1_mv = $&margin_mt1"
-let margin_m3 = (abs(@m.xa.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xm3.msky130_fd_pr__pfet_01v8[vdsat]))*1000
-echo "margin_m3_mv = $&margin_m3"
-let margin_m4 = (abs(@m.xa.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xm4.msky130_fd_pr__pfet_01v8[vdsat]))*1000
-echo "margin_m4_mv = $&margin_m4"
-let margin_m5 = (abs(@m.xa.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xm5.msky130_fd_pr__pfet_01v8[vdsat]))*1000
-echo "margin_m5_mv = $&margin_m5"
-let margin_m6 = (abs(@m.xa.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xm6.msky130_fd_pr__pfet_01v8[vdsat]))*1000
-echo "margin_m6_mv = $&margin_m6"
-let margin_m6c = (abs(@m.xa.xm6c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xm6c.msky130_fd_pr__pfet_01v8[vdsat]))*1000
-echo "margin_m6c_mv = $&margin_m6c"
-let margin_m7 = (abs(@m.xa.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xm7.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo "margin_m7_mv = $&margin_m7"
-let margin_m8 = (abs(@m.xa.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xm8.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo "margin_m8_mv = $&margin_m8"
-let margin_m8c = (abs(@m.xa.xm8c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xm8c.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo "margin_m8c_mv = $&margin_m8c"
+let worst = 1e6
+foreach cell xhigh xlow xstart xtop
+  let worst_$cell = 1e6
+end
+* ngspice takes a dot or a bracket after a variable as part of its name, so the device paths
+* are joined through $dot and the model fields sit in variables of their own.
+set dot = .
+set suffix = _mv
+set drain = msky130_fd_pr__nfet_01v8[vds]
+set saturation = msky130_fd_pr__nfet_01v8[vdsat]
+foreach device xm1 xm2 xmt1 xmt2 xmt3 xmt4 xm7 xm8 xm8c
+  let device_worst = 1e6
+  foreach cell xhigh xlow xstart xtop
+    let margin = (abs(@m$dot$cell$dot$device$dot$drain) - abs(@m$dot$cell$dot$device$dot$saturation))*1000
+    let device_worst = min(device_worst, margin)
+    let worst_$cell = min(worst_$cell, margin)
+  end
+  let worst = min(worst, device_worst)
+  echo "margin_$device$suffix = $&device_worst"
+end
+
+set drain = msky130_fd_pr__pfet_01v8[vds]
+set saturation = msky130_fd_pr__pfet_01v8[vdsat]
+foreach device xm3 xm4 xm5 xm6 xm6c
+  let device_worst = 1e6
+  foreach cell xhigh xlow xstart xtop
+    let margin = (abs(@m$dot$cell$dot$device$dot$drain) - abs(@m$dot$cell$dot$device$dot$saturation))*1000
+    let device_worst = min(device_worst, margin)
+    let worst_$cell = min(worst_$cell, margin)
+  end
+  let worst = min(worst, device_worst)
+  echo "margin_$device$suffix = $&device_worst"
+end
+
+echo "biquad_high_mv = $&worst_xhigh"
+echo "biquad_low_mv = $&worst_xlow"
+echo "replica_start_mv = $&worst_xstart"
+echo "replica_top_mv = $&worst_xtop"
+echo "worst_margin_mv = $&worst"
 .endc
 .end

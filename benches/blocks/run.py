@@ -48,6 +48,46 @@ def header(corner, seed):
     return "\n".join(lines) + "\n"
 
 
+class RunError(Exception):
+    pass
+
+
+def run(deck, corner, seed=None, settings=(), folder=None, data=None):
+    """Runs DECK at CORNER in FOLDER and returns the folder and the figures the deck printed.
+
+    A deck that writes a waveform file for a measurement names it as DATA and may print no
+    figures. Any failure raises RunError.
+    """
+    deck = pathlib.Path(deck).resolve()
+    if corner not in CORNERS:
+        raise RunError(f"unknown corner {corner}")
+    tag = corner if seed is None else f"{corner}_seed{seed}"
+    text = deck.read_text().replace("ROOT", str(ROOT))
+    for item in settings:
+        name, _, value = item.partition("=")
+        text, count = re.subn(rf"^\.param {name}=\S+", f".param {name}={value}", text, flags=re.M)
+        if count != 1:
+            raise RunError(f"{deck.name} has no line '.param {name}=...'")
+        tag += f"_{name}{value}"
+    folder = pathlib.Path(folder).resolve() if folder else ROOT / "build/blocks" / deck.stem / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner, seed))
+    (folder / "run.sp").write_text(text)
+    if data:
+        (folder / data).unlink(missing_ok=True)
+
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    figures = [line.strip() for line in result.stdout.splitlines()
+               if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line)]
+    failed = result.returncode != 0 or re.search(r"^Error|failed!", result.stdout + result.stderr, re.M)
+    if failed or not (figures or data):
+        raise RunError(f"{deck.name} at {tag} failed; see {folder / 'run.log'}")
+    if data and not (folder / data).is_file():
+        raise RunError(f"{deck.name} at {tag} wrote no {data}; see {folder / 'run.log'}")
+    return folder, [f"{tag}: {line}" for line in figures]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
@@ -55,30 +95,17 @@ def main():
     parser.add_argument("--seed", type=int)
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="replaces .param NAME=... in the deck")
+    parser.add_argument("--out", metavar="FOLDER", help="run folder, build/blocks/DECK/CORNER by default")
+    parser.add_argument("--data", metavar="FILE", help="waveform file the deck must write in its folder")
     args = parser.parse_args()
-
-    deck = pathlib.Path(args.deck).resolve()
-    tag = args.corner if args.seed is None else f"{args.corner}_seed{args.seed}"
-    text = deck.read_text().replace("ROOT", str(ROOT))
-    for item in args.set:
-        name, value = item.split("=", 1)
-        text, count = re.subn(rf"^\.param {name}=\S+", f".param {name}={value}", text, flags=re.M)
-        if count != 1:
-            sys.exit(f"{deck.name} has no line '.param {name}=...'")
-        tag += f"_{name}{value}"
-    folder = ROOT / "build/blocks" / deck.stem / tag
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(args.corner, args.seed))
-    (folder / "run.sp").write_text(text)
-
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    figures = [line for line in result.stdout.splitlines() if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line)]
-    failed = result.returncode != 0 or re.search(r"^Error|failed!", result.stdout + result.stderr, re.M)
+    try:
+        folder, figures = run(args.deck, args.corner, args.seed, args.set, args.out, args.data)
+    except RunError as error:
+        sys.exit(str(error))
     for line in figures:
-        print(f"{tag}: {line.strip()}")
-    if failed or not figures:
-        sys.exit(f"{deck.name} at {tag} failed; see {folder / 'run.log'}")
+        print(line)
+    if args.data:
+        print(f"{args.corner}: data in {folder / args.data}")
 
 
 if __name__ == "__main__":
