@@ -27,7 +27,7 @@ signoff: cosim layout
 
 # BLOCK BENCHES
 # For sizing, outside CI. Each prints its figures at the corners named.
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ss_cold_lowcap ff_cold_highcap
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ss_cold_lowcap ff_cold_highcap ff_cold_low
 
 ota-gm:
 	for corner in tt ss_cold ss_hot ff_cold; do for code in 0 10 20 31; do \
@@ -62,7 +62,7 @@ layout:
 # Too long for CI; the design notes quote what they print. The crossings are the corners that
 # the specification's ranges allow beyond the locked four, each block's shortest bench and the
 # calibration on the extracted core.
-CROSSINGS := ff_hot_low ss_cold_lowcap ff_cold_highcap
+CROSSINGS := ff_hot_low ss_cold_lowcap ff_cold_highcap ff_cold_low
 
 crossings: cosim layout
 	signoff extract signoff/core.toml core
@@ -77,7 +77,7 @@ crossings: cosim layout
 	$(COMPARATOR_BENCH) delay --corners $(CROSSINGS) --work-dir $(COMPARATOR_WORK_DIR)/crossings
 
 mismatch-300: cosim layout
-	signoff sim $(CONFIG) mismatch --samples 300 -j 6 --out build/records/mismatch-300
+	signoff sim $(CONFIG) mismatch --samples 300 -j 4 --out build/records/mismatch-300
 
 mismatch-loop: cosim layout
 	signoff extract signoff/core.toml core

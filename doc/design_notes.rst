@@ -1,27 +1,33 @@
 Design notes
 ============
 
-These notes keep each design failure met while sizing the first cut, with its cause and fix.
-Every figure is from the schematic, simulated in ngspice with the kit's models, and names the
-command that made it. Block benches run through ``benches/blocks/run.py``, which writes the
-kit section, temperature and supply of the corner it is given.
+These notes keep each design failure met while sizing and drawing the filter, with its cause and
+fix. Every figure is from ngspice with the kit's models and names the command that made it, and
+says whether it comes from the schematic or from the extracted core. Block benches run through
+``benches/blocks/run.py``, which writes the kit section, temperature and supply of the corner
+it is given; ``benches/corner.py`` does the same for a command bench of the whole filter.
 
 Operating point
 ---------------
 
-* Each OTA runs at I_u·(12 + code) of tail current, with I_u near 0.40 µA from iref/23. The
-  search lands on code 10 at tt, 11 at ss_cold, 20 at ss_hot and 3 at ff_cold
-  (``signoff sim signoff/foretunefilter.toml calibration --corner CORNER``).
-* The DAC's filter line gives 4.77 µA at code 0 and 17.1 µA at code 31 at tt, and the replica
-  line sits 0.52 of a unit below it at both ends (``make dac-steps``).
-* gm runs from 45 µS at code 0 to 107 µS at code 31 at tt, A0 from 74 to 78 dB and the mirror
-  pole from 15 to 37 MHz over code and corner (``make ota-gm``).
-* The replica's residual offset after auto-zero is 0.03 to 0.08 mV over seeds 1 to 3
-  (``make replica-offset``).
-* The comparator's offset has σ = 1.17 mV over seeds 1 to 20 at tt, with vthr through 1 kΩ and
-  Cv, and it decides ±1 mV within 1.91 ns at ss_cold and 2.03 ns at ss_hot
-  (``make comparator-offset``, ``make comparator-delay``). Its kickback, about 13 mV, lands on
-  both inputs alike.
+* Each OTA runs at I_u·(12 + code) of tail current, with I_u near 0.40 µA from iref/23. On the
+  extracted core the search lands on code 11 at tt, 12 at ss_cold, 21 at ss_hot and 4 at
+  ff_cold (``signoff sim signoff/foretunefilter.toml calibration``).
+* The DAC's filter line gives 11.94 units at code 0 and 42.79 at code 31 at tt, and the replica
+  line sits 0.51 of a unit below it (``make dac-steps``).
+* The NMOS mirror (xm7, xm8) is W = 1.5 µm, L = 7 µm, which puts the OTA's mirror pole near
+  19.6 MHz at tt and code 10 (``make ota-gm``).
+* C1, C2, Cr and Cv are 29, 12, 17 and 17 tiles, and Ch is 8. Fitted to a second-order low-pass
+  from 10 kHz to 1.5 MHz, the calibrated response of the extracted core has Q = 0.697 to 0.708
+  and ω0/2π = 0.983 to 1.014 MHz over the four corners.
+* The replica's residual offset after auto-zero is 0.011 to 0.015 mV over seeds 1 to 10, and
+  its hold node moves 0.42 to 0.64 mV during integration at every corner and crossing, codes 3,
+  11 and 20, with ±5 µV of charge left on it when auto-zero ends (``make replica-offset``,
+  ``make replica-hold``, schematic).
+* The comparator's offset has σ = 0.60 mV and a mean of −0.09 mV over seeds 1 to 20 at tt, with
+  vthr sampled onto Cv. It decides ±1 mV within 1.91 ns at ss_cold, 2.03 ns at ss_hot, 1.50 ns at
+  tt and 1.08 ns at ff_cold (``make comparator-offset``, ``make comparator-delay``). The first
+  cut's offset deck, run on the same seeds, read σ = 1.17 mV: its random draws fell differently.
 
 Failures and fixes
 ------------------
@@ -46,9 +52,8 @@ The plan's DAC range missed ss_hot
 Q of 0.86 from the OTAs' phase lag
    With C1 = 24 and C2 = 12 tiles the biquad calibrated to ω0 = 1.00 MHz but peaked, with a
    −3 dB point at 1.23 MHz and 1.66 dB of error against Butterworth at tt. Cause: each OTA lags
-   3.8° at 1 MHz through its mirrors, which raises Q in the two-integrator loop. Fix:
-   C1 = 29 and C2 = 10 tiles, whose ratio offsets the lag at tt while sqrt(C1·C2) stays at
-   17 tiles, equal to Cr. The cut-off then reads 0.989 MHz at tt.
+   3.8° at 1 MHz through its mirrors, which raises Q in the two-integrator loop. Fix in the
+   first cut: C1 = 29 and C2 = 10 tiles. That ratio later proved too low (see below).
 
 Comparator offset spread the mismatch estimate
    A first comparator with a 16 µm² pair and small latch devices gave a threshold spread of
@@ -57,9 +62,176 @@ Comparator offset spread the mismatch estimate
    W = 32 µm, L = 1 µm ahead of latch nfets of W = 12 µm, with a weak tail so the pair runs at
    low overdrive.
 
+A 2 ns step decided the wrong way
+   At ff_cold and code 4, with the ramp 4.4 mV above vthr, the trim search's ``tran 2n`` let
+   the StrongARM latch the wrong way. A 2 ns step also decided ±1 mV wrongly in both signs in
+   ``comparator_step.sp`` at ff_cold (run with ``--set grid_at=1u``), where outl overshot to
+   2.13 V on a 1.9 V supply. Cause: the solver stepped past the regeneration. Fix: every deck that
+   decides has breakpoints every 0.1 ns for the first 10 to 20 ns of each strobe, from a source
+   on a node of its own. A step of 0.1 ns throughout gave the same decisions but took 33 s
+   instead of 4 s for one trial transient.
+
+The hold node moved 2 mV during integration
+   The replica's hold node rose 2.0 to 2.5 mV over the 2 µs window, 8 to 10 % of the 25 mV step
+   (``make replica-hold``, first cut). Causes: the step lifts the tail and xm2's Cgs couples it
+   onto the 1.2 pF Ch, and the auto-zero switch and its dummy had their bodies on the OTA's
+   output, so their junctions on hold were forward-biased as the ramp rose. Fix: both bodies on
+   hold, the dummy 0.7 µm wide (0.5 µm left −0.06 to −0.09 mV of charge on hold), and Ch 8 tiles.
+   The hold now moves 0.41 to 0.63 mV. The swing grew about 7 %, so Cr went to 18 tiles for a
+   while (it is 17 now, see below).
+
+The auto-zero loop had 47° of phase margin
+   With Ch = 2 tiles the replica, closed on its hold capacitor, had 47.0° at ff_cold and code 31
+   (``signoff sim signoff/foretunefilter.toml stability``). Fix: Ch = 8 tiles lowers the loop's
+   crossing, and the margin is 76.3° or more at every corner.
+
+The low-gm NMOS mirror fell into triode
+   With xm7 and xm8 at W = 1 µm, L = 6 µm, xm8 sat 30 to 120 mV in triode at every corner
+   (``make headroom``). Cause: ncas was set for the old 4/4 mirror. Fix: the ncas diode is 1/9
+   and xm8c is 6 µm wide. W = 1 µm could not hold 50 mV at ss_hot, code 24, so the mirror is 1.5/7.
+
+The PMOS output stack had no room at the ramp top
+   xm6 had 27 to 50 mV of VDS − Vdsat at cold while xm6c sat 12 mV in triode at ss_hot, code 31,
+   with the ramp at vcm + 314 mV (``make headroom``). Fix: xm6c is 40 µm wide and the pcas diode
+   4.5/3, which moves the cascode's gate up.
+
+Extraction took 13 % off the ramp
+   On the first drawing the replica's ramp at tt and code 10 moved 271.5 mV where the schematic
+   moved 312.7 mV, and the hold node moved 2.0 mV. Cause: 7.7 fF from ramp and 7.3 fF from the
+   replica's output coupled onto hold, 60 fF in all from nodes that move while integrating. Fix:
+   hold runs on a met5 strap over a vss plane and beside a vss spine inside the cells, each
+   capacitor column holds one node with a vss shield between columns, and the buses are met3
+   with vss shields. Hold now couples 1.13 fF to all moving nodes together, and ramp and
+   vthr_held have 216 fF and 217 fF of wiring to vss. About 18 mV of the remaining swing loss
+   is the kit's binning by finger width: the drawn pair is four 2.5 µm fingers, and a schematic
+   with the same fingers moves 305.5 mV instead of 314.0 mV. Both the replica and the biquad see
+   it, so the search absorbs it.
+
+Q was 0.62 with C1:C2 = 29:10
+   Fitted to a second-order low-pass, the first cut's calibrated response had Q = 0.62 and
+   ω0/2π = 1.15 MHz at every corner, and its error against Butterworth was 0.38 to 0.47 dB, of
+   which 0.37 to 0.39 dB remained with the cut-off normalised away. Cause: the C1:C2 ratio
+   over-corrected the OTAs' lag, and the hold-node drift above made the search set gm about 8 %
+   high. Fix: after the hold repair, on the extracted core, C2 = 12 tiles and Cr = Cv = 17 tiles.
+   The error against Butterworth is now 0.04 to 0.28 dB.
+
+Layout: devices, wiring and rules
+   Gate poly drawn from the wrong diffusion edge gave W = 0.13 µm devices; an OTA cell that
+   returned its inner spines with its ports shorted d1, d2, d5 and the tail of all five OTAs;
+   fingers of 0.375 µm broke diff/tap.2; contact rows off the 5 nm grid broke ct.1_b and
+   met1.5; a via3 under a via4 was cut away by Magic; holes of 0.3 µm in wide met4 broke
+   m4.5ab. Each was caught by ``signoff extract signoff/core.toml core`` or the drc check of
+   ``signoff run signoff/core.toml`` and mended in layout/core.py.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench and the calibration bench (on the extracted
+core) once at the corners that the specification's ranges allow beyond the locked four.
+ff_cold_low was added after the review of the revised plan. Headroom is the worst VDS − Vdsat
+of the biquad's and the replica's saturated devices at code 16, the first trial of every search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Cut-off (MHz)
+     - Error against Butterworth (dB)
+     - Headroom at code 16 (mV)
+     - Hold movement (mV)
+     - Comparator delay, ±1 mV (ns)
+   * - ff_hot_low (ff, 1.7 V, 85 °C, low MiM)
+     - 10
+     - 1.009
+     - 0.08
+     - 85.3
+     - 0.55
+     - 1.77
+   * - ss_cold_lowcap (ss, 1.7 V, −40 °C, low MiM)
+     - 6
+     - 1.030
+     - 0.26
+     - 54.7
+     - 0.61
+     - 1.91
+   * - ff_cold_highcap (ff, 1.9 V, −40 °C, high MiM)
+     - 10
+     - 0.984
+     - 0.13
+     - 60.7
+     - 0.45
+     - 1.07
+   * - ff_cold_low (ff, 1.7 V, −40 °C, low MiM)
+     - 5
+     - 1.027
+     - 0.24
+     - 48.8
+     - 0.60
+     - 1.75
+
+Every block works at every crossing, and the comparator's ±1 mV decisions agree between the
+fine and the 0.05 ns step at each. The one miss is the replica's input device xm1 at
+ff_cold_low, code 16: 48.8 mV against the 50 mV goal, while the final code there is 5.
+
+Margins
+-------
+
+These are design goals beyond the specification's rows. The figures are from the extracted core
+(``signoff sim signoff/foretunefilter.toml calibration noise hd3``) unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Goal
+     - Result
+     - Met
+   * - Cut-off within ±3 % at every corner and crossing
+     - 0.968 (ss_cold) to 1.030 MHz (ss_cold_lowcap)
+     - no: −3.2 % at ss_cold, −3.0 % at ss_hot
+   * - Noise at most 90 µV rms at 85 °C, supply at most 0.2 mA at tt
+     - 91.2 µV rms, 0.141 mA
+     - no: 1.2 µV over
+   * - Error against Butterworth at most 0.35 dB at every corner
+     - 0.04 (tt) to 0.28 dB (ss_cold)
+     - yes
+   * - HD3 at most −44 dBc at every corner
+     - −43.7 dBc at ff_cold, −45.8 to −51.3 elsewhere
+     - no: 0.3 dB over at ff_cold
+   * - Mismatch estimate σ at most 1.5 % over 300 samples
+     - see Mismatch beyond CI
+     -
+   * - 50 mV of VDS − Vdsat at every code the search reaches
+     - met at the four corners and the three crossings of the plan
+       (``make headroom``); 48.8 mV at ff_cold_low, code 16
+     - no: at one crossing
+
+Three attempts were recorded on the noise goal:
+
+#. xm7 and xm8 from 4/4 to 1.5/7, with the cascode biases rescaled: 98.1 to 87.0 µV rms on
+   the schematic. Extraction and the later C1:C2:Cr retune (Q from 0.62 to 0.70, which lifts
+   the noise peak near the cut-off) brought it back to 91.2 µV rms.
+#. xm7 and xm8 at 1.5/8 (90.4 µV rms on the schematic) or 1.25/7 (90.5 µV rms, but 37.7 mV
+   of headroom at ss_hot, code 24): too little for the goal.
+#. Every capacitor about 10 % larger (C1:C2:Cr:Cv = 32:13:19:19) with I_u from iref/19:
+   86.1 µV rms on the extracted core and 0.159 mA at tt, but the search at ss_hot then ends at
+   code 22 and visits code 24, where the headroom is 31.0 mV (37.6 mV at code 22, ``make
+   headroom`` on that copy). The headroom goal was kept and this design was not adopted.
+
+The cut-off's spread is mostly quantisation. One code moves the cut-off by about 4 % at
+codes 4 to 6 (ff_cold and the cold crossings) and 2 % at code 21 (ss_hot), and the corners'
+fitted ω0 differ by 3 % before rounding. No whole-tile change of C1, C2 or Cr moves every corner
+inside ±3 %: C1 = 28 lifts the cut-off by about 3.3 % and puts ff_cold over.
+
 Open points
 -----------
 
-* At ss_hot with code 31 and the ramp at its top, the output cascode sits 14 mV into triode
-  (``make headroom``, run at ss_hot by hand). The search ends at code 20 there, so the
-  calibration is not affected, but the margin is thin.
+* Code 31 has 13 mV of headroom at ss_cold, 32 mV at ss_hot and 25 mV at ff_hot_low
+  (``make headroom``). The searches there end at codes 12, 21 and 10 and visit at most code 24,
+  so the calibration is not affected. At ss_cold the pair and tail have about 0.28 V under the
+  PMOS loads' 1.4 V of VSG, and only new PMOS loads would give more.
+* The stability bench breaks the loops inside biquad_loop and replica_loop, which the flat
+  extracted core lacks, so its margins come from the schematic OTAs without wiring.
+* The block benches simulate the schematic, whose devices are single wide fingers. The kit
+  bins its models by finger width, so the drawn four-finger pair moves the replica's ramp
+  about 3 % less than the schematic at a fixed code.

@@ -144,3 +144,54 @@ those benches. Each finding below was shown by such a run.
      - The spread is recorded in the design notes, and the systematic terms of findings 11, 12
        and 14 are removed before drawing.
      - ``make crossings``; ``make mismatch-300``; ``make mismatch-loop``
+
+Findings of the review of the revised plan
+------------------------------------------
+
+The lower-gm NMOS mirror, the wider output cascodes, the rescaled cascode biases, the larger Ch,
+the threshold sample and the new capacitor ratio changed the OTA, the DAC and C, so the revised
+plan went to a reviewer who had only the specification and that plan. The reviewer rebuilt the
+plan's circuits as decks of their own and ran them. The plan then had C2 near 13 tiles and Cr
+and Cv at 18; the core was later tuned on its extraction to C2 = 12 and Cr = Cv = 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - Cr's clear switch, read as an nfet with its body on vss, leaves Cr uncleared at ss,
+       1.7 V, −40 °C: every ramp after the first starts about 200 mV high and the search ends
+       at code 0 (0.634 MHz in the reviewer's deck).
+     - serious
+     - None needed in the circuit: the clear switch already sits in an isolated p-well with
+       its body on vcm (finding 7), which the plan's text left out. It clears Cr within the
+       reset phase at ss_cold.
+     - cutoff at ss_cold (extracted core); ``make crossings`` (ss_cold_lowcap)
+   * - 18
+     - At ff, 1.7 V, −40 °C and low MiM, a corner outside the locked four, the reviewer's
+       deck calibrated to 1.049 MHz: quantisation alone spends ±2.6 % there, and C2 cannot
+       recentre the cut-off.
+     - serious
+     - The corner is now a crossing (ff_cold_low). The core was centred with C1, C2 and Cr
+       together on the extracted netlist, and calibrates to 1.027 MHz there. A sixth bit
+       (75 clocks, 18.75 µs) would halve the quantisation and was not adopted.
+     - ``make crossings``
+   * - 19
+     - A model replica built from small-signal gm ramps 3.0 % faster than the transistors
+       (321.2 mV against 311.5 mV at tt, code 10), which would stop its search one code low.
+     - minor
+     - The real-number model is not built yet. It must take the ramp against code from block
+       runs, not gm alone.
+     - the model row (pending)
+   * - 20
+     - I_u is 10 µA/23 = 0.435 µA, not 0.40 µA.
+     - minor
+     - None: the reference diodes run at a larger VSD than the array's units, so a unit gives
+       0.40 µA in simulation (``make dac-steps``). The DAC's netlist says so beside the
+       reference.
+     - ``make dac-steps``

@@ -179,8 +179,13 @@ def edge_delays(wave, vdd):
     half = 0.5 * vdd
     clock_rises = crossings(time, wave["v(clk)"], half, rising=True)
     clock_falls = crossings(time, wave["v(clk)"], half, rising=False)
+    if len(clock_rises) == 0:
+        raise BenchError("no strobe in the waveform")
+    # The latch settles from its operating point before the first strobe, either way.
     decision_rises = crossings(time, wave["v(decision)"], half, rising=True)
     decision_falls = crossings(time, wave["v(decision)"], half, rising=False)
+    decision_rises = decision_rises[decision_rises > clock_rises[0]]
+    decision_falls = decision_falls[decision_falls > clock_rises[0]]
     difference = wave["v(inp)"] - wave["v(inn)"]
     delays = {"rise": [], "fall": []}
     explained = 0
@@ -447,6 +452,10 @@ def self_test():
     late = (wave["time"] > 390e-9) & (wave["time"] < 410e-9)
     wave["v(decision)"] = np.where(late, vdd, wave["v(decision)"])
     expect_failure(lambda: edge_delays(wave, vdd), "a decision moving while clk is low")
+    wave = synthetic_edges(vdd, [2e-9], [2e-9])
+    settling = wave["time"] < 50e-9
+    wave["v(decision)"] = np.where(settling, vdd, wave["v(decision)"])
+    assert np.allclose(edge_delays(wave, vdd), (2e-9, 2e-9), atol=0.2e-9)
 
     # a decision against the sign of the input
     wave = synthetic_edges(vdd, [2e-9], [2e-9])

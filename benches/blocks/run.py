@@ -21,6 +21,7 @@ CORNERS = {
     "ff_hot_low": ("ff", 1.7, 85, "low", "low"),
     "ss_cold_lowcap": ("ss", 1.7, -40, "low", "low"),
     "ff_cold_highcap": ("ff", 1.9, -40, "high", "high"),
+    "ff_cold_low": ("ff", 1.7, -40, "low", "low"),
 }
 
 def header(corner, seed):
