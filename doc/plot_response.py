@@ -29,7 +29,7 @@ def main():
     axis.set_ylim(-40, 3)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title("Calibrated response, schematic")
+    axis.set_title("Calibrated response, extracted core")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

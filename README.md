@@ -9,19 +9,28 @@ Four identical current-mirror OTAs (K = 1, NMOS pair) and two MiM capacitors for
 biquad with ω0 = gm/C and Q set by the capacitor ratio. A 5-bit current DAC sets every OTA's
 tail to I_u·(12 + code). At power-up a replica of the unit OTA, auto-zeroed on a hold capacitor,
 integrates a 25 mV step onto Cr for eight clock periods, and a StrongARM comparator asks
-whether the ramp passed vthr = vcm + 314 mV. The calibration logic runs a successive
-approximation over the code, one bit every 13 clocks, and is done after 68 clocks (17 µs).
+whether the ramp passed vthr = vcm + 314 mV, which the core samples onto Cv before each strobe.
+The calibration logic runs a successive approximation over the code, one bit every 13 clocks,
+and is done after 68 clocks (17 µs).
+
+The biquad, the replica and the threshold sample with Cv are drawn as one matched core by
+`layout/core.py` (klayout.db): the five OTAs in one row, and C1, C2, Cr, Cv and Ch in one array
+of 17 µm MiM tiles with a ring of dummies. Every row of the specification runs on its extracted
+netlist; the DAC, the comparator and the logic stay schematic or RTL.
 
 ```
-  in --[1k]--> OTA1 --.                 .--> out --> 0.1 pF
-                      v1 --C1-- vss     |
-              OTA2 --'   '--> OTA3 -----+--C2-- vss
-                                        |
-                                OTA4 <--'  (damping)
-
-  iref --> DAC --> nbias, ncas, pcas --> OTA1..4
-               --> nbias_replica (half a unit less) --> replica OTA
-  vstep --> replica, auto-zeroed --> ramp (Cr) --> StrongARM <-- vthr (Cv on chip)
+  +----------------------------- drawn core ------------------------------+
+  | in --[1k]--> OTA1 --.                 .--> out --> 0.1 pF             |
+  |                     v1 --C1-- vss     |                               |
+  |             OTA2 --'   '--> OTA3 -----+--C2-- vss                     |
+  |                                       |                               |
+  |                               OTA4 <--'  (damping)                    |
+  |                                                                       |
+  | vstep --> replica OTA, auto-zeroed on Ch --> ramp (Cr)                |
+  | vthr --> sample switch --> vthr_held (Cv)                             |
+  +--------------------------------|------------------|-------------------+
+  iref --> DAC --> nbias, ncas, pcas, nbias_replica   |                   |
+                                   ramp --> StrongARM <-- vthr_held
   clk, rst_n --> calibration logic <-- decision
                  calibration logic --> code[4:0], autozero, reset, integrate, strobe, done
 ```
@@ -33,7 +42,7 @@ approximation over the code, one bit every 13 clocks, and is done after 68 clock
 | in | input | analog | signal, dc at vcm, from a 1 kΩ source |
 | out | output | analog | filtered signal, drives 0.1 pF |
 | vcm | input | analog | vdd/2 through 1 kΩ |
-| vstep, vthr | input | analog | vcm + 25 mV and vcm + 314 mV through 1 kΩ |
+| vstep, vthr | input | analog | vcm + 25 mV and vcm + 314 mV through 1 kΩ; the core samples vthr while reset is high |
 | iref | input | analog | 10 µA into an NMOS diode |
 | clk | input | digital | 4 MHz reference clock |
 | rst_n | input | digital | active low; calibration restarts on every release |
@@ -42,55 +51,78 @@ approximation over the code, one bit every 13 clocks, and is done after 68 clock
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by
-`signoff run signoff/foretunefilter.toml` under `.ci/run` on a clean clone, on 2026-12-25,
-with signoff 1.6c. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, −40 °C, high MiM),
-ss_hot (1.7 V, 85 °C, high MiM) and ff_cold (1.9 V, −40 °C, low MiM).
+Every figure below was printed by `signoff run` on both configurations under `.ci/run` on a
+clean clone, on 2026-12-25, with signoff 1.6c. The corners are tt (1.8 V, 27 °C), ss_cold
+(1.7 V, −40 °C, high MiM), ss_hot (1.7 V, 85 °C, high MiM) and ff_cold (1.9 V, −40 °C, low MiM).
+In every row but stability the core is Magic's extraction of the drawn layout and the DAC and
+comparator are schematics; signoff's table marks such mixed rows "schematic", and the run folders'
+cells.spice hold the extracted core. Stability breaks loops inside the biquad and the replica,
+which only the schematic has, so it runs on the schematic OTAs.
 
-| Row | Limit | Worst (where) | Range over the run | Status |
-|---|---|---|---|---|
-| Cut-off after calibration, typical | 0.95 to 1.05 MHz | 0.989 MHz (tt) | | met |
-| Cut-off after calibration, every corner | 0.95 to 1.05 MHz | 0.974 MHz (ss_hot) | 0.974 to 0.999 | met |
-| Calibration time after rst_n release | ≤ 20 µs | 16.88 µs | | met |
-| Supply current after calibration, tt | ≤ 0.3 mA | 0.140 mA | | met |
-| Cut-off error from mismatch, 30 samples at tt | ±8 % | +4.35 % (sample 14) | −3.59 to +4.35 % | met |
-| Output noise, 10 kHz to 1 MHz, tt | ≤ 150 µV rms | 98.1 µV (85 °C) | 88.9 (27 °C) to 98.1 | met |
-| Output noise, stretch goal | ≤ 90 µV rms | 98.1 µV (85 °C) | | missed (stretch) |
-| HD3, 60 mVpp at 200 kHz | ≤ −38 dBc | −44.4 dBc (ff_cold) | −51.6 to −44.4 | met |
-| Error against Butterworth, stretch goal | ≤ 0.5 dB | 0.47 dB (ss_hot) | 0.38 to 0.47 | met (stretch) |
-| Phase margin, codes 0 and 31 | ≥ 55° | 67.3° (ff_cold, code 31) | 67.3 to 69.1 | met |
-| Calibrated code | 2 to 29 | 3 (ff_cold) | 3 (ff_cold) to 20 (ss_hot) | met |
-| Model against transistors | ±3 % | | | not built |
-| Logic bench, reset test, flow | | | | not built |
+| Row | Limit | Worst (where) | Range over the run | Netlist | Status |
+|---|---|---|---|---|---|
+| Cut-off after calibration, typical | 0.95 to 1.05 MHz | 0.997 MHz (tt) | | extracted core | met |
+| Cut-off after calibration, every corner | 0.95 to 1.05 MHz | 0.968 MHz (ss_cold) | 0.968 to 1.015 | extracted core | met |
+| Calibration time after rst_n release | ≤ 20 µs | 16.88 µs | | extracted core | met |
+| Supply current after calibration, tt | ≤ 0.3 mA | 0.141 mA | | extracted core | met |
+| Cut-off error from mismatch, 30 samples at tt | ±8 % | −4.96 % (sample 17) | −4.96 to +1.83 % | extracted core | met |
+| Output noise, 10 kHz to 1 MHz, tt | ≤ 150 µV rms | 91.2 µV (85 °C) | 82.9 (27 °C) to 91.2 | extracted core | met |
+| Output noise, stretch goal | ≤ 90 µV rms | 91.2 µV (85 °C) | | extracted core | missed (stretch) |
+| HD3, 60 mVpp at 200 kHz | ≤ −38 dBc | −43.7 dBc (ff_cold) | −51.3 to −43.7 | extracted core | met |
+| Error against Butterworth, stretch goal | ≤ 0.5 dB | 0.27 dB (ss_cold) | 0.04 to 0.27 | extracted core | met (stretch) |
+| Phase margin, three loops, codes 0 and 31 | ≥ 55° | 63.9° (ff_cold, code 31) | 63.9 to 65.9 | schematic OTAs | met |
+| Calibrated code | 2 to 29 | 4 (ff_cold) | 4 (ff_cold) to 21 (ss_hot) | extracted core | met |
+| Core: DRC (KLayout deck, Magic's full rules), LVS (netgen) | clean | clean | | layout | met |
+| Core: output noise (analog configuration) | ≤ 150 µV rms | 91.2 µV (85 °C) | 82.9 to 91.2 | layout | met |
+| Area of the drawn core | reported | 119 120 µm² | | layout | |
+| Model against transistors | ±3 % | | | | not built |
+| Logic bench, reset test, flow | | | | | not built |
 
-![Calibrated response at the four corners, schematic](doc/response.png)
+Both planted faults were caught in that run: the comparator's swapped inputs fail
+cutoff_typical, and the crossed drains of the input pair in the layout fail LVS.
+
+![Calibrated response at the four corners, extracted core](doc/response.png)
 
 The plot shows the response after calibration at each corner of that run against the ideal
 1 MHz Butterworth response.
 
+![The drawn core](doc/core_layout.png)
+
+The plot shows the core's layout: the OTA row with the switch cells at the top, the buses, and
+the capacitor array with its dummy ring below.
+
 ## Use
 
 ```
-make          # builds the co-simulated logic and runs the calibration at tt: prints code and cut-off
-make test     # unit tests, the logic smoke test and `signoff run` on each configuration in signoff/
+make          # builds the co-simulated logic and the core's layout, and runs the calibration at tt
+make test     # unit tests, the logic smoke test, the comparator step test and `signoff run` on
+              # each configuration in signoff/
 ```
 
 `signoff` is the project's sign-off tool and must be on PATH (it is not part of this
 repository). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list in `signoff/pending`, which CI prints.
 
-Block benches for sizing are make targets outside CI: `ota-gm`, `headroom`, `dac-steps`,
-`replica-ramp`, `replica-offset`, `comparator-offset`, `comparator-delay` and `logic-smoke`.
+`make layout` writes build/layout/core.gds, and `signoff extract signoff/core.toml core` matches
+it against the schematic in seconds and writes build/extracted/core.spice.
+
+Block benches for sizing are make targets outside CI, on the schematic: `ota-gm`, `headroom`,
+`dac-steps`, `replica-ramp`, `replica-offset`, `replica-hold`, `comparator-offset`,
+`comparator-offset-direct`, `comparator-delay`, `comparator-step` and `logic-smoke`. Records too
+long for CI are `crossings` (every block and the calibration at the corners beyond the locked
+four), `mismatch-300` and `mismatch-loop`; doc/design_notes.rst quotes what they printed.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block: ota, biquad, replica, core, dac (generated by gen_dac.py), comparator, filter |
+| layout/ | core.py, which draws the core |
 | rtl/ | calibration.sv and its d_cosim wrapper |
 | benches/ | signoff benches and their measurement code; blocks/ holds the block benches |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, their cases and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the plots with their scripts |
 
-Tools used: ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and pytest, GNU make.
+Tools used: ngspice 45 with d_cosim, Verilator, KLayout's Python module, Magic and netgen (through
+signoff), Python 3 with NumPy and pytest (matplotlib for the plots), GNU make.
