@@ -199,8 +199,8 @@ These are design goals beyond the specification's rows. The figures are from the
      - −43.7 dBc at ff_cold, −45.8 to −51.3 elsewhere
      - no: 0.3 dB over at ff_cold
    * - Mismatch estimate σ at most 1.5 % over 300 samples
-     - see Mismatch beyond CI
-     -
+     - σ = 1.72 % (``make mismatch-300``)
+     - no
    * - 50 mV of VDS − Vdsat at every code the search reaches
      - met at the four corners and the three crossings of the plan
        (``make headroom``); 48.8 mV at ff_cold_low, code 16
@@ -222,6 +222,24 @@ The cut-off's spread is mostly quantisation. One code moves the cut-off by about
 codes 4 to 6 (ff_cold and the cold crossings) and 2 % at code 21 (ss_hot), and the corners'
 fitted ω0 differ by 3 % before rounding. No whole-tile change of C1, C2 or Cr moves every corner
 inside ±3 %: C1 = 28 lifts the cut-off by about 3.3 % and puts ff_cold over.
+
+Mismatch beyond CI
+------------------
+
+Both runs use the extracted core at tt.
+
+* ``make mismatch-300`` (the mismatch bench, 300 samples): the cut-off error has a mean of
+  −1.00 %, σ = 1.72 % and runs from −4.98 % (sample 153) to +4.05 %. The 30 samples of CI are the
+  first 30 of these.
+* ``make mismatch-loop`` (the calibration bench with the logic, seeds 1 to 10, against the
+  mismatch bench on the same seeds): the loop's error has a mean of −0.40 % and σ = 2.25 %,
+  worst −4.59 % (seed 1); the estimate's has a mean of −0.72 % and σ = 1.99 %. The loop minus
+  the estimate has a mean of +0.32 % and σ = 0.85 %, at most 1.71 %, which is the loop's
+  quantisation (one code is about 3 % of cut-off at code 11).
+* The largest contributor to σ is the biquad itself. Split along the bench's two measurements
+  over the 300 samples, the biquad's cut-off at the fixed code has σ = 1.66 %, and the point
+  where the replica and comparator trip has σ = 1.14 % of the swing. The two are partly
+  correlated, because the DAC feeds both, so the total is 1.72 %.
 
 Open points
 -----------
