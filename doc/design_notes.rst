@@ -20,7 +20,7 @@ Operating point
 * C1, C2, Cr and Cv are 29, 12, 17 and 17 tiles, and Ch is 8. Fitted to a second-order low-pass
   from 10 kHz to 1.5 MHz, the calibrated response of the extracted core has Q = 0.697 to 0.708
   and ω0/2π = 0.983 to 1.014 MHz over the four corners.
-* The replica's residual offset after auto-zero is 0.011 to 0.015 mV over seeds 1 to 10, and
+* The replica's residual offset after auto-zero is 0.014 to 0.018 mV over seeds 1 to 10, and
   its hold node moves 0.42 to 0.64 mV during integration at every corner and crossing, codes 3,
   11 and 20, with ±5 µV of charge left on it when auto-zero ends (``make replica-offset``,
   ``make replica-hold``, schematic).
