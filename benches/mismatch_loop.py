@@ -4,7 +4,6 @@ python3 benches/mismatch_loop.py [--seeds N] [--jobs N] [--extracted]."""
 
 import argparse
 import concurrent.futures
-import math
 import pathlib
 import re
 import subprocess
@@ -31,9 +30,7 @@ def summary(values):
     values = measure._series(values, "values")
     if values.size < 2:
         raise measure.MeasureError("a sigma needs at least two values")
-    mean = float(values.mean())
-    sigma = float(math.sqrt(((values - mean) ** 2).sum() / (values.size - 1)))
-    return mean, sigma, float(values[abs(values).argmax()])
+    return float(values.mean()), float(values.std(ddof=1)), float(values[abs(values).argmax()])
 
 
 def main():
