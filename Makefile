@@ -1,7 +1,7 @@
 CONFIG := signoff/foretunefilter.toml
 BLOCK := python3 benches/blocks/run.py
 
-.PHONY: all calibration test unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom response-plot layout mismatch-300 mismatch-loop crossings
+.PHONY: all calibration test unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings model-parameters model-corners model-temperature model-mismatch
 
 all: cosim dac-netlist calibration
 
@@ -83,10 +83,41 @@ mismatch-loop: cosim layout
 	signoff extract signoff/core.toml core
 	python3 benches/mismatch_loop.py --seeds 10 --jobs 5 --extracted
 
-# DATASHEET PLOT
-# Reads the calibration runs of the last `signoff run`; needs matplotlib.
-response-plot:
-	python3 doc/plot_response.py build/signoff/foretunefilter
+# MODEL RECORDS
+# The logic bench reads the committed parameter file at tt, which the model bench writes.
+MODEL_RECORDS := build/records/model
+MISMATCH_SEEDS := $(shell seq 1 20)
+
+model-parameters: cosim layout
+	signoff sim $(CONFIG) model --corner tt --out build/model_tt
+	cp build/model_tt/spec/model/tt/parameters.txt model/parameters/tt.txt
+
+# Cut-off before (code 16) and after the model's calibration, at every corner and crossing.
+model-corners: layout
+	signoff extract signoff/core.toml core
+	for corner in $(CORNERS); do \
+	  python3 benches/corner.py model $$corner --extracted --out $(MODEL_RECORDS)/corners/$$corner || exit 1; done
+
+# The same against temperature at three supplies, typical process.
+model-temperature: cosim layout
+	signoff sim $(CONFIG) model --corner tt --at temp=-40,-15,10,35,60,85 --at vdd=1.7,1.8,1.9 \
+	  -j 4 --out $(MODEL_RECORDS)/temperature
+
+# 300 draws of the model's parameters, from block runs at tt with 20 mismatch seeds.
+model-mismatch: layout
+	signoff extract signoff/core.toml core
+	python3 benches/corner.py model_parameters tt --extracted --out $(MODEL_RECORDS)/mismatch/nominal
+	printf '%s\n' $(MISMATCH_SEEDS) | xargs -P 4 -I SEED python3 benches/corner.py model_parameters tt \
+	  --extracted --seed SEED --out $(MODEL_RECORDS)/mismatch/seed_SEED
+	python3 benches/model_mismatch.py $(MODEL_RECORDS)/mismatch/nominal/parameters.txt \
+	  $(foreach seed,$(MISMATCH_SEEDS),$(MODEL_RECORDS)/mismatch/seed_$(seed)/parameters.txt) \
+	  --draws 300 --jobs 4 --out $(MODEL_RECORDS)/mismatch/draws
+
+# DATASHEET PLOTS
+# Read the run folder of the last `signoff run`; need matplotlib.
+datasheet-plots:
+	python3 doc/plots.py build/signoff/foretunefilter
 
 include mk/cosim.mk
 include mk/comparator.mk
+include mk/flow.mk

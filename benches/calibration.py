@@ -45,10 +45,17 @@ xlogic clk rst_n decision code0 code1 code2 code3 code4 autozero reset integrate
 + vdig 0 calibration_logic
 
 * CONTROL
-.save v(done) v(strobe) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
+* The ramp and the held threshold are saved for the datasheet's plot of the sequence only.
+.save v(done) v(strobe) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) v(xfilter.ramp) v(xfilter.vthr_held)
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 2n {STOP}
+let ramp = v(xfilter.ramp)
+let vthr_held = v(xfilter.vthr_held)
+let code_value = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)) / {env["vdd"]}
+wrdata sequence.txt ramp vthr_held code_value
 {strobe_checks(env["vdd"])}meas tran done_at when v(done)={env["vdd"] / 2} rise=1
 let done_us = (done_at - {fb.RELEASE}) * 1e6
 echo "done_us = $&done_us"

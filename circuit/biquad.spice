@@ -43,8 +43,8 @@ xc1_26 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc1_27 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc1_28 v1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
-* C2, 10 TILES
-xc2_0 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ sqrt(C2/C1) = 0.587 offsets the Q rise from the OTAs' 3.8 deg lag at 1 MHz
+* C2, 12 TILES
+xc2_0 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ sqrt(C2/C1) = 0.643 offsets the Q rise from the OTAs' lag and the node parasitics
 xc2_1 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_2 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc2_3 out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17

@@ -1,0 +1,83 @@
+// Response of the model by lock-in, held in reset at code 16 and then after its calibration.
+`timescale 1ns / 1ps
+
+module response;
+
+  localparam real Pi = 3.141592653589793;
+  localparam real StepNs = 0.1;
+  localparam real Amplitude = 0.01;  // V; the biquad model is linear
+  localparam real SettleNs = 5000.0;
+  localparam real ReleaseNs = 1000.0;  // between clock edges
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic done;
+  real  in, out, vcm, vstep, vthr, vdd;
+
+  foretunefilter #(.STEP_NS(StepNs)) dut (
+    .clk, .rst_n, .in, .vcm, .vstep, .vthr, .out, .done
+  );
+
+  // 4 MHz, first rising edge at 125 ns
+  always #125 clk = ~clk;
+
+  // LOCK-IN
+  // Settles for whole periods of at least SettleNs, then correlates out with the input's
+  // sine and cosine over whole periods of at least SettleNs.
+  task automatic lock_in(input string tag, input real frequency);
+    real    period_ns, phase, in_phase, quadrature;
+    longint settle_steps, measure_steps, index;
+    period_ns     = 1e9 / frequency;
+    settle_steps  = longint'($ceil(SettleNs / period_ns) * period_ns / StepNs);
+    measure_steps = longint'($ceil(SettleNs / period_ns) * period_ns / StepNs);
+    in_phase   = 0.0;
+    quadrature = 0.0;
+
+    for (index = 0; index < settle_steps + measure_steps; index++) begin
+      phase = 2.0 * Pi * frequency * index * StepNs * 1e-9;
+      in = vcm + Amplitude * $sin(phase);
+      #(StepNs);
+      if (index >= settle_steps) begin
+        in_phase   += (out - vcm) * $sin(phase);
+        quadrature += (out - vcm) * $cos(phase);
+      end
+    end
+    in = vcm;
+
+    // h = (in_phase + j quadrature) scaled to the input's amplitude
+    $display("%s %.9e %.9e %.9e", tag, frequency,
+             2.0 * in_phase / (measure_steps * Amplitude),
+             2.0 * quadrature / (measure_steps * Amplitude));
+  endtask
+
+  task automatic sweep(input string tag);
+    lock_in(tag, 1e4);
+    for (int n = 0; n <= 64; n++) lock_in(tag, 0.4e6 * 10.0 ** (n / 80.0));  // 0.4 to 2.5 MHz
+  endtask
+
+  initial begin
+    real release_ns;
+    if (!$value$plusargs("vdd=%g", vdd)) $fatal(1, "response: no +vdd=VOLTS");
+    vcm   = vdd / 2.0;
+    vstep = vcm + 0.025;
+    vthr  = vcm + 0.314;
+    in    = vcm;
+    wait (dut.loaded);
+
+    // BEFORE CALIBRATION
+    sweep("precal");
+
+    // CALIBRATION
+    #(ReleaseNs + 250.0 * $ceil($realtime / 250.0) - $realtime);
+    rst_n = 1'b1;
+    release_ns = $realtime;
+    wait (done);
+    $display("code = %0d", dut.code);
+    $display("done_us = %.4f", ($realtime - release_ns) / 1000.0);
+
+    // AFTER CALIBRATION
+    sweep("calibrated");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Datasheet plots from a signoff run of the models configuration: python3 doc/plots.py RUN_FOLDER.
+Writes response.png, precal.png, noise.png and sequence.png beside this script."""
+
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+HERE = pathlib.Path(__file__).resolve().parent
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+PRECAL_CODE = 16
+
+
+def butterworth(axis, freq):
+    ideal = 1 / np.sqrt(1 + (freq / 1e6) ** 4)
+    axis.semilogx(freq, 20 * np.log10(ideal), "k--", linewidth=1, label="Butterworth, 1 MHz")
+
+
+def finish(figure, axis, name, title):
+    axis.set_title(title)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / name)
+    plt.close(figure)
+
+
+def gain_plot(run, name, title, path_of):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        data = measure.read_wrdata(path_of(run, corner))
+        freq, response = data["frequency"], data["response"]
+        axis.semilogx(freq, 20 * np.log10(np.abs(response)), label=corner)
+    butterworth(axis, freq)
+    axis.set_xlim(1e4, 1e7)
+    axis.set_ylim(-40, 3)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    finish(figure, axis, name, title)
+
+
+def noise_plot(run):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for temp in (27, 85):
+        data = measure.read_wrdata(run / "spec/noise" / f"tt_temp_{temp}" / "density.txt")
+        axis.loglog(data["frequency"], data["density"] * 1e9, label=f"tt, {temp} C")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/sqrt(Hz))")
+    finish(figure, axis, "noise.png", "Output noise density, extracted core, code frozen")
+
+
+def sequence_plot(run):
+    data = measure.read_wrdata(run / "spec/calibration/tt/sequence.txt")
+    time = data["time"] * 1e6
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
+    upper.plot(time, data["ramp"], label="ramp")
+    upper.plot(time, data["vthr_held"], label="vthr held on Cv")
+    upper.set_ylabel("V")
+    upper.grid(True, linewidth=0.3)
+    upper.legend(fontsize=8)
+    upper.set_title("Calibration at tt, extracted core")
+    lower.plot(time, data["code_value"], drawstyle="steps-post")
+    lower.set_ylabel("code")
+    lower.set_xlabel("time (us)")
+    lower.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "sequence.png")
+    plt.close(figure)
+
+
+def main():
+    run = pathlib.Path(sys.argv[1])
+    gain_plot(run, "response.png", "Calibrated response, extracted core",
+              lambda run, corner: run / "spec/calibration" / corner / "response.txt")
+    gain_plot(run, "precal.png", f"Response before calibration (code {PRECAL_CODE}), extracted core",
+              lambda run, corner: run / "spec/model" / corner / f"response_code{PRECAL_CODE}.txt")
+    noise_plot(run)
+    sequence_plot(run)
+
+
+if __name__ == "__main__":
+    main()

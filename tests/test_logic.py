@@ -1,0 +1,142 @@
+import re
+
+import pytest
+
+import logic
+import modelsim
+
+CASES = 53
+CR = 10e-12
+
+
+def parameters(offset=0.0):
+    """An ideal model whose ramp reaches 314 mV at code 16.5, so code 16 is the search's end."""
+    lines = ["c1 14.142e-12", "c2 7.071e-12", f"cr {CR}", f"offset {offset}"]
+    for code in range(32):
+        for key in ("gm1", "gm2", "gm3", "gm4"):
+            lines.append(f"{key} {code} {62.83e-6 * (12 + code) / 28:.6g}")
+        for key in ("fp1", "fp2", "fp3", "fp4", "fpr"):
+            lines.append(f"{key} {code} 1e12")
+        for key in ("g1", "g2", "gr"):
+            lines.append(f"{key} {code} 0")
+        lines.append(f"gmr {code} {ramp(code) * CR / 0.025 / 2e-6:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def ramp(code):
+    return 0.314 * (11.5 + code) / 28
+
+
+def output(cases=CASES, failures=0, listed=None):
+    lines = ["ramp 128.964 mV at code 0 to 476.607 mV at code 31, threshold 314.000 mV, offset 0.000 mV"]
+    lines += [f"FAIL case {n} (factor 1.0000): done rose on edge 67, expected 68"
+              for n in range(failures if listed is None else listed)]
+    lines += [f"cases = {cases}", f"failures = {failures}", "- Verilator: $finish at 1ms"]
+    return "\n".join(lines) + "\n"
+
+
+# COUNTS
+
+def test_counts_known():
+    assert logic.counts(output(failures=0)) == (CASES, 0)
+    assert logic.counts(output(cases=7, failures=3)) == (7, 3)
+
+
+def test_counts_in_either_order():
+    text = "failures = 2\nFAIL a: x\nFAIL b: y\ncases = 9\n"
+    assert logic.counts(text) == (9, 2)
+
+
+@pytest.mark.parametrize("text", [
+    output().replace("cases = 53\n", ""),
+    output().replace("failures = 0\n", ""),
+    "",
+])
+def test_counts_refuse_missing(text):
+    with pytest.raises(logic.LogicError):
+        logic.counts(text)
+
+
+@pytest.mark.parametrize("line", ["failures = two", "failures = -1", "failures = 2.5", "failures =",
+                                  "failures = 0 1", "cases = 5x"])
+def test_counts_refuse_garbled(line):
+    name = line.split()[0]
+    text = re.sub(rf"^{name} = .*$", line, output(), flags=re.M)
+    with pytest.raises(logic.LogicError):
+        logic.counts(text)
+
+
+def test_counts_refuse_repeated():
+    with pytest.raises(logic.LogicError):
+        logic.counts(output() + "failures = 0\n")
+
+
+def test_counts_refuse_unlisted_failures():
+    with pytest.raises(logic.LogicError):
+        logic.counts(output(failures=2, listed=1))
+    with pytest.raises(logic.LogicError):
+        logic.counts(output(failures=0, listed=1))
+
+
+def test_counts_refuse_no_case():
+    with pytest.raises(logic.LogicError):
+        logic.counts(output(cases=0))
+
+
+# BENCH
+
+@pytest.fixture(scope="module")
+def logic_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic")
+    return folder, modelsim.build([*modelsim.MODEL, logic.BENCH], "bench", folder)
+
+
+def run_bench(logic_bench, text, name):
+    folder, executable = logic_bench
+    path = folder / f"{name}.txt"
+    path.write_text(text)
+    return modelsim.run(executable, [f"+parameters={path}"], folder, name)
+
+
+def nominal_line(text):
+    return next(line for line in text.splitlines() if re.match(r"case \d+ \(factor 1\.0000\):", line))
+
+
+def test_bench_passes_with_offset(logic_bench):
+    # 10 mV of offset moves the end from code 16 to 15; the wrong sign would give 17
+    text = run_bench(logic_bench, parameters(offset=-0.010), "offset")
+    assert logic.counts(text) == (CASES, 0)
+    assert nominal_line(text).startswith("case 36 (factor 1.0000): code 15, expected 15 to 15")
+    assert "note:" not in text
+
+
+def test_bench_accepts_either_code_at_a_tie(logic_bench):
+    text = run_bench(logic_bench, parameters(offset=ramp(16) - 0.314), "tie")
+    assert logic.counts(text) == (CASES, 0)
+    assert "expected 15 to 16" in nominal_line(text)
+    assert "note: case 36 (factor 1.0000): a ramp lies within 0.05 mV" in text
+
+
+def test_bench_fails_on_garbled_parameters(logic_bench):
+    with pytest.raises(modelsim.SimulationError):
+        run_bench(logic_bench, parameters().replace("cr ", "cr ten "), "garbled")
+
+
+# COMMAND
+
+def test_main_refuses_missing_parameters(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("LOGIC_PARAMETERS", str(tmp_path / "none.txt"))
+    with pytest.raises(logic.LogicError):
+        logic.main()
+
+
+def test_main_fails_on_build_error(tmp_path, monkeypatch):
+    broken = tmp_path / "bench.sv"
+    broken.write_text("module bench; initial begin $display(\"x\") end endmodule\n")
+    (tmp_path / "p.txt").write_text(parameters())
+    monkeypatch.setattr(logic, "BENCH", broken)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("LOGIC_PARAMETERS", str(tmp_path / "p.txt"))
+    with pytest.raises(modelsim.SimulationError):
+        logic.main()

@@ -1,0 +1,122 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import model
+import modelsim
+
+
+
+def parameters(gm=62.83e-6, c1=14.142e-12, c2=7.071e-12, fp=1e12, g=0.0, offset=0.0):
+    """A model parameter file's text: an ideal biquad unless told otherwise."""
+    lines = [f"c1 {c1}", f"c2 {c2}", f"cr 10e-12", f"offset {offset}"]
+    for code in range(32):
+        for key in ("gm1", "gm2", "gm3", "gm4"):
+            lines.append(f"{key} {code} {gm * (12 + code) / 28:.6g}")
+        for key in ("fp1", "fp2", "fp3", "fp4", "fpr"):
+            lines.append(f"{key} {code} {fp:.6g}")
+        for key in ("g1", "g2", "gr"):
+            lines.append(f"{key} {code} {g}")
+        lines.append(f"gmr {code} {0.314 * 10e-12 / 0.025 / 2e-6 * (12 + code) / 28.5:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def biquad_cutoff_hz(gm, c1, c2, fp, g):
+    """Cut-off of the model's node equations, solved in the frequency domain."""
+    freq = np.logspace(3, 7, 40001)
+    s = 2j * math.pi * freq
+    pole = 1 / (1 + s / (2 * math.pi * fp))
+    y1 = s * c1 + g
+    y2 = s * c2 + g + gm * pole
+    h = (gm * pole) * (gm * pole) / (y1 * y2 + (gm * pole) ** 2)
+    return measure.cutoff_hz(freq, h)
+
+
+# RESPONSE OUTPUT
+
+SWEEPS = """precal 1e4 1 0
+precal 1e6 0.1 -0.7
+precal 2e6 0.1 -0.2
+code = 11
+done_us = 16.875
+calibrated 1e4 1 0
+calibrated 1e6 0 -0.7
+calibrated 2e6 -0.2 -0.1
+"""
+
+
+def test_read_response_known_output():
+    sweeps, code, done_us = model.read_response(SWEEPS)
+    assert code == 11 and done_us == pytest.approx(16.875)
+    freq, h = sweeps["calibrated"]
+    assert freq == [1e4, 1e6, 2e6]
+    assert h[1] == pytest.approx(-0.7j)
+
+
+@pytest.mark.parametrize("text", [
+    SWEEPS.replace("code = 11", "code = 40"),
+    SWEEPS.replace("code = 11\n", ""),
+    SWEEPS.replace("calibrated 1e6 0 -0.7", "calibrated 1e6 0 minus"),
+    "\n".join(line for line in SWEEPS.splitlines() if not line.startswith("precal")),
+])
+def test_read_response_refuses_bad_output(text):
+    with pytest.raises((measure.MeasureError, model.fb.BenchError)):
+        model.read_response(text)
+
+
+def test_tuning_steps_known_and_reversed():
+    tables = {"gm2": [1.0, 1.1, 1.21], "gm3": [1.0, 1.1, 1.21]}
+    assert model.tuning_steps_pct(tables) == pytest.approx((10.0, 10.0))
+    tables = {"gm2": [1.0, 2.0, 1.0], "gm3": [1.0, 2.0, 1.0]}
+    assert model.tuning_steps_pct(tables) == pytest.approx((-50.0, 100.0))
+
+
+# THE MODEL ITSELF
+
+@pytest.fixture(scope="module")
+def response_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    return folder, modelsim.build(modelsim.MODEL + [model.RESPONSE], "response", folder)
+
+
+def model_cutoffs(response_bench, text):
+    folder, executable = response_bench
+    (folder / "p.txt").write_text(text)
+    output = modelsim.run(executable, ["+parameters=p.txt", "+vdd=1.8"], folder, "response")
+    sweeps, code, _ = model.read_response(output)
+    return {tag: measure.cutoff_hz(*sweep) for tag, sweep in sweeps.items()}, code
+
+
+def test_model_ideal_biquad_is_butterworth_at_1mhz(response_bench):
+    cutoffs, _ = model_cutoffs(response_bench, parameters())
+    assert cutoffs["precal"] == pytest.approx(1e6, rel=2e-3)
+
+
+def test_model_follows_gm_and_capacitance(response_bench):
+    cutoffs, _ = model_cutoffs(response_bench, parameters(gm=0.8 * 62.83e-6))
+    assert cutoffs["precal"] == pytest.approx(0.8e6, rel=2e-3)
+    cutoffs, _ = model_cutoffs(response_bench, parameters(c1=2 * 14.142e-12, c2=2 * 7.071e-12))
+    assert cutoffs["precal"] == pytest.approx(0.5e6, rel=2e-3)
+
+
+def test_model_poles_and_conductance_match_node_equations(response_bench):
+    gm, c1, c2, fp, g = 62.83e-6, 17e-12, 7e-12, 20e6, 5e-9
+    cutoffs, _ = model_cutoffs(response_bench, parameters(gm=gm, c1=c1, c2=c2, fp=fp, g=g))
+    assert cutoffs["precal"] == pytest.approx(biquad_cutoff_hz(gm, c1, c2, fp, g), rel=2e-3)
+
+
+def test_model_calibrates_to_the_ramp(response_bench):
+    # The ramp crosses 314 mV halfway between codes 16 and 17, so the search ends on 16.
+    _, code = model_cutoffs(response_bench, parameters())
+    assert code == 16
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("gm4 5 ", "#gm4 5 "),
+    lambda text: text.replace("c1 ", "c1 x", 1),
+])
+def test_model_refuses_bad_parameter_file(response_bench, edit):
+    with pytest.raises(modelsim.SimulationError):
+        model_cutoffs(response_bench, edit(parameters()))
