@@ -241,6 +241,133 @@ Both runs use the extracted core at tt.
   where the replica and comparator trip has σ = 1.14 % of the swing. The two are partly
   correlated, because the DAC feeds both, so the total is 1.72 %.
 
+Model
+-----
+
+The model bench (``benches/model.py``) takes the model's parameters from block runs on the
+extracted core at each corner, lets the model calibrate itself, and runs the transistors' .ac
+at the code the model found and at code 16. ``make model-corners`` runs it at the four corners
+and the four crossings, ``make model-temperature`` at tt from −40 to 85 °C at 1.7, 1.8 and
+1.9 V. At the four corners and the four crossings the model found the same code as the
+transistors' calibration bench. Over all 26 runs its cut-off lies 0.03 to 0.25 % below the
+transistors' at the same code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code (model)
+     - Cut-off, model (MHz)
+     - Cut-off, transistors (MHz)
+     - Before calibration, code 16, transistors (MHz)
+   * - tt
+     - 11
+     - 0.994
+     - 0.997
+     - 1.144
+   * - ss_cold
+     - 12
+     - 0.967
+     - 0.968
+     - 1.077
+   * - ss_hot
+     - 21
+     - 0.970
+     - 0.970
+     - 0.877
+   * - ff_cold
+     - 4
+     - 1.013
+     - 1.015
+     - 1.539
+   * - ff_hot_low
+     - 10
+     - 1.006
+     - 1.009
+     - 1.197
+   * - ss_cold_lowcap
+     - 6
+     - 1.027
+     - 1.030
+     - 1.418
+   * - ff_cold_highcap
+     - 10
+     - 0.983
+     - 0.984
+     - 1.169
+   * - ff_cold_low
+     - 5
+     - 1.025
+     - 1.027
+     - 1.479
+
+Against temperature at tt (``make model-temperature``) the search ends on codes 7 to 15, the
+transistors' cut-off at that code is 0.980 to 1.009 MHz, and before calibration it is 1.020
+(85 °C, 1.7 V) to 1.308 MHz (−40 °C, 1.9 V).
+
+``make model-mismatch`` takes the parameters from block runs at tt with mismatch seeds 1 to 20
+and draws 300 sets that keep those samples' mean and correlations, with the comparator's offset
+drawn apart (σ = 0.60 mV). Over the 300 draws the code is 10 to 12. Before calibration the
+cut-off is 1.139 MHz on average with σ = 1.6 %. After calibration it is 0.988 MHz on average with
+σ = 2.1 % (0.918 to 1.049 MHz), and 13 of the 300 draws fall below 0.95 MHz. The worst, −7.7 %
+from the model's nominal 0.994 MHz, is inside the ±8 % of the mismatch row but outside the
+±5 % that the specification sets at the corners without mismatch. The transistors' own
+``make mismatch-300`` estimate (σ = 1.72 %, above) leaves out the search's quantisation, which
+the model includes.
+
+The parameters of the extracted core also give the loops' margins without the stability
+bench's schematic OTAs. With each OTA's one-pole fit from the model bench at tt (7.5 MHz at code
+0 to 14.7 MHz at code 31), the node equations give 63.8 to 64.7° for the biquad loop and 81.9 to
+83.4° for the damping loop at codes 0, 11 and 31. This is a calculation from
+model/parameters/tt.txt, not a run of the stability row.
+
+Failures met while building the model bench:
+
+Cr read 2.4 % high
+   With vcm fed only through its 1 kΩ, the ramp node's capacitance read 10.547 pF instead of
+   10.305 pF at tt, code 16. Cause: in reset the switch ties the ramp to vcm, so vcm's own
+   capacitance was part of the reading. Fix: the small-signal deck holds vcm with a bench source.
+
+A hold on a missing node passed silently
+   A bench source on a node name that the netlist lacks makes ngspice create a new, unconnected
+   node, and gm1 read 0 without an error. Fix: the bench finds v1's flattened name in the
+   netlist (xfilter.xcore.xbiquad_v1 extracted, xfilter.xcore.xbiquad.v1 schematic) and fails
+   on neither, and every fit refuses a gm that is not positive.
+
+The replica's ramp leaked through gr
+   Taking gmr as Cr·swing/(step·(T − τ)) ignored the load gr on the ramp, so the model's swing
+   fell short of the transistors' by gr·T/(2·Cr): 0.06 to 0.13 % at tt and 0.34 % at ss_hot,
+   code 31. Fix: gmr solves Cr·dv/dt = gmr·step·(1 − exp(−t/τ)) − gr·v exactly.
+
+Logic and flow
+--------------
+
+The logic bench (``benches/logic/bench.sv``, 53 cases) and the Icarus reset test pass on the
+RTL. Nine mutations of the RTL, tried on copies while the bench was written, each gave between
+7 and 1108 failures; the planted fault (seven integrate clocks) gives 312. The flow places and
+routes the logic in a 70 × 70 µm die (86 cells after synthesis, 1242 µm² of cells after repair).
+
+Failures met:
+
+The derate in one command
+   ``set_timing_derate -early 0.95 -late 1.05`` stops OpenSTA with STA-0110. Fix: one command
+   for each side.
+
+Per-corner slack
+   ``report_worst_slack -corner`` is refused by this OpenROAD build (STA-0562). Fix: the flow
+   bench reads ``sta::worst_slack -max|-min -corner NAME`` from the final database through the
+   flow's own run target, and checks its worst against the flow's 6_report.json.
+
+The slow corner is cold
+   At 1.60 V the sky130hd cells are slower at −40 °C than at 100 °C (about 9 % at the median
+   of the delay tables), so the slow corner is ss_n40C_1v60. Timing the routed block at ss and
+   ff at 100 °C gave 7.14 ns of setup and 0.115 ns of hold slack against 6.65 and 0.102 ns at
+   the chosen corners.
+
+Verilator and $abs
+   Verilator 5.046 stops on ``$abs`` as an unknown system call. The logic bench compares both
+   signs instead.
+
 Open points
 -----------
 

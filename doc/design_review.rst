@@ -185,9 +185,11 @@ and Cv at 18; the core was later tuned on its extraction to C2 = 12 and Cr = Cv 
      - A model replica built from small-signal gm ramps 3.0 % faster than the transistors
        (321.2 mV against 311.5 mV at tt, code 10), which would stop its search one code low.
      - minor
-     - The real-number model is not built yet. It must take the ramp against code from block
-       runs, not gm alone.
-     - the model row (pending)
+     - The model takes its ramp from transient block runs of the replica on the extracted core
+       at five codes (gmr/gm is 0.948 to 0.969 against the filter OTAs' gm at the replica's
+       current), interpolated in between within 0.1 %. The model's search ends on the
+       transistors' code at every corner and crossing.
+     - the model row; ``make model-corners``
    * - 20
      - I_u is 10 µA/23 = 0.435 µA, not 0.40 µA.
      - minor

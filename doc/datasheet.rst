@@ -1,0 +1,277 @@
+foretunefilter datasheet
+========================
+
+foretunefilter is a single-ended, second-order Butterworth gm-C low-pass with a 1 MHz cut-off
+for the baseband of a low-IF receiver on SKY130. It tunes itself at power-up against the
+receiver's 4 MHz clock: a replica of the filter's transconductor integrates a known step onto a
+matched capacitor, and a 5-bit successive-approximation search sets the current of every
+transconductor until the replica's ramp meets a threshold. It runs from 1.7 to 1.9 V over −40
+to 85 °C and is built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone.
+
+Every figure below was printed by ``signoff run signoff/foretunefilter.toml`` and
+``signoff run signoff/core.toml`` (signoff 1.6c) on 2026-12-25, unless it names a make target.
+"Extracted core" means Magic's extraction of the drawn biquad, replica and threshold sample,
+with the DAC and the comparator as schematics.
+
+Block diagram
+-------------
+
+::
+
+  in --[1k]--> OTA1 --> v1 (C1) --> OTA3 --> out (C2) --> 0.1 pF
+                ^                              |
+                +---- OTA2 <-------------------+
+                               OTA4 <----------+   (damping, on its own output)
+
+  vstep --> replica OTA, auto-zeroed on Ch --> ramp (Cr) --+
+  vthr ---> sample switch --> vthr_held (Cv) --------------+--> StrongARM --> decision
+  iref ---> 5-bit DAC --> tail currents I_u (12 + code); replica I_u (11.5 + code)
+  clk, rst_n, decision --> calibration logic --> code[4:0], autozero, reset, integrate, strobe, done
+
+The four OTAs are one current-mirror cell (K = 1, NMOS input pair, cascoded output). C1, C2, Cr,
+Cv and Ch are 29, 12, 17, 17 and 8 tiles of 17 × 17 µm MiM in one common-centroid array.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - in
+     - analog input
+     - signal, biased at vcm; the bench drives it through 1 kΩ
+   * - out
+     - analog output
+     - filtered signal at vcm; rated into 0.1 pF
+   * - vcm
+     - analog input
+     - vdd/2 through 1 kΩ
+   * - vstep
+     - analog input
+     - vcm + 25 mV through 1 kΩ, the replica's step
+   * - vthr
+     - analog input
+     - vcm + 314 mV through 1 kΩ, the replica's threshold; sampled on chip while reset is high
+   * - iref
+     - current input
+     - 10 µA into the DAC's NMOS diode
+   * - clk
+     - digital input
+     - 4 MHz reference clock
+   * - rst_n
+     - digital input
+     - active low; asserting it stops and restarts the calibration
+   * - done
+     - digital output
+     - high once the calibration has ended, until rst_n is asserted
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.7 to 1.9 V
+   * - Temperature
+     - −40 to 85 °C
+   * - Process corners signed off
+     - tt (1.8 V, 27 °C); ss at 1.7 V, −40 °C and 85 °C with high MiM; ff at 1.9 V, −40 °C
+       with low MiM
+   * - Load on out
+     - 0.1 pF
+   * - Clock
+     - 4 MHz, 1 ns edges
+
+Electrical characteristics
+--------------------------
+
+Worst and range are over the four corners unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Worst (corner)
+     - Range
+     - From
+   * - Cut-off after calibration
+     - 0.95 to 1.05 MHz
+     - 0.968 MHz (ss_cold)
+     - 0.968 to 1.015 MHz
+     - extracted core with the logic
+   * - Cut-off after calibration, typical
+     - 0.95 to 1.05 MHz
+     - 0.997 MHz (tt)
+     -
+     - extracted core with the logic
+   * - Cut-off error from mismatch, 30 samples at tt
+     - ±8 %
+     - −4.96 % (sample 17)
+     - −4.96 to +1.83 %
+     - extracted core, replica ramp and biquad at code 11
+   * - Output noise, 10 kHz to 1 MHz, code frozen
+     - 150 µV rms
+     - 91.2 µV rms (85 °C)
+     - 82.9 (27 °C) to 91.2
+     - extracted core, .noise at tt
+   * - Output noise, stretch goal
+     - 90 µV rms
+     - 91.2 µV rms (85 °C), missed
+     -
+     - extracted core, .noise at tt
+   * - HD3, 60 mVpp at 200 kHz
+     - −38 dBc
+     - −43.7 dBc (ff_cold)
+     - −51.3 to −43.7 dBc
+     - extracted core
+   * - Error against Butterworth, 10 kHz to 1 MHz (stretch goal)
+     - 0.5 dB
+     - 0.27 dB (ss_cold)
+     - 0.04 to 0.27 dB
+     - extracted core
+   * - Calibration time after rst_n rises
+     - 20 µs
+     - 16.88 µs
+     - 16.88 µs at every corner
+     - extracted core with the logic
+   * - Supply current after calibration, tt
+     - 0.3 mA
+     - 0.141 mA
+     -
+     - extracted core
+   * - Phase margin, biquad loop, damping cell and auto-zero loop, codes 0 and 31
+     - 55°
+     - 63.9° (ff_cold, code 31)
+     - 63.9 to 65.9°
+     - schematic OTAs
+   * - Model cut-off against the transistors at the same code
+     - ±3 %
+     - −0.23 % (ff_cold)
+     - −0.23 to −0.03 %
+     - model and extracted core
+   * - Calibrated code
+     - 2 to 29
+     - 4 (ff_cold)
+     - 4 to 21
+     - extracted core with the logic
+   * - Area of the drawn core
+     - reported
+     - 119 120 µm²
+     -
+     - layout
+
+The supply current leaves out the logic, which is not simulated in ngspice. The flow's power
+report gives 6.0 and 9.2 µW for it at its two corners, a few µA at 4 MHz.
+
+Cut-off before and after calibration
+------------------------------------
+
+While rst_n is low the code is 16. Before calibration is the transistors' response at code 16,
+after calibration the calibration bench's response at the code the search found, both on the
+extracted core. The model column is the real-number model's own search and response.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, code 16 (MHz)
+     - Code found
+     - After (MHz)
+     - Model: code, cut-off (MHz)
+   * - tt
+     - 1.144
+     - 11
+     - 0.997
+     - 11, 0.994
+   * - ss_cold
+     - 1.077
+     - 12
+     - 0.968
+     - 12, 0.967
+   * - ss_hot
+     - 0.877
+     - 21
+     - 0.970
+     - 21, 0.970
+   * - ff_cold
+     - 1.539
+     - 4
+     - 1.015
+     - 4, 1.013
+
+Beyond the four corners the model bench gives, on the extracted core (``make model-corners``),
+1.006 to 1.027 MHz after calibration at the crossings ff_hot_low, ss_cold_lowcap,
+ff_cold_highcap and ff_cold_low, and at tt from −40 to 85 °C at 1.7, 1.8 and 1.9 V
+(``make model-temperature``) 0.980 to 1.009 MHz after calibration against 1.020 to 1.308 MHz
+before. Over 300 mismatch draws of the model's parameters at tt (``make model-mismatch``) the
+cut-off after calibration is 0.988 MHz on average with σ = 2.1 %, and 13 draws fall below
+0.95 MHz.
+
+.. image:: precal.png
+
+.. image:: response.png
+
+Noise
+-----
+
+The noise is from ngspice's .noise on the extracted core with the code frozen at the trim
+search's result. ngspice has no periodic noise analysis, so the figure leaves out what the
+sampled threshold and the switches would add while the filter runs. The calibration is over
+before the filter is used, so they are idle then.
+
+.. image:: noise.png
+
+Calibration sequence
+--------------------
+
+After rst_n rises the logic synchronises it for 2 clocks, then takes 13 clocks for each of the
+5 bits: 3 clocks of auto-zero, 1 break clock, 8 clocks in which the replica integrates the
+25 mV step onto Cr, and 1 strobe. The bit is cleared if the ramp passed the threshold. done
+rises on the 68th rising clock edge after the release, 16.88 µs from it at every corner. The
+replica's tail carries half a DAC unit less than the filter's, so the search ends on the code
+whose ramp is nearest the threshold.
+
+.. image:: sequence.png
+
+Layout
+------
+
+The core (biquad, replica and threshold sample with Cv) is drawn by layout/core.py and is clean
+in DRC and LVS (``signoff run signoff/core.toml``). The DAC, the comparator and the logic are not
+drawn. The logic goes through the stock OpenROAD flow on sky130hd in a 70 × 70 µm die with no
+routing violation, 6.65 ns of setup slack and 0.102 ns of hold slack at the slow and fast
+corners with a 5 % derate.
+
+.. image:: core_layout.png
+
+Integration notes
+-----------------
+
+* vcm, vstep and vthr are high-impedance references. Each is rated from a 1 kΩ source, and
+  vstep and vthr must stay 25 mV and 314 mV above vcm to within the comparator's offset
+  (σ = 0.60 mV at tt, ``make comparator-offset``). 1 mV of error on vstep moves the cut-off by
+  about 4 %, 1 mV on vthr by about 0.3 %.
+* iref must be 10 µA. The DAC scales every tail from it, and the search absorbs its error only
+  while the code stays inside 0 to 31.
+* clk must run during the calibration. The search counts clocks, so a clock other than 4 MHz
+  scales the cut-off with it.
+* rst_n may be asserted at any time. Its release is synchronised inside, so it needs no
+  relation to clk. The filter passes signal at code 16 while rst_n is low, at the trial codes
+  during the calibration, and at its calibrated code once done is high.
+* For the chip's simulations, model/foretunefilter.sv is a real-number SystemVerilog model of
+  the filter and the calibration logic, with the same clk, rst_n, in, vcm, vstep, vthr, out
+  and done. Its parameters are read at start-up from the file named by ``+parameters=FILE``.
+  model/parameters/tt.txt holds those of tt, written by the model bench
+  (``make model-parameters``), which writes them at any corner. The model takes no supply, iref
+  or noise, and has none of the replica's auto-zero dynamics beyond what the ramp's block runs
+  hold.

@@ -16,7 +16,10 @@ and is done after 68 clocks (17 µs).
 The biquad, the replica and the threshold sample with Cv are drawn as one matched core by
 `layout/core.py` (klayout.db): the five OTAs in one row, and C1, C2, Cr, Cv and Ch in one array
 of 17 µm MiM tiles with a ring of dummies. Every row of the specification runs on its extracted
-netlist; the DAC, the comparator and the logic stay schematic or RTL.
+netlist; the DAC, the comparator and the logic stay schematic or RTL. The logic goes through the
+stock OpenROAD flow on sky130hd, and `model/foretunefilter.sv` is a real-number SystemVerilog
+model of the whole filter for the chip's simulations, with its parameters taken from block runs
+at each corner. doc/datasheet.rst is the datasheet.
 
 ```
   +----------------------------- drawn core ------------------------------+
@@ -54,7 +57,7 @@ netlist; the DAC, the comparator and the logic stay schematic or RTL.
 Every figure below was printed by `signoff run` on both configurations under `.ci/run` on a
 clean clone, on 2026-12-25, with signoff 1.6c. The corners are tt (1.8 V, 27 °C), ss_cold
 (1.7 V, −40 °C, high MiM), ss_hot (1.7 V, 85 °C, high MiM) and ff_cold (1.9 V, −40 °C, low MiM).
-In every row but stability the core is Magic's extraction of the drawn layout and the DAC and
+In every analog row but stability the core is Magic's extraction of the drawn layout and the DAC and
 comparator are schematics; signoff's table marks such mixed rows "schematic", and the run folders'
 cells.spice hold the extracted core. Stability breaks loops inside the biquad and the replica,
 which only the schematic has, so it runs on the schematic OTAs.
@@ -75,16 +78,24 @@ which only the schematic has, so it runs on the schematic OTAs.
 | Core: DRC (KLayout deck, Magic's full rules), LVS (netgen) | clean | clean | | layout | met |
 | Core: output noise (analog configuration) | ≤ 150 µV rms | 91.2 µV (85 °C) | 82.9 to 91.2 | layout | met |
 | Area of the drawn core | reported | 119 120 µm² | | layout | |
-| Model against transistors | ±3 % | | | | not built |
-| Logic bench, reset test, flow | | | | | not built |
+| Model's cut-off against the transistors' at the same code | ±3 % | −0.23 % (ff_cold) | −0.23 to −0.03 | model, extracted core | met |
+| Tuning monotonic: smallest step of the loop's gm between codes | ≥ 0 % | 0.79 % (ss_hot) | 0.79 to 1.43 | extracted core | met |
+| Logic bench around the model: failures | 0 | 0 (53 cases) | | RTL and model | met |
+| Reset test in Icarus: unknown outputs | 0 | 0 | | RTL | met |
+| Flow on sky130hd: routing and antenna violations | 0 | 0 | | routed logic | met |
+| Flow: worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 6.65 ns | | routed logic | met |
+| Flow: worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.102 ns | | routed logic | met |
 
-Both planted faults were caught in that run: the comparator's swapped inputs fail
-cutoff_typical, and the crossed drains of the input pair in the layout fail LVS.
+All four planted faults are caught: the comparator's swapped inputs fail cutoff_typical, the
+DAC's two top code bits swapped at the analog top fail tuning_monotonic, a replica that
+integrates for seven clocks instead of eight fails the logic bench, and the crossed drains of
+the input pair in the layout fail LVS.
 
 ![Calibrated response at the four corners, extracted core](doc/response.png)
 
 The plot shows the response after calibration at each corner of that run against the ideal
-1 MHz Butterworth response.
+1 MHz Butterworth response. doc/datasheet.rst has the response before calibration, the noise
+density and the calibration sequence as well (`make datasheet-plots`).
 
 ![The drawn core](doc/core_layout.png)
 
@@ -97,6 +108,7 @@ the capacitor array with its dummy ring below.
 make          # builds the co-simulated logic and the core's layout, and runs the calibration at tt
 make test     # unit tests, the logic smoke test, the comparator step test and `signoff run` on
               # each configuration in signoff/
+make flow     # the logic through the stock OpenROAD flow alone
 ```
 
 `signoff` is the project's sign-off tool and must be on PATH (it is not part of this
@@ -110,7 +122,9 @@ Block benches for sizing are make targets outside CI, on the schematic: `ota-gm`
 `dac-steps`, `replica-ramp`, `replica-offset`, `replica-hold`, `comparator-offset`,
 `comparator-offset-direct`, `comparator-delay`, `comparator-step` and `logic-smoke`. Records too
 long for CI are `crossings` (every block and the calibration at the corners beyond the locked
-four), `mismatch-300` and `mismatch-loop`; doc/design_notes.rst quotes what they printed.
+four), `mismatch-300` and `mismatch-loop`, and on the model `model-corners`, `model-temperature`
+and `model-mismatch`; doc/design_notes.rst quotes what they printed. `make model-parameters`
+rewrites model/parameters/tt.txt, the model's parameters at tt, which the logic bench reads.
 
 ## Layout of the repository
 
@@ -119,10 +133,13 @@ four), `mismatch-300` and `mismatch-loop`; doc/design_notes.rst quotes what they
 | circuit/ | one SPICE subcircuit a block: ota, biquad, replica, core, dac (generated by gen_dac.py), comparator, filter |
 | layout/ | core.py, which draws the core |
 | rtl/ | calibration.sv and its d_cosim wrapper |
-| benches/ | signoff benches and their measurement code; blocks/ holds the block benches |
+| model/ | foretunefilter.sv, the real-number model, and its parameters at tt (written by benches/model_parameters.py) |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for the logic |
+| benches/ | signoff benches and their measurement code; blocks/ holds the block benches, model/, logic/ and reset/ the SystemVerilog testbenches |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, their cases and the planted faults |
-| doc/ | design review, design notes and the plots with their scripts |
+| doc/ | datasheet, design review, design notes, and the plots with their scripts |
 
-Tools used: ngspice 45 with d_cosim, Verilator, KLayout's Python module, Magic and netgen (through
-signoff), Python 3 with NumPy and pytest (matplotlib for the plots), GNU make.
+Tools used: ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout's Python module, Magic and
+netgen (through signoff), the OpenROAD flow scripts with Yosys and OpenROAD, Python 3 with NumPy
+and pytest (matplotlib for the plots), GNU make.
