@@ -4,27 +4,18 @@ import pytest
 
 import logic
 import modelsim
+from model_cases import ideal_parameters
 
 CASES = 53
-CR = 10e-12
-
-
-def parameters(offset=0.0):
-    """An ideal model whose ramp reaches 314 mV at code 16.5, so code 16 is the search's end."""
-    lines = ["c1 14.142e-12", "c2 7.071e-12", f"cr {CR}", f"offset {offset}"]
-    for code in range(32):
-        for key in ("gm1", "gm2", "gm3", "gm4"):
-            lines.append(f"{key} {code} {62.83e-6 * (12 + code) / 28:.6g}")
-        for key in ("fp1", "fp2", "fp3", "fp4", "fpr"):
-            lines.append(f"{key} {code} 1e12")
-        for key in ("g1", "g2", "gr"):
-            lines.append(f"{key} {code} 0")
-        lines.append(f"gmr {code} {ramp(code) * CR / 0.025 / 2e-6:.9g}")
-    return "\n".join(lines) + "\n"
 
 
 def ramp(code):
     return 0.314 * (11.5 + code) / 28
+
+
+def parameters(offset=0.0):
+    """An ideal model whose ramp reaches 314 mV at code 16.5, so code 16 is the search's end."""
+    return ideal_parameters(ramp, offset=offset)
 
 
 def output(cases=CASES, failures=0, listed=None):

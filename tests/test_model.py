@@ -6,21 +6,16 @@ import pytest
 import measure
 import model
 import modelsim
+from model_cases import ideal_parameters
 
 
+def ramp(code):
+    """Crosses 314 mV halfway between codes 16 and 17."""
+    return 0.314 * (12 + code) / 28.5
 
-def parameters(gm=62.83e-6, c1=14.142e-12, c2=7.071e-12, fp=1e12, g=0.0, offset=0.0):
-    """A model parameter file's text: an ideal biquad unless told otherwise."""
-    lines = [f"c1 {c1}", f"c2 {c2}", f"cr 10e-12", f"offset {offset}"]
-    for code in range(32):
-        for key in ("gm1", "gm2", "gm3", "gm4"):
-            lines.append(f"{key} {code} {gm * (12 + code) / 28:.6g}")
-        for key in ("fp1", "fp2", "fp3", "fp4", "fpr"):
-            lines.append(f"{key} {code} {fp:.6g}")
-        for key in ("g1", "g2", "gr"):
-            lines.append(f"{key} {code} {g}")
-        lines.append(f"gmr {code} {0.314 * 10e-12 / 0.025 / 2e-6 * (12 + code) / 28.5:.6g}")
-    return "\n".join(lines) + "\n"
+
+def parameters(**values):
+    return ideal_parameters(ramp, **values)
 
 
 def biquad_cutoff_hz(gm, c1, c2, fp, g):
@@ -108,7 +103,7 @@ def test_model_poles_and_conductance_match_node_equations(response_bench):
 
 
 def test_model_calibrates_to_the_ramp(response_bench):
-    # The ramp crosses 314 mV halfway between codes 16 and 17, so the search ends on 16.
+    # The ramp crosses 314 mV between codes 16 and 17, so the search ends on 16.
     _, code = model_cutoffs(response_bench, parameters())
     assert code == 16
 

@@ -23,21 +23,20 @@ module response;
 
   // LOCK-IN
   // Settles for whole periods of at least SettleNs, then correlates out with the input's
-  // sine and cosine over whole periods of at least SettleNs.
+  // sine and cosine over as many periods again.
   task automatic lock_in(input string tag, input real frequency);
     real    period_ns, phase, in_phase, quadrature;
-    longint settle_steps, measure_steps, index;
+    longint measure_steps, index;
     period_ns     = 1e9 / frequency;
-    settle_steps  = longint'($ceil(SettleNs / period_ns) * period_ns / StepNs);
     measure_steps = longint'($ceil(SettleNs / period_ns) * period_ns / StepNs);
     in_phase   = 0.0;
     quadrature = 0.0;
 
-    for (index = 0; index < settle_steps + measure_steps; index++) begin
+    for (index = 0; index < 2 * measure_steps; index++) begin
       phase = 2.0 * Pi * frequency * index * StepNs * 1e-9;
       in = vcm + Amplitude * $sin(phase);
       #(StepNs);
-      if (index >= settle_steps) begin
+      if (index >= measure_steps) begin
         in_phase   += (out - vcm) * $sin(phase);
         quadrature += (out - vcm) * $cos(phase);
       end
