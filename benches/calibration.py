@@ -39,8 +39,8 @@ vrst rst_s 0 pwl(0 0 {fb.RELEASE} 0 {fb.RELEASE + 1e-9} {{vdd}})
 rrst rst_s rst_n 1k
 {fb.fine_steps(strobe_edges())}
 * DUT
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset integrate strobe
-+ decision vdd 0 filter
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0
++ autozero reset integrate strobe decision vdd 0 filter
 xlogic clk rst_n decision code0 code1 code2 code3 code4 autozero reset integrate strobe done
 + vdig 0 calibration_logic
 
@@ -102,7 +102,8 @@ rin in_s in 1k
 {fb.code_sources(code)}
 * DUT
 vhigh high 0 {{vdd}}
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 0 high 0 0 decision vdd 0 filter
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 0 high 0 0
++ decision vdd 0 filter
 
 * CONTROL
 .control

@@ -197,8 +197,8 @@ vstrobe strobe 0 pwl(0 0 3u 0 3.001u {{vdd}} 3.25u {{vdd}} 3.251u 0)
 rin in_s in 1k
 
 * DUT
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset integrate strobe
-+ decision vdd 0 filter
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0
++ autozero reset integrate strobe decision vdd 0 filter
 
 * CONTROL
 .control

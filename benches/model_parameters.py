@@ -348,7 +348,8 @@ rin in_s in 1k
 {fb.code_sources(0)}
 * DUT
 vhigh high 0 {{vdd}}
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 0 high 0 0 decision vdd 0 filter
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 0 high 0 0
++ decision vdd 0 filter
 .save v(in) i(vhold_v1) i(vhold_out) i(vhold_ramp)
 
 * CONTROL
@@ -389,8 +390,8 @@ vreset reset 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 vintegrate integrate 0 pwl(0 0 1u 0 1.001u {{vdd}} 3u {{vdd}} 3.001u 0)
 
 * DUT
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 autozero reset integrate 0
-+ decision vdd 0 filter
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0
++ autozero reset integrate 0 decision vdd 0 filter
 .save v({RAMP}) v(vstep) v(vcm)
 
 * CONTROL

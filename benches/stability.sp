@@ -21,7 +21,7 @@ vcode1 code1 0 {b1*vdd}
 vcode2 code2 0 {b2*vdd}
 vcode3 code3 0 {b3*vdd}
 vcode4 code4 0 {b4*vdd}
-xdac iref code0 code1 code2 code3 code4 nbias nbias_replica ncas pcas vdd 0 dac
+xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 nbias nbias_replica ncas pcas vdd 0 dac
 
 * BIQUAD LOOP, BROKEN AT OTA3'S INPUT
 * The inductor closes the loop at dc and the capacitor injects the test signal above it.

@@ -18,7 +18,7 @@ vc3 code3 0 {b3*vdd}
 vc4 code4 0 {b4*vdd}
 
 * DUT
-xdac iref code0 code1 code2 code3 code4 nbias nbias_replica ncas pcas vdd 0 dac
+xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 nbias nbias_replica ncas pcas vdd 0 dac
 
 * TAIL COPIES, DRAIN AT A TYPICAL 0.15 V
 vpf tf 0 0.15

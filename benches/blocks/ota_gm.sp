@@ -18,7 +18,7 @@ vc1 code1 0 {b1*vdd}
 vc2 code2 0 {b2*vdd}
 vc3 code3 0 {b3*vdd}
 vc4 code4 0 {b4*vdd}
-xdac iref code0 code1 code2 code3 code4 nbias nbias_replica ncas pcas vdd 0 dac
+xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 nbias nbias_replica ncas pcas vdd 0 dac
 
 * SMALL SIGNAL: INPUT DRIVEN, OUTPUT HELD AT VCM
 vsmall inp_a vcm dc 0 ac 1

@@ -27,7 +27,7 @@ vrs reset 0 pwl 0 {vdd} 1u {vdd} 1.001u 0
 vin integrate 0 pwl 0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0
 
 * DUT
-xdac iref code0 code1 code2 code3 code4 nbias nbias_replica ncas pcas vdd 0 dac
+xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 nbias nbias_replica ncas pcas vdd 0 dac
 xrep step vcm ramp autozero reset integrate nbias_replica ncas pcas vdd 0 replica
 
 * CONTROL
