@@ -91,11 +91,11 @@ def check_strobes(log):
             raise fb.BenchError(f"strobe {bit} rose {late:.3g} ns after its clock edge, outside its fine steps")
 
 
-def ac_deck(env, code):
+def ac_deck(env, code, iref="10u", name="response"):
     return f"""filter response at a fixed code
 {fb.includes(env)}
 
-{fb.references()}
+{fb.references(iref=iref)}
 * INPUT AND CODE
 vin_source in_s 0 dc {{vdd/2}} ac 1
 rin in_s in 1k
@@ -112,7 +112,7 @@ set wr_singlescale
 set wr_vecnames
 ac dec 40 1k 10meg
 let response = v(out)
-wrdata response.txt response
+wrdata {name}.txt response
 .endc
 .end
 """
@@ -129,6 +129,13 @@ def bits(log, vdd):
             continue
         raise fb.BenchError(f"code{bit} sits at {level} V, between the rails")
     return code
+
+
+def cutoff_mhz(env, code, iref="10u", name="response"):
+    """The filter's cut-off at a fixed code; its response stays in NAME.txt."""
+    fb.run(ac_deck(env, code, iref, name), name, env)
+    data = measure.read_wrdata(env["dir"] / f"{name}.txt")
+    return measure.cutoff_hz(data["frequency"], data["response"]) / 1e6
 
 
 def main():

@@ -1,5 +1,6 @@
 """Decks around the whole filter, shared by the command benches."""
 
+import math
 import os
 import pathlib
 import re
@@ -9,6 +10,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 CLOCK_PERIOD = 250e-9
 RELEASE = 1.0e-6  # rst_n rises between clock edges
+CLOCK_DELAY = 125e-9  # first rising clock edge
+BITS = 5
+SYNC_CLOCKS = 2  # rst_n's release synchroniser
+BIT_CLOCKS = 13
+STROBE_PHASE = 12
 STEP_MV = 25.0
 THRESHOLD_MV = 314.0
 
@@ -78,19 +84,22 @@ def includes(env, logic=False):
     return "\n".join(lines)
 
 
-def references():
-    """Bench side of the filter's ports: sources with their real impedances."""
+def references(iref="10u", iref_supply="vdd"):
+    """Bench side of the filter's ports: sources with their real impedances. `iref` is the
+    reference's current source value (a PWL for a step); a bench that must keep it out of
+    i(vdd) feeds it from a supply node of its own, `iref_supply`."""
+    supply = "" if iref_supply == "vdd" else f"v{iref_supply} {iref_supply} 0 {{vdd}}\n"
     return f"""* SUPPLY AND REFERENCES
 vdd vdd 0 {{vdd}}
-vcm_source vcm_s 0 {{vdd/2}}
+{supply}vcm_source vcm_s 0 {{vdd/2}}
 rcm vcm_s vcm 1k
 vstep_source vstep_s 0 {{vdd/2 + {STEP_MV / 1000}}}
 rstep vstep_s vstep 1k
 .param threshold_offset=0
 vthr_source vthr_s 0 {{vdd/2 + {THRESHOLD_MV / 1000} + threshold_offset}}
 rthr vthr_s vthr 1k
-iref vdd iref 10u
-riref vdd iref 10meg
+iref {iref_supply} iref {iref}
+riref {iref_supply} iref 10meg
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF next stage
 """
 
@@ -112,6 +121,86 @@ def fine_steps(starts, span=FINE_SPAN, step=FINE_STEP):
         points.append(f"{start + (count + 1) * step:.6e} 0")
     lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     return "vfine fine 0 pwl(" + "\n+ ".join(lines) + ")\nrfine fine 0 1meg\n"
+
+
+def clock_edge(time):
+    """The first rising clock edge at or after `time`."""
+    return CLOCK_DELAY + max(0, math.ceil((time - CLOCK_DELAY) / CLOCK_PERIOD - 1e-9)) * CLOCK_PERIOD
+
+
+def search_strobes(start):
+    """Clock edges that raise strobe in a search whose first phase starts on the edge `start`."""
+    return [start + (STROBE_PHASE + bit * BIT_CLOCKS) * CLOCK_PERIOD for bit in range(BITS)]
+
+
+def digital_source(name, edges, high_first=False):
+    """A source through 1 kOhm onto node `name` that toggles with 1 ns edges at each time in
+    `edges`, starting low (or high)."""
+    level = 1 if high_first else 0
+    points = [f"0 {{{level}*vdd}}"]
+    for edge in sorted(edges):
+        points.append(f"{edge:.6e} {{{level}*vdd}}")
+        level = 1 - level
+        points.append(f"{edge + 1e-9:.6e} {{{level}*vdd}}")
+    lines = [" ".join(points[index:index + 6]) for index in range(0, len(points), 6)]
+    return f"v{name} {name}_s 0 pwl(" + "\n+ ".join(lines) + f")\nr{name} {name}_s {name} 1k\n"
+
+
+def strobe_checks(vdd, edges):
+    """Control lines that print how late each strobe rose after its expected edge."""
+    lines = []
+    for number, edge in enumerate(edges, start=1):
+        lines.append(f"meas tran strobe{number} when v(strobe)={vdd / 2} rise={number}")
+        lines.append(f"let strobe_late{number} = (strobe{number} - {edge:.6e}) * 1e9")
+        lines.append(f'echo "strobe_late{number}_ns = $&strobe_late{number}"')
+    return "\n".join(lines) + "\n"
+
+
+def check_strobes(log, count):
+    """Every strobe must rise inside its fine-step window, or the decision rests on the solver."""
+    for number in range(1, count + 1):
+        late = value(log, f"strobe_late{number}_ns")
+        if not 0 <= late <= FINE_SPAN * 1e9 / 4:
+            raise BenchError(f"strobe {number} rose {late:.3g} ns after its clock edge, outside its fine steps")
+
+
+LOGIC_PORTS = ("clk rst_n decision recal pd code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4\n"
+               "+ sleep autozero reset integrate strobe busy done")
+
+
+def logic_deck(env, title, stimulus, saves, control, reference_lines=None):
+    """The whole filter with the calibration logic from rst_n's release, on the 4 MHz clock.
+    `stimulus` holds the sources of recal and pd (digital_source) and the fine steps,
+    `reference_lines` replaces the default references()."""
+    return f"""{title}
+{includes(env, logic=True)}
+
+{reference_lines or references()}
+* INPUT AT REST, LOGIC SUPPLY APART
+vin_source in_s 0 {{vdd/2}}
+rin in_s in 1k
+vdig vdig 0 {{vdd}}
+vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY} 1n 1n 124n {CLOCK_PERIOD})
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})
+rrst rst_s rst_n 1k
+{stimulus}
+* DUT
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4
++ sleep autozero reset integrate strobe decision vdd 0 filter
+xlogic {LOGIC_PORTS}
++ vdig 0 calibration_logic
+
+* CONTROL
+.save {saves}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
 
 
 def code_sources(code):

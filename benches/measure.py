@@ -326,6 +326,60 @@ def crossing_time(time, v, level, rising=True, after=0.0):
     return float(times[0])
 
 
+def _window(time, start, stop):
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record "
+                           f"{time[0]:g} to {time[-1]:g} s")
+    return start, stop
+
+
+def level_at(time, v, at):
+    """v at time `at`, interpolated linearly."""
+    time, v = _waveform(time, v)
+    at = _scalar(at, "at")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(at, time, v))
+
+
+def code_at(time, bits, at, vdd):
+    """The code that the bit waveforms (least significant first) hold at `at`; a bit more
+    than a tenth of vdd from both rails raises."""
+    vdd = _positive(vdd, "vdd")
+    if not bits:
+        raise MeasureError("no bit waveforms")
+    code = 0
+    for index, bit in enumerate(bits):
+        level = level_at(time, bit, at)
+        if abs(level - vdd) < 0.1 * vdd:
+            code |= 1 << index
+        elif abs(level) >= 0.1 * vdd:
+            raise MeasureError(f"bit {index} sits at {level:.3g} V at {at:g} s, between the rails")
+    return code
+
+
+def transitions(time, v, level, start, stop):
+    """How often v crosses level, either way, between start and stop."""
+    time, v = _waveform(time, v)
+    level = _scalar(level, "level")
+    start, stop = _window(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    above = v[inside] > level
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def excursion(time, v, reference, start, stop):
+    """Largest |v - reference| between start and stop, the interpolated ends included."""
+    time, v = _waveform(time, v)
+    reference = _scalar(reference, "reference")
+    start, stop = _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    values = np.concatenate(([np.interp(start, time, v)], v[inside], [np.interp(stop, time, v)]))
+    return float(np.max(np.abs(values - reference)))
+
+
 # LIMITS AND REPORTING
 
 def _margins(values, limit_min, limit_max):

@@ -197,3 +197,60 @@ and Cv at 18; the core was later tuned on its extraction to C2 = 12 and Cr = Cv 
        0.40 µA in simulation (``make dac-steps``). The DAC's netlist says so beside the
        reference.
      - ``make dac-steps``
+
+Findings of the review of the modes plan
+----------------------------------------
+
+The plan for the modes first tracked temperature with a check every 16 µs. A reviewer read the
+specification and that plan, with the landed circuit for facts, and ran short schematic decks
+at the four corners (no mismatch, 1 ns code edges, vcm and in through 1 kΩ). Finding 24
+replaced tracking with recalibration on request.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - With pref pulled to vdd and the bias lines to vss, power-down still drew about 10 µA at
+       tt: the iref diode stays biased, so its NMOS copy sinks iref from vdd through the
+       pull-up.
+     - serious
+     - A series nfet driven by sleep opens the copy's drain, so iref flows only in its own
+       diode.
+     - power_down_current at every corner, the bench's iref on its own source
+   * - 22
+     - Waking from v1 and out 50 mV below vdd took 4.07 µs at tt, 5.03 µs at ff_cold and
+       9.56 µs at the planned second range. A done after 16 clocks rose while out still moved,
+       and a bench that holds pd for a few µs starts from a state that passes.
+     - serious
+     - The wake bench clamps v1 and out to vdd for the last 2 µs of pd. The logic waits a
+       fixed count after pd falls, set from those runs.
+     - wake_time and wake_settled at every corner
+   * - 23
+     - A code change moved out by about 3 mV (15 → 16: +3.17 / −2.21 mV at tt) because an off
+       unit's drain rests at a rail and switching it on dumps that charge into the line.
+     - serious
+     - Each bit steers its current between its line and a dummy diode at the line's voltage,
+       so no unit's drain swings.
+     - code_step (7 → 8, 15 → 16, 23 → 24) at every corner
+   * - 24
+     - Each tracking check moved out by about 1.8 mV with no code change: the reset of Cr
+       (10 pF at vcm + 314 mV) lifts vcm through its 1 kΩ source. Twice per check every 16 µs,
+       that is a spur comb at 62.5 kHz in the channel.
+     - serious
+     - Tracking is replaced by recalibration on request, run between packets, with the
+       filter's code held until the search ends. Continuous tracking needs the replica's
+       switches on a reference of their own, a change to the drawn core left for later.
+     - recal_code_held at every corner; the recal bench prints out's excursion during a recal
+   * - 25
+     - The tracking record at ss_hot needed about 305 µs of whole-circuit transient, against
+       CI's 30 minutes.
+     - serious
+     - On transistors, one transient with a recal after each iref step. The ±10 % records at
+       every corner and crossing and the temperature ramp run on the model.
+     - recal rows at every corner; ``make model-drift``

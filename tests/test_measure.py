@@ -9,13 +9,17 @@ import pytest
 from measure import (
     MeasureError,
     butterworth_error_db,
+    code_at,
     crossing_time,
     cutoff_hz,
+    excursion,
     hd3_dbc,
     integrated_noise_rms,
+    level_at,
     phase_margin_deg,
     print_figure,
     read_wrdata,
+    transitions,
     worst,
     worst_corner,
 )
@@ -400,3 +404,77 @@ def test_print_figure_refuses(name, value, capsys):
     with pytest.raises(MeasureError):
         print_figure(name, value)
     assert capsys.readouterr().out == ""
+
+
+# CODES AND EXCURSIONS
+
+def bit_waves(codes, vdd=1.8):
+    """Five bit waveforms, least significant first, holding codes[k] from k us to k + 1 us
+    with 1 ns edges."""
+    time = [0.0]
+    for index in range(1, len(codes)):
+        time += [index * 1e-6, index * 1e-6 + 1e-9]
+    time.append(len(codes) * 1e-6)
+    levels = []
+    for index in range(len(codes)):
+        levels += [codes[index]] if index == 0 else [codes[index - 1], codes[index]]
+    levels.append(codes[-1])
+    return np.array(time), [np.array([vdd * ((code >> bit) & 1) for code in levels]) for bit in range(5)]
+
+
+def test_code_at_reads_each_hold():
+    time, bits = bit_waves([11, 22, 16, 0, 31])
+    assert [code_at(time, bits, (index + 0.5) * 1e-6, 1.8) for index in range(5)] == [11, 22, 16, 0, 31]
+
+
+def test_code_at_raises_between_rails_and_without_bits():
+    time, bits = bit_waves([0, 1])
+    with pytest.raises(MeasureError, match="between the rails"):
+        code_at(time, bits, 1e-6 + 0.5e-9, 1.8)
+    with pytest.raises(MeasureError, match="no bit"):
+        code_at(time, [], 0.5e-6, 1.8)
+    with pytest.raises(MeasureError, match="outside"):
+        code_at(time, bits, 3e-6, 1.8)
+
+
+def test_transitions_count_both_ways_inside_the_window():
+    time, bits = bit_waves([0, 1, 0, 1, 1])
+    assert transitions(time, bits[0], 0.9, 0.0, 4.9e-6) == 3
+    assert transitions(time, bits[0], 0.9, 1.5e-6, 4.9e-6) == 2
+    assert transitions(time, bits[0], 0.9, 3.5e-6, 4.9e-6) == 0
+    assert transitions(time, bits[1], 0.9, 0.0, 4.9e-6) == 0
+    with pytest.raises(MeasureError, match="not inside"):
+        transitions(time, bits[0], 0.9, 2e-6, 1e-6)
+
+
+def test_level_at_interpolates():
+    time = np.array([0.0, 1e-6, 2e-6])
+    v = np.array([0.0, 1.0, -1.0])
+    assert level_at(time, v, 0.25e-6) == pytest.approx(0.25)
+    assert level_at(time, v, 1.5e-6) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        level_at(time, v, float("nan"))
+
+
+def test_excursion_takes_either_sign_and_the_window_edges():
+    time = np.linspace(0, 10e-6, 1001)
+    dip = 0.9 - 2e-3 * np.exp(-((time - 4e-6) / 0.2e-6) ** 2)
+    bump = 0.9 + 1e-3 * np.exp(-((time - 6e-6) / 0.2e-6) ** 2)
+    both = dip + bump - 0.9
+    assert excursion(time, dip, 0.9, 1e-6, 9e-6) == pytest.approx(2e-3, rel=1e-3)
+    assert excursion(time, bump, 0.9, 1e-6, 9e-6) == pytest.approx(1e-3, rel=1e-3)
+    assert excursion(time, both, 0.9, 1e-6, 9e-6) == pytest.approx(2e-3, rel=1e-3)
+    assert excursion(time, both[::-1], 0.9, 1e-6, 9e-6) == pytest.approx(2e-3, rel=1e-3)
+    assert excursion(time, both, 0.9, 5e-6, 9e-6) == pytest.approx(1e-3, rel=1e-3)
+    ramp = np.linspace(0.0, 1.0, 1001)
+    assert excursion(time, ramp, 0.0, 1e-6, 2.05e-6) == pytest.approx(0.205, rel=1e-6)
+
+
+def test_excursion_raises_on_bad_input():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="not inside"):
+        excursion(time, np.zeros(11), 0.0, 0.5e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        excursion(time, np.zeros(10), 0.0, 0.1e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        excursion(time, np.full(11, np.nan), 0.0, 0.1e-6, 0.5e-6)
