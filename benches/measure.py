@@ -380,6 +380,26 @@ def excursion(time, v, reference, start, stop):
     return float(np.max(np.abs(values - reference)))
 
 
+def settling_time(time, v, reference, band, start, stop):
+    """Time from start until v last leaves reference +- band before stop; 0 when it never
+    leaves the band."""
+    time, v = _waveform(time, v)
+    reference = _scalar(reference, "reference")
+    band = _positive(band, "band")
+    start, stop = _window(time, start, stop)
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    outside = inside[np.abs(v[inside] - reference) > band]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size or time[last + 1] > stop:
+        raise MeasureError(f"v is still outside the band at {stop:g} s")
+    # interpolate the re-entry between the last sample outside and the next one
+    edge = reference + band if v[last] > reference else reference - band
+    entry = time[last] + (edge - v[last]) * (time[last + 1] - time[last]) / (v[last + 1] - v[last])
+    return float(entry - start)
+
+
 # LIMITS AND REPORTING
 
 def _margins(values, limit_min, limit_max):

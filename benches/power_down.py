@@ -22,6 +22,7 @@ SLEEP_SETTLE = 2.0e-6  # pd's rise to the current's window
 CURRENT_WINDOW = 1.0e-6
 CLAMP = 2.0e-6  # v1 and out held at the rail before pd falls
 SETTLED_WINDOW = 1.0e-6  # after done, out must stay within its band this long
+SETTLED_BAND = 1e-3
 
 
 def schedule():
@@ -88,9 +89,15 @@ def judge_record(data, vdd):
     if woke + SETTLED_WINDOW > time[-1]:
         raise measure.MeasureError(f"the record ends {time[-1] - woke:.3g} s after done, short of its window")
     settle = measure.excursion(time, out, out_dc, woke, woke + SETTLED_WINDOW)
-    return {"rerun_done_us": (rerun_done - times["first_fall"]) * 1e6, "code": before,
-            "code_change": after - before, "wake_us": (woke - times["second_fall"]) * 1e6,
-            "wake_out_mv": settle * 1e3}
+    results = {"rerun_done_us": (rerun_done - times["first_fall"]) * 1e6, "code": before,
+               "code_change": after - before, "wake_us": (woke - times["second_fall"]) * 1e6,
+               "wake_out_mv": settle * 1e3}
+
+    # how early out was back, which wake_settled judges only at done
+    if settle <= SETTLED_BAND:
+        results["out_settled_us"] = 1e6 * measure.settling_time(
+            time, out, out_dc, SETTLED_BAND, times["second_fall"], woke + SETTLED_WINDOW)
+    return results
 
 
 def main():

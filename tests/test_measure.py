@@ -19,6 +19,7 @@ from measure import (
     phase_margin_deg,
     print_figure,
     read_wrdata,
+    settling_time,
     transitions,
     worst,
     worst_corner,
@@ -478,3 +479,24 @@ def test_excursion_raises_on_bad_input():
         excursion(time, np.zeros(10), 0.0, 0.1e-6, 0.5e-6)
     with pytest.raises(MeasureError):
         excursion(time, np.full(11, np.nan), 0.0, 0.1e-6, 0.5e-6)
+
+
+def test_settling_time_of_an_exponential_from_either_side():
+    time = np.linspace(0, 10e-6, 100001)
+    tau = 0.5e-6
+    above = 0.9 + 0.9 * np.exp(-time / tau)
+    below = 0.9 - 0.9 * np.exp(-time / tau)
+    expected = tau * math.log(0.9 / 1e-3)
+    assert settling_time(time, above, 0.9, 1e-3, 0.0, 9e-6) == pytest.approx(expected, rel=1e-3)
+    assert settling_time(time, below, 0.9, 1e-3, 0.0, 9e-6) == pytest.approx(expected, rel=1e-3)
+    assert settling_time(time, above, 0.9, 2e-3, 0.0, 9e-6) == pytest.approx(tau * math.log(450), rel=1e-3)
+    assert settling_time(time, above, 0.9, 1e-3, 1e-6, 9e-6) == pytest.approx(expected - 1e-6, rel=1e-3)
+
+
+def test_settling_time_is_zero_inside_and_raises_when_never_settled():
+    time = np.linspace(0, 1e-6, 101)
+    assert settling_time(time, np.full(101, 0.9005), 0.9, 1e-3, 0.0, 0.9e-6) == 0.0
+    with pytest.raises(MeasureError, match="still outside"):
+        settling_time(time, np.full(101, 0.95), 0.9, 1e-3, 0.0, 0.9e-6)
+    with pytest.raises(MeasureError):
+        settling_time(time, np.full(101, 0.95), 0.9, -1e-3, 0.0, 0.9e-6)

@@ -108,12 +108,15 @@ def test_power_down_judges_a_clean_wake():
     assert results["code_change"] == 0
     assert results["wake_us"] == pytest.approx(6.0, abs=0.01)
     assert results["wake_out_mv"] == pytest.approx(0.5, rel=1e-3)
+    # out falls from vdd to 0.9 V + 0.5 mV in a straight line over wake - 0.5 us
+    assert results["out_settled_us"] == pytest.approx(5.5 * (1 - 0.5e-3 / 0.8995), abs=0.01)
     assert results["rerun_done_us"] == pytest.approx((times["rerun_done"] - times["first_fall"]) * 1e6, abs=0.01)
 
 
 def test_power_down_sees_a_late_settle_a_code_change_and_either_sign():
     results = power_down.judge_record(power_down_record(offset=-2e-3, code_after=11)[0], VDD)
     assert results["wake_out_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert "out_settled_us" not in results
     assert results["code_change"] == -1
     results = power_down.judge_record(power_down_record(wake=3e-6, code_after=13)[0], VDD)
     assert results["wake_us"] == pytest.approx(3.0, abs=0.01)
