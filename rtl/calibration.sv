@@ -3,17 +3,24 @@ module calibration (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       decision,
+  input  logic       recal,
+  input  logic       pd,
   output logic [4:0] code,
+  output logic [4:0] trial,
+  output logic       sleep,
   output logic       autozero,
   output logic       reset,
   output logic       integrate,
   output logic       strobe,
+  output logic       busy,
   output logic       done
 );
 
   localparam logic [3:0] BreakPhase     = 4'd3;   // autozero low, reset still high
   localparam logic [3:0] IntegratePhase = 4'd4;   // first of eight
   localparam logic [3:0] StrobePhase    = 4'd12;  // last phase of a bit
+  localparam logic [4:0] ResetCode      = 5'b10000;
+  localparam logic [4:0] WakeClocks     = 5'd24;  // from sleep's fall to done
 
   // RESET SYNCHRONISER
   logic [1:0] sync;
@@ -24,65 +31,143 @@ module calibration (
 
   wire rst_sync_n = sync[1];
 
+  // POWER-DOWN SYNCHRONISER
+  // pd sets both flops at once, so sleep rises with the clock stopped, and the second clock
+  // edge after pd falls releases it. pd wins over rst_n, so the currents stay off in reset.
+  logic [1:0] asleep;
+
+  always_ff @(posedge clk or posedge pd or negedge rst_n)
+    if (pd)          asleep <= 2'b11;
+    else if (!rst_n) asleep <= 2'b00;
+    else             asleep <= {asleep[0], 1'b0};
+
+  assign sleep = asleep[1];
+
+  // The sequence flops are held by either; both are released on a clock edge.
+  wire control_rst_n = rst_sync_n & ~sleep;
+
+  // RECAL SYNCHRONISER AND RISE
+  logic [2:0] recal_sync;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) recal_sync <= 3'b000;
+    else             recal_sync <= {recal_sync[1:0], recal};
+
+  wire recal_rise = recal_sync[1] && !recal_sync[2];
+
   // NEXT STATE
-  logic       busy, busy_next;
-  logic       done_next;
+  logic       waking, waking_next;
+  logic       found, found_next;
+  logic       recalibrating, recalibrating_next;
+  logic       busy_next, done_next;
+  logic [4:0] wake_count, wake_next;
   logic [2:0] bit_index, bit_next;
   logic [3:0] phase, phase_next;
-  logic [4:0] code_next;
+  logic [4:0] code_next, trial_next;
 
   always_comb begin
-    busy_next  = busy;
-    done_next  = done;
-    bit_next   = bit_index;
-    phase_next = phase;
-    code_next  = code;
+    waking_next        = waking;
+    found_next         = found;
+    recalibrating_next = recalibrating;
+    busy_next          = busy;
+    done_next          = done;
+    wake_next          = wake_count;
+    bit_next           = bit_index;
+    phase_next         = phase;
+    code_next          = code;
+    trial_next         = trial;
+
+    if (!busy) trial_next = code;
 
     if (!busy && !done) begin
-      busy_next  = 1'b1;
-      bit_next   = 3'd4;
-      phase_next = 4'd0;
-      code_next  = 5'b10000;
-    end else if (busy && phase != StrobePhase) begin
+      // after rst_n, or a wake that has counted out
+      if (waking && wake_count != WakeClocks - 5'd1) begin
+        wake_next = wake_count + 5'd1;
+      end else if (found) begin
+        waking_next = 1'b0;
+        done_next   = 1'b1;
+      end else begin
+        waking_next = 1'b0;
+        busy_next   = 1'b1;
+        bit_next    = 3'd4;
+        phase_next  = 4'd0;
+        trial_next  = ResetCode;
+      end
+    end else if (!busy) begin
+      if (recal_rise) begin
+        recalibrating_next = 1'b1;
+        busy_next          = 1'b1;
+        bit_next           = 3'd4;
+        phase_next         = 4'd0;
+        trial_next         = ResetCode;
+      end
+    end else if (phase != StrobePhase) begin
       phase_next = phase + 4'd1;
-    end else if (busy) begin
+    end else begin
       // decision high means the trial code is too high
-      if (decision) code_next[bit_index] = 1'b0;
+      if (decision) trial_next[bit_index] = 1'b0;
       phase_next = 4'd0;
       if (bit_index == 3'd0) begin
-        busy_next = 1'b0;
-        done_next = 1'b1;
+        recalibrating_next = 1'b0;
+        busy_next          = 1'b0;
+        done_next          = 1'b1;
+        found_next         = 1'b1;
+        code_next          = trial_next;
       end else begin
         bit_next = bit_index - 3'd1;
-        code_next[bit_next] = 1'b1;
+        trial_next[bit_next] = 1'b1;
       end
     end
+
+    // A power-up search drives the filter's line too; a recal holds it until the end.
+    if (busy_next && !recalibrating_next) code_next = trial_next;
   end
 
-  // STATE AND OUTPUT FLOPS
-  // Outputs are registered decodes of the next state to keep glitches out
-  // of the analog blocks.
+  // CODE AND FOUND FLOPS
+  // Cleared by rst_n alone, so power-down keeps them.
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      busy      <= 1'b0;
-      done      <= 1'b0;
-      bit_index <= 3'd4;
-      phase     <= 4'd0;
-      code      <= 5'b10000;
-      autozero  <= 1'b0;
-      reset     <= 1'b1;
-      integrate <= 1'b0;
-      strobe    <= 1'b0;
+      found <= 1'b0;
+      code  <= ResetCode;
+      trial <= ResetCode;
     end else begin
-      busy      <= busy_next;
-      done      <= done_next;
-      bit_index <= bit_next;
-      phase     <= phase_next;
-      code      <= code_next;
-      autozero  <= busy_next && phase_next < BreakPhase;
-      reset     <= !busy_next || phase_next < IntegratePhase;
-      integrate <= busy_next && phase_next >= IntegratePhase && phase_next < StrobePhase;
-      strobe    <= busy_next && phase_next == StrobePhase;
+      found <= found_next;
+      code  <= code_next;
+      trial <= trial_next;
+    end
+
+  // WAKE FLAG
+  always_ff @(posedge clk or posedge sleep or negedge rst_sync_n)
+    if (sleep)            waking <= 1'b1;
+    else if (!rst_sync_n) waking <= 1'b0;
+    else                  waking <= waking_next;
+
+  // SEQUENCE AND OUTPUT FLOPS
+  // Outputs are registered decodes of the next state to keep glitches out
+  // of the analog blocks.
+  always_ff @(posedge clk or negedge control_rst_n)
+    if (!control_rst_n) begin
+      recalibrating <= 1'b0;
+      busy          <= 1'b0;
+      done          <= 1'b0;
+      wake_count    <= 5'd0;
+      bit_index     <= 3'd4;
+      phase         <= 4'd0;
+      autozero      <= 1'b0;
+      reset         <= 1'b1;
+      integrate     <= 1'b0;
+      strobe        <= 1'b0;
+    end else begin
+      recalibrating <= recalibrating_next;
+      busy          <= busy_next;
+      done          <= done_next;
+      wake_count    <= wake_next;
+      bit_index     <= bit_next;
+      phase         <= phase_next;
+      autozero      <= busy_next && phase_next < BreakPhase;
+      reset         <= !busy_next || phase_next < IntegratePhase;
+      integrate     <= busy_next && phase_next >= IntegratePhase && phase_next < StrobePhase;
+      strobe        <= busy_next && phase_next == StrobePhase;
     end
 
 endmodule

@@ -9,18 +9,23 @@ Calibration logic smoke test
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* CLOCK AND RESET
+* CLOCK, RESET, RECAL AND POWER-DOWN
 * The first clock edge comes at 125 ns, so the reset state is seen before it.
 * rst_n is released at 1.1 us, pulled low mid-search at 7.6 us and released
-* again at 8.1 us.
+* again at 8.1 us. recal rises at 26.1 us, after done, and pd is high from
+* 44.1 to 46.1 us, after the recal's search.
 Vclk clk_src 0 PULSE(0 {vdd} 125n 1n 1n 124n 250n)
 Rclk clk_src clk 1k
 Vrst rst_src 0 PWL(0 0 1.1u 0 1.101u {vdd} 7.6u {vdd} 7.601u 0 8.1u 0 8.101u {vdd})
 Rrst rst_src rst_n 1k
+Vrecal recal_src 0 PWL(0 0 26.1u 0 26.101u {vdd})
+Rrecal recal_src recal 1k
+Vpd pd_src 0 PWL(0 0 44.1u 0 44.101u {vdd} 46.1u {vdd} 46.101u 0)
+Rpd pd_src pd 1k
 
 * DUT
-Xlogic clk rst_n decision code0 code1 code2 code3 code4 autozero reset integrate strobe done
-+ vdd vss calibration_logic
+Xlogic clk rst_n decision recal pd code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4
++ sleep autozero reset integrate strobe busy done vdd vss calibration_logic
 
 * LOADS
 Ccode0 code0 vss 20f          $ estimate: trim switches and wire
@@ -32,17 +37,24 @@ Cautozero autozero vss 20f    $ estimate: switch gates and wire
 Creset reset vss 20f          $ estimate: switch gates and wire
 Cintegrate integrate vss 20f  $ estimate: switch gates and wire
 Cstrobe strobe vss 20f        $ estimate: comparator clock and wire
+Ctrial0 trial0 vss 20f        $ estimate: trim switches and wire
+Ctrial1 trial1 vss 20f        $ estimate: trim switches and wire
+Ctrial2 trial2 vss 20f        $ estimate: trim switches and wire
+Ctrial3 trial3 vss 20f        $ estimate: trim switches and wire
+Ctrial4 trial4 vss 20f        $ estimate: trim switches and wire
+Csleep sleep vss 20f          $ estimate: sleep switches and wire
+Cbusy busy vss 20f            $ estimate: wire
 Cdone done vss 20f            $ estimate: wire
 
 * COMPARATOR MODEL
-* The binary-weighted sum sits at vdd*code/31, so the latched decision is
-* code > target. The resistors are large to keep the buffer drop well under
+* The binary-weighted sum sits at vdd*trial/31, so the latched decision is
+* trial > target. The resistors are large to keep the buffer drop well under
 * half a step (29 mV).
-Rsum4 code4 sum 100k
-Rsum3 code3 sum 200k
-Rsum2 code2 sum 400k
-Rsum1 code1 sum 800k
-Rsum0 code0 sum 1.6meg
+Rsum4 trial4 sum 100k
+Rsum3 trial3 sum 200k
+Rsum2 trial2 sum 400k
+Rsum1 trial1 sum 800k
+Rsum0 trial0 sum 1.6meg
 
 .model above_threshold adc_bridge in_low={vdd*(target+0.5)/31} in_high={vdd*(target+0.5)/31}
 .model strobe_threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
@@ -63,7 +75,7 @@ Rexpected expected 0 1meg
 * CONTROL
 .control
 set num_threads=1
-tran 2n 25.5u
+tran 2n 53.5u
 
 let failures = 0
 meas tran vdd_v find v(vdd) at=1u
@@ -81,9 +93,11 @@ foreach at 100n 1u 7.8u
   meas tran ig find v(integrate) at=$at
   meas tran st find v(strobe) at=$at
   meas tran dn find v(done) at=$at
+  meas tran sl find v(sleep) at=$at
+  meas tran bs find v(busy) at=$at
   let low = vdd_v/10
   let high = vdd_v - low
-  if c4 > high & c3 < low & c2 < low & c1 < low & c0 < low & rs > high & az < low & ig < low & st < low & dn < low
+  if c4 > high & c3 < low & c2 < low & c1 < low & c0 < low & rs > high & az < low & ig < low & st < low & dn < low & sl < low & bs < low
     echo "check reset state at $at ok"
   else
     echo "check reset state at $at FAILED"
@@ -93,8 +107,10 @@ end
 
 * mid-search just before the restart: bit 3 on trial and integrating
 meas tran c3 find v(code3) at=7.5u
+meas tran t3 find v(trial3) at=7.5u
 meas tran ig find v(integrate) at=7.5u
-if c3 > high & ig > high
+meas tran bs find v(busy) at=7.5u
+if c3 > high & t3 > high & ig > high & bs > high
   echo "check search running at 7.5u ok"
 else
   echo "check search running at 7.5u FAILED"
@@ -134,6 +150,88 @@ if done_us > 16.775 & done_us < 16.79
   echo "check done time ok"
 else
   echo "check done time FAILED (expected 16.775 to 16.79)"
+  let failures = failures + 1
+end
+
+* recal after done: the search starts on the third clock edge after the rise and runs
+* 65 clocks, while done stays high and the filter keeps its code
+meas tran recal_at when v(recal)=mid rise=1
+meas tran busy_from when v(busy)=mid rise=3
+meas tran busy_to when v(busy)=mid fall=3
+let recal_start_us = (busy_from - recal_at)*1e6
+let recal_us = (busy_to - busy_from)*1e6
+echo "recal_start_us = $&recal_start_us"
+echo "recal_us = $&recal_us"
+meas tran done_low when v(done)=mid fall=1 from=25u to=44u
+if recal_start_us > 0.525 & recal_start_us < 0.54 & recal_us > 16.24 & recal_us < 16.26
+  echo "check recal timing ok"
+else
+  echo "check recal timing FAILED (expected 0.525 to 0.54 and 16.24 to 16.26)"
+  let failures = failures + 1
+end
+
+let held = 1
+foreach at 27u 30u 35u 40u 42.8u 43u
+  let code_now = 0
+  let weight = 1
+  foreach bit code0 code1 code2 code3 code4
+    meas tran level find v($bit) at=$at
+    if level > high
+      let code_now = code_now + weight
+    end
+    let weight = 2*weight
+  end
+  meas tran dn find v(done) at=$at
+  if code_now <> code_expected | dn < high
+    let held = 0
+    echo "code $&code_now done $&dn at $at"
+  end
+end
+if held = 1
+  echo "check code held through recal ok"
+else
+  echo "check code held through recal FAILED"
+  let failures = failures + 1
+end
+
+* pd: sleep rises at once and falls on the second clock edge after pd, and done comes back
+* 24 clocks later with the code kept
+meas tran pd_on when v(pd)=mid rise=1
+meas tran pd_off when v(pd)=mid fall=1
+meas tran sleep_on when v(sleep)=mid rise=1
+meas tran sleep_off when v(sleep)=mid fall=1
+meas tran wake_done when v(done)=mid rise=2
+let sleep_on_ns = (sleep_on - pd_on)*1e9
+let sleep_off_ns = (sleep_off - pd_off)*1e9
+let wake_us = (wake_done - pd_off)*1e6
+echo "sleep_on_ns = $&sleep_on_ns"
+echo "sleep_off_ns = $&sleep_off_ns"
+echo "wake_us = $&wake_us"
+meas tran rs find v(reset) at=44.2u
+meas tran dn find v(done) at=44.2u
+meas tran bs find v(busy) at=44.2u
+meas tran az find v(autozero) at=44.2u
+if sleep_on_ns < 5 & sleep_off_ns > 275 & sleep_off_ns < 290 & wake_us > 6.275 & wake_us < 6.29 & rs > high & dn < low & bs < low & az < low
+  echo "check power-down ok"
+else
+  echo "check power-down FAILED"
+  let failures = failures + 1
+end
+
+let code_now = 0
+let weight = 1
+foreach bit code0 code1 code2 code3 code4
+  meas tran level find v($bit) at=53.4u
+  if level > high
+    let code_now = code_now + weight
+  end
+  let weight = 2*weight
+end
+echo "code_after_wake = $&code_now"
+if code_now = code_expected
+  echo "check code after wake ok"
+else
+  echo "check code after wake FAILED"
   let failures = failures + 1
 end
 
