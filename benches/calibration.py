@@ -37,12 +37,14 @@ vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY} 1n 1n 124n {fb.CLOCK_PERIOD})
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 {fb.RELEASE} 0 {fb.RELEASE + 1e-9} {{vdd}})
 rrst rst_s rst_n 1k
+rrecal recal 0 1k
+rpd pd 0 1k
 {fb.fine_steps(strobe_edges())}
 * DUT
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4 sleep
 + autozero reset integrate strobe decision vdd 0 filter
-xlogic clk rst_n decision code0 code1 code2 code3 code4 autozero reset integrate strobe done
-+ vdig 0 calibration_logic
+xlogic clk rst_n decision recal pd code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4
++ sleep autozero reset integrate strobe busy done vdig 0 calibration_logic
 
 * CONTROL
 * The ramp and the held threshold are saved for the datasheet's plot of the sequence only.

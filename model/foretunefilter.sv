@@ -6,11 +6,14 @@ module foretunefilter #(
 ) (
   input  logic clk,
   input  logic rst_n,
+  input  logic recal,
+  input  logic pd,
   input  real  in,     // V
   input  real  vcm,
   input  real  vstep,
   input  real  vthr,
   output real  out,
+  output logic busy,
   output logic done
 );
 
@@ -35,18 +38,23 @@ module foretunefilter #(
   logic decision = 1'b0;
 
   // CALIBRATION LOGIC
-  logic [4:0] code;
-  logic       autozero, reset, integrate, strobe;
+  logic [4:0] code, trial;
+  logic       sleep, autozero, reset, integrate, strobe;
 
   calibration logic_core (
     .clk       (clk),
     .rst_n     (rst_n),
     .decision  (decision),
+    .recal     (recal),
+    .pd        (pd),
     .code      (code),
+    .trial     (trial),
+    .sleep     (sleep),
     .autozero  (autozero),
     .reset     (reset),
     .integrate (integrate),
     .strobe    (strobe),
+    .busy      (busy),
     .done      (done)
   );
 
@@ -59,23 +67,34 @@ module foretunefilter #(
   //   C1 dv1/dt   = i1 - i2 - g1 v1,      i1 -> gm1 vin,   i2 -> gm2 vout
   //   C2 dvout/dt = i3 - i4 - g2 vout,    i3 -> gm3 v1,    i4 -> gm4 vout
   //   Cr dramp/dt = ir - gr ramp,         ir -> gmr (vstep - vcm) while integrating
-  // The replica is auto-zeroed in reset, so its ramp starts from vcm at the fall of reset.
-  always #(STEP_NS) if (loaded && !$isunknown(code)) begin
+  // The biquad's tables follow code and the replica's follow trial. The replica is
+  // auto-zeroed in reset, so its ramp starts from vcm at the fall of reset.
+  always #(STEP_NS) if (loaded && !$isunknown({code, trial, sleep})) begin
     real vin, drive;
-    int  k;
+    int  k, r;
     k     = int'(code);
+    r     = int'(trial);
     vin   = in - vcm;
     drive = integrate ? vstep - vcm : 0.0;
 
-    i1 = toward(i1, gm1[k] * vin, fp1[k]);
-    i2 = toward(i2, gm2[k] * vout, fp2[k]);
-    i3 = toward(i3, gm3[k] * v1, fp3[k]);
-    i4 = toward(i4, gm4[k] * vout, fp4[k]);
-    ir = toward(ir, gmr[k] * drive, fpr[k]);
+    // With sleep high no OTA has a tail current, so v1 and out hold where they are.
+    if (sleep) begin
+      i1 = 0.0;
+      i2 = 0.0;
+      i3 = 0.0;
+      i4 = 0.0;
+      ir = 0.0;
+    end else begin
+      i1 = toward(i1, gm1[k] * vin, fp1[k]);
+      i2 = toward(i2, gm2[k] * vout, fp2[k]);
+      i3 = toward(i3, gm3[k] * v1, fp3[k]);
+      i4 = toward(i4, gm4[k] * vout, fp4[k]);
+      ir = toward(ir, gmr[r] * drive, fpr[r]);
 
-    v1   += (i1 - i2 - g1[k] * v1) * Step / c1;
-    vout += (i3 - i4 - g2[k] * vout) * Step / c2;
-    ramp  = reset ? 0.0 : ramp + (ir - gr[k] * ramp) * Step / cr;
+      v1   += (i1 - i2 - g1[k] * v1) * Step / c1;
+      vout += (i3 - i4 - g2[k] * vout) * Step / c2;
+    end
+    ramp = reset ? 0.0 : ramp + (ir - gr[r] * ramp) * Step / cr;
 
     // Cv follows vthr while reset is high and holds it through the strobe.
     if (reset) vthr_held = vthr - vcm;

@@ -119,7 +119,8 @@ module calibration (
       end
     end
 
-    // A power-up search drives the filter's line too; a recal holds it until the end.
+    // A power-up search moves the filter's code with each trial. A recal holds it until the
+    // search ends.
     if (busy_next && !recalibrating_next) code_next = trial_next;
   end
 

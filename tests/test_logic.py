@@ -6,7 +6,7 @@ import logic
 import modelsim
 from model_cases import ideal_parameters
 
-CASES = 53
+CASES = 158
 
 
 def ramp(code):
@@ -39,7 +39,7 @@ def test_counts_in_either_order():
 
 
 @pytest.mark.parametrize("text", [
-    output().replace("cases = 53\n", ""),
+    output().replace(f"cases = {CASES}\n", ""),
     output().replace("failures = 0\n", ""),
     "",
 ])

@@ -17,7 +17,9 @@ module bench;
   localparam int AutozeroClocks = 3;
   localparam int BreakClocks = 1;
   localparam int IntegrateClocks = 8;
-  localparam int DoneEdge = SyncClocks + Bits * BitClocks + 1;
+  localparam int SearchClocks = Bits * BitClocks;
+  localparam int DoneEdge = SyncClocks + SearchClocks + 1;
+  localparam int WakeClocks = 24;
   localparam int Edges = DoneEdge + 12;
   localparam int ResetCode = 16;
 
@@ -26,19 +28,40 @@ module bench;
   localparam int  StopEdge [Stops] = '{1, 2, 4, 10, 15, 16, 40, 67, 75};
   localparam real StopNs [Stops] = '{60.0, 200.0, 125.0, 30.0, 125.0, 5.0, 240.0, 125.0, 125.0};
 
-  typedef enum int {Autozero, Reset, Integrate, Strobe, Done, Signals} signal_t;
+  // pd raised after these edges of a power-up search, the last one after done
+  localparam int PowerDownEdge [7] = '{1, 2, 3, 20, 45, 67, 68};
+
+  // recal from one code to another, recal high this many clocks, or held high for 0
+  localparam int RecalFrom [9] = '{11, 12, 15, 16, 4, 21, 0, 31, 20};
+  localparam int RecalTo [9] = '{12, 11, 16, 15, 21, 4, 31, 0, 20};
+  localparam int RecalClocks [9] = '{2, 1, 2, 0, 0, 1, 2, 2, 2};
+
+  // edges of a recal's search at which further rises are acted on, the first of each row
+  // alone when it follows the search
+  localparam int RecalSeen [3][4] = '{'{80, 92, 112, 141}, '{142, 0, 0, 0}, '{143, 0, 0, 0}};
+
+  // rst_n or pd raised after these edges of a recal's search
+  localparam int RecalStopEdge [4] = '{0, 5, 30, 64};
+
+  // {in_search, stop_first, fall_stopped} of each stopped clock
+  localparam bit [2:0] ClockStops [6] = '{3'b000, 3'b001, 3'b010, 3'b011, 3'b101, 3'b110};
+
+  typedef enum int {Autozero, Reset, Integrate, Strobe, Busy, Sleep, Done, Signals} signal_t;
 
   logic clk = 1'b0;
+  logic clock_on = 1'b1;
   logic rst_n = 1'b0;
-  logic done;
+  logic recal = 1'b0;
+  logic pd = 1'b0;
+  logic busy, done;
   real  in = Vcm, vcm = Vcm, vstep = Vcm + StepV, vthr = Vcm + ThresholdV, out;
 
   foretunefilter #(.STEP_NS(StepNs)) dut (
-    .clk, .rst_n, .in, .vcm, .vstep, .vthr, .out, .done
+    .clk, .rst_n, .recal, .pd, .in, .vcm, .vstep, .vthr, .out, .busy, .done
   );
 
-  // 4 MHz, first rising edge at 125 ns
-  always #125 clk = ~clk;
+  // 4 MHz, first rising edge at 125 ns; a stopped clock rests low and restarts on the same grid
+  always #125 clk = clock_on ? ~clk : 1'b0;
 
   // NOMINAL TABLES
   real nominal_gmr [Codes];
@@ -46,12 +69,14 @@ module bench;
   real nominal_ramp [Codes];  // V, after the integration window at factor 1
   real offset;
   real target;                // V, ramp above which the comparator decides high
+  int  plain;                 // the search's end at factor 1, or the nearest code inside
 
   // RESULTS
   int    cases = 0;
   int    failures = 0;
   string label;
   logic [4:0] seen_code [Edges + 1];
+  logic [4:0] seen_trial [Edges + 1];
   logic       seen [Signals][Edges + 1];
 
   function automatic void fail(input string what);
@@ -107,28 +132,33 @@ module bench;
       @(posedge clk);
       #1;
       seen_code[n]       = dut.code;
+      seen_trial[n]      = dut.trial;
       seen[Autozero][n]  = dut.autozero;
       seen[Reset][n]     = dut.reset;
       seen[Integrate][n] = dut.integrate;
       seen[Strobe][n]    = dut.strobe;
+      seen[Busy][n]      = busy;
+      seen[Sleep][n]     = dut.sleep;
       seen[Done][n]      = done;
     end
   endtask
 
   // CHECKS
   function automatic string outputs_now();
-    return $sformatf("code %0d autozero %b reset %b integrate %b strobe %b done %b",
-                     dut.code, dut.autozero, dut.reset, dut.integrate, dut.strobe, done);
+    return $sformatf("code %0d trial %0d sleep %b autozero %b reset %b integrate %b strobe %b busy %b done %b",
+                     dut.code, dut.trial, dut.sleep, dut.autozero, dut.reset, dut.integrate, dut.strobe,
+                     busy, done);
   endfunction
 
   function automatic bit at_reset_values();
-    return dut.code === 5'(ResetCode) && dut.autozero === 1'b0 && dut.reset === 1'b1
-           && dut.integrate === 1'b0 && dut.strobe === 1'b0 && done === 1'b0;
+    return dut.code === 5'(ResetCode) && dut.trial === 5'(ResetCode) && dut.sleep === 1'b0
+           && dut.autozero === 1'b0 && dut.reset === 1'b1 && dut.integrate === 1'b0
+           && dut.strobe === 1'b0 && busy === 1'b0 && done === 1'b0;
   endfunction
 
   function automatic void check_reset_values(input string when);
     if (!at_reset_values())
-      fail($sformatf("%s: %s, expected code 16 autozero 0 reset 1 integrate 0 strobe 0 done 0",
+      fail($sformatf("%s: %s, expected code 16 trial 16 sleep 0 autozero 0 reset 1 integrate 0 strobe 0 busy 0 done 0",
                      when, outputs_now()));
   endfunction
 
@@ -181,6 +211,25 @@ module bench;
         fail($sformatf("edge %0d after the release: code %0d autozero %b reset %b integrate %b strobe %b done %b, expected the reset values",
                        n, seen_code[n], seen[Autozero][n], seen[Reset][n], seen[Integrate][n],
                        seen[Strobe][n], seen[Done][n]));
+        break;
+      end
+
+    // TRIAL, BUSY AND SLEEP
+    for (int n = 1; n <= Edges; n++)
+      if (seen_trial[n] !== seen_code[n]) begin
+        fail($sformatf("trial %0d at edge %0d differs from code %0d in a power-up search", seen_trial[n], n,
+                       seen_code[n]));
+        break;
+      end
+    for (int n = 1; n <= Edges; n++)
+      if (seen[Busy][n] !== (n > SyncClocks && n < DoneEdge)) begin
+        fail($sformatf("busy is %b at edge %0d, expected high from edge %0d to %0d", seen[Busy][n], n,
+                       SyncClocks + 1, DoneEdge - 1));
+        break;
+      end
+    for (int n = 1; n <= Edges; n++)
+      if (seen[Sleep][n] !== 1'b0) begin
+        fail($sformatf("sleep is %b at edge %0d with pd low", seen[Sleep][n], n));
         break;
       end
 
@@ -295,6 +344,492 @@ module bench;
     judge(lowest, highest, ended);
   endtask
 
+  // SEQUENCE RECORD
+  // Later cases follow one scripted sequence of rst_n, recal, pd and the clock, and compare
+  // every output at every edge with the sequence expected from the timing alone.
+  localparam int Record = 400;
+  typedef logic [16:0] word_t;  // {code, trial, sleep, autozero, reset, integrate, strobe, busy, done}
+  localparam word_t Every = '1;
+  localparam word_t NoTrial = {5'h1f, 5'h00, 7'h7f};
+  localparam string Fields [9] = '{"code", "trial", "sleep", "autozero", "reset", "integrate", "strobe",
+                                   "busy", "done"};
+
+  int    edge_count = 0;  // rising clock edges since time 0
+  real   edge_time = 0.0;
+  int    base = 0;        // the edge numbered 0 in the sequence
+  bit    recording = 1'b0;
+  word_t got [Record + 1];
+  word_t want [Record + 1];
+  word_t care [Record + 1];
+
+  function automatic word_t outputs_word();
+    return {dut.code, dut.trial, dut.sleep, dut.autozero, dut.reset, dut.integrate, dut.strobe, busy, done};
+  endfunction
+
+  event  counted;
+
+  always @(posedge clk) begin
+    edge_count++;
+    edge_time = $realtime;
+    -> counted;
+    #1;
+    if (recording && edge_count - base <= Record) got[edge_count - base] = outputs_word();
+  end
+
+  function automatic string optional(input bit present, input string text);
+    return present ? text : "";
+  endfunction
+
+  function automatic word_t word(input int code, input int trial, input bit sleep, input bit autozero,
+                                 input bit reset, input bit integrate, input bit strobe, input bit busy_level,
+                                 input bit done_level);
+    return {5'(code), 5'(trial), sleep, autozero, reset, integrate, strobe, busy_level, done_level};
+  endfunction
+
+  function automatic int code_of(input int n);
+    return int'(want[n][16:12]);
+  endfunction
+
+  function automatic string field_text(input word_t value, input int field);
+    case (field)
+      0: return $sformatf("%0d", value[16:12]);
+      1: return $sformatf("%0d", value[11:7]);
+      default: return $sformatf("%b", value[8 - field]);
+    endcase
+  endfunction
+
+  function automatic word_t field_mask(input int field);
+    case (field)
+      0: return {5'h1f, 12'h000};
+      1: return {5'h00, 5'h1f, 7'h00};
+      default: return word_t'(1) << (8 - field);
+    endcase
+  endfunction
+
+  // EXPECTED SEQUENCE
+  // No search running: the replica in reset, trial on code, and trial free while asleep.
+  function automatic void expect_quiet(input int from, input int to, input int code, input bit sleep,
+                                       input bit done_level);
+    for (int n = from; n <= to; n++) begin
+      want[n] = word(code, code, sleep, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, done_level);
+      care[n] = sleep ? NoTrial : Every;
+    end
+  endfunction
+
+  // A search from edge start that ends on result; a recal holds the filter's code and done.
+  function automatic void expect_search(input int start, input int result, input bit recal_search,
+                                        input int held);
+    for (int index = 0; index < Bits; index++) begin
+      int bit_number, trial;
+      bit_number = Bits - 1 - index;
+      trial = (result & ~((1 << (bit_number + 1)) - 1)) | (1 << bit_number);
+      for (int phase = 0; phase < BitClocks; phase++) begin
+        int n;
+        n = start + index * BitClocks + phase;
+        want[n] = word(recal_search ? held : trial, trial, 1'b0, phase < AutozeroClocks,
+                       phase < AutozeroClocks + BreakClocks,
+                       phase >= AutozeroClocks + BreakClocks && phase < BitClocks - 1,
+                       phase == BitClocks - 1, 1'b1, recal_search);
+        care[n] = Every;
+      end
+    end
+  endfunction
+
+  // rst_n released between edges after and after + 1: the search starts two edges later.
+  function automatic int expect_power_up(input int after, input int result);
+    expect_quiet(after + 1, after + SyncClocks, ResetCode, 1'b0, 1'b0);
+    expect_search(after + SyncClocks + 1, result, 1'b0, 0);
+    return after + SyncClocks + 1 + SearchClocks;
+  endfunction
+
+  // A recal that rises between edges first - 1 and first is acted on two edges later.
+  function automatic int expect_recal(input int first, input int result);
+    int held;
+    held = code_of(first + 1);
+    expect_search(first + SyncClocks, result, 1'b1, held);
+    return first + SyncClocks + SearchClocks;
+  endfunction
+
+  // pd high from between edges rise - 1 and rise to between edges fall - 1 and fall; returns
+  // the edge where done rises or the search starts.
+  function automatic int expect_power_down(input int rise, input int fall, input int code);
+    expect_quiet(rise, fall, code, 1'b1, 1'b0);
+    expect_quiet(fall + 1, fall + WakeClocks, code, 1'b0, 1'b0);
+    return fall + WakeClocks + 1;
+  endfunction
+
+  // STIMULUS
+  // Waits for the edge numbered n in the sequence and then ns more.
+  task automatic after_edge(input int n, input real ns);
+    while (edge_count - base < n) @(counted);
+    if (edge_count - base != n || edge_time + ns < $realtime)
+      $fatal(1, "bench: %s: edge %0d plus %.0f ns has passed", label, n, ns);
+    #(edge_time + ns - $realtime);
+  endtask
+
+  task automatic recal_pulse(input int n, input real ns, input int clocks);
+    after_edge(n, ns);
+    recal = 1'b1;
+    after_edge(n + clocks, ns);
+    recal = 1'b0;
+  endtask
+
+  // Holds rst_n low at factor, then numbers the next edge 0; rst_n rises 20 ns after it.
+  task automatic begin_sequence(input string name, input real factor);
+    cases++;
+    label = $sformatf("case %0d (%s)", cases, name);
+    @(negedge clk);
+    rst_n = 1'b0;
+    recal = 1'b0;
+    pd = 1'b0;
+    scale(factor);
+    repeat (3) @(posedge clk);
+    #2;
+    base = edge_count;
+    for (int n = 0; n <= Record; n++) begin
+      got[n] = 'x;
+      want[n] = '0;
+      care[n] = '0;
+    end
+    recording = 1'b1;
+    #18;
+    rst_n = 1'b1;
+  endtask
+
+  function automatic void check_now(input word_t expected, input word_t mask, input string when);
+    word_t now;
+    now = outputs_word();
+    if (((now ^ expected) & mask) != 0 || $isunknown(now & mask))
+      fail($sformatf("%s: %s, expected code %0d sleep %b autozero %b reset %b integrate %b strobe %b busy %b done %b",
+                     when, outputs_now(), expected[16:12], expected[6], expected[5], expected[4], expected[3],
+                     expected[2], expected[1], expected[0]));
+  endfunction
+
+  // Compares every edge to last and reports the first difference in each output.
+  task automatic end_sequence(input int last);
+    after_edge(last, 2.0);
+    recording = 1'b0;
+    for (int field = 0; field < 9; field++) begin
+      int first, count;
+      word_t mask;
+      mask = field_mask(field);
+      first = 0;
+      count = 0;
+      for (int n = 1; n <= last; n++)
+        if ((care[n] & mask) != 0
+            && (((got[n] ^ want[n]) & mask & care[n]) != 0 || $isunknown(got[n] & mask & care[n]))) begin
+          if (count == 0) first = n;
+          count++;
+        end
+      if (count > 0)
+        fail($sformatf("%s is %s at edge %0d, expected %s (%0d edge%s differ)", Fields[field],
+                       field_text(got[first], field), first, field_text(want[first], field), count,
+                       optional(count > 1, "s")));
+    end
+    $display("%s: %0d edges compared", label, last);
+  endtask
+
+  // Scale factor whose search ends on code c, with no ramp near the threshold.
+  function automatic real factor_for(input int c);
+    if (c == 0) return 1.2 * target / nominal_ramp[0];
+    if (c == Codes - 1) return 0.8 * target / nominal_ramp[Codes - 1];
+    return target / $sqrt(nominal_ramp[c] * nominal_ramp[c + 1]);
+  endfunction
+
+  function automatic void check_factor(input int c);
+    real factor;
+    factor = factor_for(c);
+    if (search_end(factor, -TieV) != c || search_end(factor, TieV) != c)
+      $fatal(1, "bench: the factor for code %0d ends the reference search on %0d to %0d", c,
+             search_end(factor, -TieV), search_end(factor, TieV));
+  endfunction
+
+  // SEQUENCES
+  // recal rising between edges first - 1 and first of a power-up search; held high past done
+  // or dropped after two clocks, it must be ignored either way.
+  task automatic recal_in_power_up(input int first, input bit held);
+    int finish;
+    begin_sequence($sformatf("recal rises before edge %0d of the power-up search%s", first,
+                             optional(held, ", held")), factor_for(plain));
+    finish = expect_power_up(0, plain);
+    expect_quiet(finish, finish + 12, plain, 1'b0, 1'b1);
+    if (held) begin
+      after_edge(first - 1, 60.0);
+      recal = 1'b1;
+      after_edge(finish + 6, 60.0);
+      recal = 1'b0;
+    end else recal_pulse(first - 1, 60.0, 2);
+    end_sequence(finish + 12);
+  endtask
+
+  // recal rising just after the power-up search is acted on once done is high.
+  task automatic recal_after_power_up();
+    int finish, first, last;
+    begin_sequence("recal rises before edge 67, acted on after done", factor_for(plain));
+    finish = expect_power_up(0, plain);
+    first = finish - 1;
+    expect_quiet(finish, first + SyncClocks - 1, plain, 1'b0, 1'b1);
+    last = expect_recal(first, plain);
+    expect_quiet(last, last + 6, plain, 1'b0, 1'b1);
+    recal_pulse(first - 1, 60.0, 2);
+    end_sequence(last + 6);
+  endtask
+
+  task automatic recal_across_reset();
+    int finish;
+    begin_sequence("recal high across rst_n", factor_for(plain));
+    recal = 1'b1;
+    finish = expect_power_up(0, plain);
+    expect_quiet(finish, finish + 12, plain, 1'b0, 1'b1);
+    end_sequence(finish + 12);
+    recal = 1'b0;
+  endtask
+
+  // Power-up on code from, gm scaled for code to after done, then a recal rising before edge
+  // first; recal stays high when clocks is 0.
+  function automatic int expect_power_up_and_recal(input int from, input int to, input int first);
+    int finish;
+    check_factor(from);
+    check_factor(to);
+    finish = expect_power_up(0, from);
+    expect_quiet(finish, first + SyncClocks - 1, from, 1'b0, 1'b1);
+    return expect_recal(first, to);
+  endfunction
+
+  task automatic scale_and_recal(input int to, input int first, input int clocks);
+    after_edge(DoneEdge + 2, 100.0);
+    scale(factor_for(to));
+    if (clocks > 0) recal_pulse(first - 1, 60.0, clocks);
+    else begin
+      after_edge(first - 1, 60.0);
+      recal = 1'b1;
+    end
+  endtask
+
+  task automatic recal_new_code(input int from, input int to, input int clocks, input bit held);
+    int last;
+    string how;
+    if (held) how = "recal held";
+    else how = $sformatf("recal high %0d clock%s", clocks, optional(clocks > 1, "s"));
+    begin_sequence($sformatf("recal from code %0d to %0d, %s", from, to, how), factor_for(from));
+    last = expect_power_up_and_recal(from, to, 75);
+    expect_quiet(last, last + 8, to, 1'b0, 1'b1);
+    scale_and_recal(to, 75, held ? 0 : clocks);
+    end_sequence(last + 8);
+    recal = 1'b0;
+  endtask
+
+  // Further recal rises during a recal's search, each acted on at edge seen.
+  task automatic recal_in_recal(input int count, input int seen [4]);
+    int last;
+    begin_sequence(count > 1 ? $sformatf("%0d more recal rises during a recal", count)
+                             : $sformatf("a second recal rise synchronised by edge %0d", seen[0]),
+                   factor_for(9));
+    last = expect_power_up_and_recal(9, 10, 75);
+    if (seen[0] > last) begin
+      // the first rise after the search is a new search
+      expect_quiet(last, seen[0] - 1, 10, 1'b0, 1'b1);
+      expect_search(seen[0], 10, 1'b1, 10);
+      last = seen[0] + SearchClocks;
+    end
+    expect_quiet(last, last + 8, 10, 1'b0, 1'b1);
+    scale_and_recal(10, 75, 2);
+    for (int index = 0; index < count; index++) recal_pulse(seen[index] - SyncClocks - 1, 60.0, 2);
+    end_sequence(last + 8);
+  endtask
+
+  task automatic reset_in_recal(input int offset, input real ns);
+    int last, fall, finish;
+    begin_sequence($sformatf("rst_n low %0.0f ns after edge %0d of a recal", ns, offset), factor_for(20));
+    last = expect_power_up_and_recal(20, 19, 75);
+    fall = 77 + offset;
+    expect_quiet(fall + 1, fall + 3 + SyncClocks, ResetCode, 1'b0, 1'b0);
+    finish = expect_power_up(fall + 3, 19);
+    expect_quiet(finish, finish + 6, 19, 1'b0, 1'b1);
+    scale_and_recal(19, 75, 2);
+    after_edge(fall, ns);
+    rst_n = 1'b0;
+    #1;
+    check_now(word(ResetCode, ResetCode, 0, 0, 1, 0, 0, 0, 0), Every, "at once after rst_n fell");
+    after_edge(fall + 3, 90.0);
+    rst_n = 1'b1;
+    end_sequence(finish + 6);
+  endtask
+
+  // pd during a recal keeps the old code and wakes with no search, with recal held or not.
+  task automatic power_down_in_recal(input int offset, input bit held);
+    int last, rise, wake;
+    begin_sequence($sformatf("pd after edge %0d of a recal%s", offset, optional(held, ", recal held")),
+                   factor_for(14));
+    last = expect_power_up_and_recal(14, 17, 75);
+    rise = 77 + offset + 1;
+    wake = expect_power_down(rise, rise + 7, 14);
+    expect_quiet(wake, wake + 10, 14, 1'b0, 1'b1);
+    scale_and_recal(17, 75, held ? 0 : 2);
+    after_edge(rise - 1, 150.0);
+    pd = 1'b1;
+    #1;
+    check_now(word(14, 0, 1, 0, 1, 0, 0, 0, 0), NoTrial, "at once after pd rose in a recal");
+    after_edge(rise + 6, 150.0);
+    pd = 1'b0;
+    end_sequence(wake + 10);
+    recal = 1'b0;
+  endtask
+
+  // pd during a power-up search: the search reruns on wake, at the factor of the moment.
+  task automatic power_down_in_power_up(input int after, input int next);
+    int finish, wake, last, held;
+    begin_sequence($sformatf("pd after edge %0d of the power-up search", after), factor_for(plain));
+    check_factor(next);
+    if (after >= DoneEdge) begin
+      finish = expect_power_up(0, plain);
+      expect_quiet(finish, after, plain, 1'b0, 1'b1);
+    end else void'(expect_power_up(0, plain));
+    held = code_of(after);
+    wake = expect_power_down(after + 1, after + 10, held);
+    if (after >= DoneEdge) begin
+      expect_quiet(wake, wake + 10, plain, 1'b0, 1'b1);
+      last = wake + 10;
+    end else begin
+      expect_search(wake, next, 1'b0, 0);
+      last = wake + SearchClocks;
+      expect_quiet(last, last + 6, next, 1'b0, 1'b1);
+      last = last + 6;
+    end
+    after_edge(after, 40.0);
+    pd = 1'b1;
+    #1;
+    check_now(word(held, 0, 1, 0, 1, 0, 0, 0, 0), NoTrial, "at once after pd rose");
+    after_edge(after + 4, 100.0);
+    scale(factor_for(next));
+    after_edge(after + 9, 200.0);
+    pd = 1'b0;
+    end_sequence(last);
+  endtask
+
+  // A recal while pd is high or during the wake is ignored; held high, it stays ignored.
+  task automatic recal_in_power_down();
+    int finish, wake;
+    begin_sequence("recal while pd is high and during the wake", factor_for(plain));
+    finish = expect_power_up(0, plain);
+    expect_quiet(finish, 72, plain, 1'b0, 1'b1);
+    wake = expect_power_down(73, 86, plain);
+    expect_quiet(wake, wake + 12, plain, 1'b0, 1'b1);
+    after_edge(72, 30.0);
+    pd = 1'b1;
+    recal_pulse(76, 60.0, 2);
+    after_edge(85, 200.0);
+    pd = 1'b0;
+    recal_pulse(95, 60.0, 2);
+    after_edge(100, 60.0);
+    recal = 1'b1;
+    end_sequence(wake + 12);
+    recal = 1'b0;
+  endtask
+
+  // A long pd after done: done again exactly the wake count after sleep falls.
+  task automatic wake_with_code(input int clocks);
+    int finish, wake;
+    begin_sequence($sformatf("pd for %0d clocks after done", clocks), factor_for(plain));
+    finish = expect_power_up(0, plain);
+    expect_quiet(finish, 70, plain, 1'b0, 1'b1);
+    wake = expect_power_down(71, 71 + clocks, plain);
+    expect_quiet(wake, wake + 10, plain, 1'b0, 1'b1);
+    after_edge(70, 245.0);
+    pd = 1'b1;
+    after_edge(70 + clocks, 5.0);
+    pd = 1'b0;
+    end_sequence(wake + 10);
+  endtask
+
+  // The clock stops while pd is high. With stop_first the clock stops before pd rises, and
+  // with fall_stopped pd falls before the clock runs again.
+  task automatic clock_stopped(input bit in_search, input bit stop_first, input bit fall_stopped);
+    int finish, wake, last, rise, fall, held;
+    word_t asleep;
+    begin_sequence($sformatf("clock stopped in pd%s%s%s", optional(in_search, " during the power-up search"),
+                             optional(stop_first, ", stopped before pd"),
+                             optional(fall_stopped, ", pd falls first")),
+                   factor_for(plain));
+    rise = in_search ? 31 : 73;
+    if (in_search) void'(expect_power_up(0, plain));
+    else begin
+      finish = expect_power_up(0, plain);
+      expect_quiet(finish, rise - 1, plain, 1'b0, 1'b1);
+    end
+    held = code_of(rise - 1);
+    asleep = word(held, 0, 1, 0, 1, 0, 0, 0, 0);
+
+    // No edge comes while the clock is stopped, so the edge numbers do not depend on the stop.
+    if (!fall_stopped) fall = rise + 4;
+    else if (stop_first) fall = rise;
+    else fall = rise + 2;
+    wake = expect_power_down(rise, fall, held);
+    if (in_search) begin
+      expect_search(wake, plain, 1'b0, 0);
+      last = wake + SearchClocks;
+      expect_quiet(last, last + 6, plain, 1'b0, 1'b1);
+      last = last + 6;
+    end else begin
+      expect_quiet(wake, wake + 10, plain, 1'b0, 1'b1);
+      last = wake + 10;
+    end
+
+    if (stop_first) begin
+      after_edge(rise - 1, 10.0);
+      clock_on = 1'b0;
+      #3000;
+      pd = 1'b1;
+      #1;
+      check_now(asleep, NoTrial, "at once after pd rose with the clock stopped");
+    end else begin
+      after_edge(rise - 1, 100.0);
+      pd = 1'b1;
+      #1;
+      check_now(asleep, NoTrial, "at once after pd rose");
+      after_edge(rise + 1, 10.0);
+      clock_on = 1'b0;
+    end
+    #10000;
+    check_now(asleep, NoTrial, "10 us into the stop");
+    if (fall_stopped) begin
+      pd = 1'b0;
+      #1;
+      check_now(asleep, NoTrial, "after pd fell with the clock stopped");
+      #2000;
+      clock_on = 1'b1;
+    end else begin
+      clock_on = 1'b1;
+      after_edge(rise + 3, 120.0);
+      pd = 1'b0;
+    end
+    end_sequence(last);
+  endtask
+
+  // rst_n while pd is high clears the code, so the wake runs a search.
+  task automatic reset_in_power_down();
+    int finish, wake, last;
+    begin_sequence("rst_n low while pd is high", factor_for(plain));
+    finish = expect_power_up(0, plain);
+    expect_quiet(finish, 72, plain, 1'b0, 1'b1);
+    expect_quiet(73, 76, plain, 1'b1, 1'b0);
+    wake = expect_power_down(77, 85, ResetCode);
+    expect_search(wake, plain, 1'b0, 0);
+    last = wake + SearchClocks;
+    expect_quiet(last, last + 6, plain, 1'b0, 1'b1);
+    after_edge(72, 30.0);
+    pd = 1'b1;
+    after_edge(76, 100.0);
+    rst_n = 1'b0;
+    #1;
+    check_now(word(ResetCode, ResetCode, 1, 0, 1, 0, 0, 0, 0), Every, "at once after rst_n fell with pd high");
+    after_edge(79, 100.0);
+    rst_n = 1'b1;
+    after_edge(84, 100.0);
+    pd = 1'b0;
+    end_sequence(last + 6);
+  endtask
+
   // CASES
   initial begin
     real edge_factor [3];
@@ -350,6 +885,39 @@ module bench;
         fail($sformatf("ended on code %0d after the restart, %0d without it", ended,
                        plain_code[index % 3]));
     end
+
+    // RECAL DURING A POWER-UP SEARCH
+    plain = search_end(1.0, 0.0);
+    if (plain < 1) plain = 1;
+    if (plain > Codes - 2) plain = Codes - 2;
+    check_factor(plain);
+    for (int first = 1; first <= DoneEdge - SyncClocks; first++) recal_in_power_up(first, first % 2 == 1);
+    recal_after_power_up();
+    recal_across_reset();
+
+    // RECAL TO A NEW CODE
+    for (int index = 0; index < 9; index++)
+      recal_new_code(RecalFrom[index], RecalTo[index], RecalClocks[index], RecalClocks[index] == 0);
+
+    // RECAL DURING A RECAL
+    for (int index = 0; index < 3; index++) recal_in_recal(index == 0 ? 4 : 1, RecalSeen[index]);
+
+    // RESET AND POWER-DOWN DURING A RECAL
+    for (int index = 0; index < 4; index++) begin
+      reset_in_recal(RecalStopEdge[index], StopNs[index]);
+      power_down_in_recal(RecalStopEdge[index], index % 2 == 1);
+    end
+
+    // POWER-DOWN AND WAKE
+    recal_in_power_down();
+    for (int index = 0; index < 2; index++) wake_with_code(index == 0 ? 3 : 40);
+    for (int index = 0; index < 7; index++)
+      power_down_in_power_up(PowerDownEdge[index], index % 2 == 0 ? 6 : 25);
+    reset_in_power_down();
+
+    // STOPPED CLOCK
+    for (int index = 0; index < 6; index++)
+      clock_stopped(ClockStops[index][2], ClockStops[index][1], ClockStops[index][0]);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -11,11 +11,13 @@ module response;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic done;
+  logic recal = 1'b0;
+  logic pd = 1'b0;
+  logic busy, done;
   real  in, out, vcm, vstep, vthr, vdd;
 
   foretunefilter #(.STEP_NS(StepNs)) dut (
-    .clk, .rst_n, .in, .vcm, .vstep, .vthr, .out, .done
+    .clk, .rst_n, .recal, .pd, .in, .vcm, .vstep, .vthr, .out, .busy, .done
   );
 
   // 4 MHz, first rising edge at 125 ns
