@@ -13,10 +13,13 @@ import measure
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl/calibration.sv", ROOT / "benches/reset/bench.sv"]
 
-# The power-up sample must hold unknowns, or the reset has nothing to clear.
-SAMPLES = ("powerup", "asserted", "released")
-JUDGED = ("asserted", "released")
-OUTPUTS = (("code", 5), ("autozero", 1), ("reset", 1), ("integrate", 1), ("strobe", 1), ("done", 1))
+# The power-up sample must hold unknowns, or the reset has nothing to clear. In the asleep
+# sample pd is high in reset, so sleep must be 1 as well as known.
+SAMPLES = ("powerup", "asserted", "asleep", "released")
+JUDGED = ("asserted", "asleep", "released")
+OUTPUTS = (("code", 5), ("trial", 5), ("sleep", 1), ("autozero", 1), ("reset", 1), ("integrate", 1),
+           ("strobe", 1), ("busy", 1), ("done", 1))
+SLEEP_BIT = 10  # position of sleep in a sample's bits
 SAMPLE = re.compile(r"^sample (\w+) " + " ".join(rf"{name} ([01xzXZ]{{{width}}})" for name, width in OUTPUTS)
                     + r"\s*$")
 
@@ -45,10 +48,13 @@ def samples(output):
 
 
 def unknown_outputs(output):
-    """Output bits that are x or z after rst_n is asserted and after its release."""
+    """Output bits that are x or z after rst_n is asserted, with pd high in reset, and after
+    the release; sleep at 0 with pd high raises."""
     found = samples(output)
     if not any(level in "xz" for level in found["powerup"]):
         raise ResetError("every output is known at power-up, so the reset is not exercised")
+    if found["asleep"][SLEEP_BIT] == "0":
+        raise ResetError("sleep is 0 with pd high in reset")
     return sum(level in "xz" for name in JUDGED for level in found[name])
 
 

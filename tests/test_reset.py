@@ -2,9 +2,14 @@ import pytest
 
 import reset
 
-POWERUP = "sample powerup code xxxxx autozero x reset x integrate x strobe x done x"
-ASSERTED = "sample asserted code 10000 autozero 0 reset 1 integrate 0 strobe 0 done 0"
-RELEASED = "sample released code 01000 autozero 0 reset 0 integrate 1 strobe 0 done 0"
+POWERUP = ("sample powerup code xxxxx trial xxxxx sleep x autozero x reset x integrate x strobe x "
+           "busy x done x")
+ASSERTED = ("sample asserted code 10000 trial 10000 sleep 0 autozero 0 reset 1 integrate 0 strobe 0 "
+            "busy 0 done 0")
+ASLEEP = ("sample asleep code 10000 trial 10000 sleep 1 autozero 0 reset 1 integrate 0 strobe 0 "
+          "busy 0 done 0")
+RELEASED = ("sample released code 01000 trial 01000 sleep 0 autozero 0 reset 0 integrate 1 strobe 0 "
+            "busy 1 done 0")
 
 
 def output(*lines):
@@ -13,48 +18,61 @@ def output(*lines):
 
 # SAMPLES
 
-def test_known_count_in_both_samples():
+def test_known_count_in_every_sample():
     text = output(POWERUP,
-                  "sample asserted code 1x00z autozero 0 reset 1 integrate 0 strobe z done 0",
-                  "sample released code 01000 autozero x reset 0 integrate 1 strobe 0 done Z")
-    assert reset.unknown_outputs(text) == 5
+                  ASSERTED.replace("code 10000", "code 1x00z").replace("strobe 0", "strobe z"),
+                  ASLEEP.replace("trial 10000", "trial 1000x").replace("busy 0", "busy x"),
+                  RELEASED.replace("autozero 0", "autozero x").replace("done 0", "done Z"))
+    assert reset.unknown_outputs(text) == 7
 
 
 def test_clean_samples_count_zero():
-    assert reset.unknown_outputs(output(POWERUP, ASSERTED, RELEASED)) == 0
+    assert reset.unknown_outputs(output(POWERUP, ASSERTED, ASLEEP, RELEASED)) == 0
 
 
 def test_powerup_unknowns_are_not_counted():
-    assert reset.unknown_outputs(output(RELEASED, POWERUP, ASSERTED)) == 0
+    assert reset.unknown_outputs(output(RELEASED, ASLEEP, POWERUP, ASSERTED)) == 0
 
 
-@pytest.mark.parametrize("lines", [(POWERUP, ASSERTED), (POWERUP, RELEASED), (ASSERTED, RELEASED), ()])
+def test_unknown_sleep_in_pd_counts():
+    assert reset.unknown_outputs(output(POWERUP, ASSERTED, ASLEEP.replace("sleep 1", "sleep x"), RELEASED)) == 1
+
+
+def test_sleep_low_in_pd_fails():
+    with pytest.raises(reset.ResetError, match="sleep"):
+        reset.unknown_outputs(output(POWERUP, ASSERTED, ASLEEP.replace("sleep 1", "sleep 0"), RELEASED))
+
+
+@pytest.mark.parametrize("lines", [(POWERUP, ASSERTED, ASLEEP), (POWERUP, ASSERTED, RELEASED),
+                                   (POWERUP, ASLEEP, RELEASED), (ASSERTED, ASLEEP, RELEASED), ()])
 def test_missing_sample_fails(lines):
     with pytest.raises(reset.ResetError):
         reset.unknown_outputs(output(*lines))
 
 
 @pytest.mark.parametrize("line", [
-    "sample released code 0100 autozero 0 reset 0 integrate 1 strobe 0 done 0",
-    "sample released code 01000 autozero 2 reset 0 integrate 1 strobe 0 done 0",
-    "sample released code 01000 autozero 0 reset 0 integrate 1 strobe 0",
-    "sample released code 01000 reset 0 autozero 0 integrate 1 strobe 0 done 0",
-    "sample later code 01000 autozero 0 reset 0 integrate 1 strobe 0 done 0",
+    RELEASED.replace("code 01000", "code 0100"),
+    RELEASED.replace("trial 01000", "trial 010000"),
+    RELEASED.replace("autozero 0", "autozero 2"),
+    RELEASED.replace(" done 0", ""),
+    RELEASED.replace(" busy 1", ""),
+    RELEASED.replace("sleep 0 autozero 0", "autozero 0 sleep 0"),
+    RELEASED.replace("released", "later"),
     "sample released",
 ])
 def test_garbled_line_fails(line):
     with pytest.raises(reset.ResetError):
-        reset.unknown_outputs(output(POWERUP, ASSERTED, line))
+        reset.unknown_outputs(output(POWERUP, ASSERTED, ASLEEP, line))
 
 
 def test_repeated_sample_fails():
     with pytest.raises(reset.ResetError):
-        reset.unknown_outputs(output(POWERUP, ASSERTED, RELEASED, ASSERTED))
+        reset.unknown_outputs(output(POWERUP, ASSERTED, ASLEEP, RELEASED, ASSERTED))
 
 
 def test_known_powerup_fails():
     with pytest.raises(reset.ResetError):
-        reset.unknown_outputs(output(ASSERTED.replace("asserted", "powerup"), ASSERTED, RELEASED))
+        reset.unknown_outputs(output(ASSERTED.replace("asserted", "powerup"), ASSERTED, ASLEEP, RELEASED))
 
 
 # ICARUS
@@ -66,10 +84,22 @@ def test_rtl_clears_every_output(tmp_path):
 def test_output_left_out_of_reset_counts(tmp_path):
     rtl, bench = reset.SOURCES
     text = rtl.read_text()
-    assert text.count("      strobe    <= 1'b0;\n") == 1
+    line = "      strobe        <= 1'b0;\n"
+    assert text.count(line) == 1
     copy = tmp_path / "calibration.sv"
-    copy.write_text(text.replace("      strobe    <= 1'b0;\n", ""))
-    assert reset.unknown_outputs(reset.simulate(tmp_path, [copy, bench])) == 1
+    copy.write_text(text.replace(line, ""))
+    assert reset.unknown_outputs(reset.simulate(tmp_path, [copy, bench])) == 2
+
+
+def test_sleep_waiting_for_the_clock_fails(tmp_path):
+    rtl, bench = reset.SOURCES
+    text = rtl.read_text()
+    sensitivity = "always_ff @(posedge clk or posedge pd or negedge rst_n)"
+    assert text.count(sensitivity) == 1
+    copy = tmp_path / "calibration.sv"
+    copy.write_text(text.replace(sensitivity, "always_ff @(posedge clk or negedge rst_n)"))
+    with pytest.raises(reset.ResetError, match="sleep"):
+        reset.unknown_outputs(reset.simulate(tmp_path, [copy, bench]))
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):

@@ -5,18 +5,25 @@ module bench;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       decision = 1'b0;
-  logic [4:0] code;
-  logic       autozero, reset, integrate, strobe, done;
+  logic       recal = 1'b0;
+  logic       pd = 1'b0;
+  logic [4:0] code, trial;
+  logic       sleep, autozero, reset, integrate, strobe, busy, done;
 
   calibration dut (
     .clk       (clk),
     .rst_n     (rst_n),
     .decision  (decision),
+    .recal     (recal),
+    .pd        (pd),
     .code      (code),
+    .trial     (trial),
+    .sleep     (sleep),
     .autozero  (autozero),
     .reset     (reset),
     .integrate (integrate),
     .strobe    (strobe),
+    .busy      (busy),
     .done      (done)
   );
 
@@ -27,20 +34,29 @@ module bench;
   always @(posedge strobe) decision <= ~decision;
 
   task automatic sample(input string name);
-    $display("sample %s code %b autozero %b reset %b integrate %b strobe %b done %b",
-             name, code, autozero, reset, integrate, strobe, done);
+    $display("sample %s code %b trial %b sleep %b autozero %b reset %b integrate %b strobe %b busy %b done %b",
+             name, code, trial, sleep, autozero, reset, integrate, strobe, busy, done);
   endtask
 
   initial begin
-    // POWER-UP WITHOUT RESET
-    repeat (4) @(posedge clk);
+    // POWER-UP
+    // Clock edges before the reset could make outputs known through the simulator's X
+    // handling, so every sample in reset comes before the first edge.
     #60;
     sample("powerup");
 
-    // ASSERTED BETWEEN EDGES
+    // ASSERTED
     rst_n = 1'b0;
     #5;
     sample("asserted");
+
+    // PD RAISED IN RESET
+    pd = 1'b1;
+    #5;
+    sample("asleep");
+    repeat (2) @(posedge clk);
+    #20;
+    pd = 1'b0;
     repeat (3) @(posedge clk);
 
     // RELEASED, PAST THE FIRST DECISION
