@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Calibration from rst_n release to done, then the filter's response at the code found."""
 
-import math
 import sys
 
 import filterbench as fb
@@ -9,56 +8,25 @@ import measure
 
 AVERAGE = 2e-6  # supply current is averaged over this long after done
 STOP = 21e-6
-CLOCK_DELAY = 125e-9  # first rising clock edge
-BITS = 5
-SYNC_CLOCKS = 2
-BIT_CLOCKS = 13
-STROBE_PHASE = 12
 
 
 def strobe_edges():
     """Clock edges that raise strobe: the search starts one edge after the synchroniser's two,
     and each bit strobes in its last phase. The deck checks every strobe against them."""
-    first = CLOCK_DELAY + math.ceil((fb.RELEASE - CLOCK_DELAY) / fb.CLOCK_PERIOD) * fb.CLOCK_PERIOD
-    start = first + SYNC_CLOCKS * fb.CLOCK_PERIOD
-    return [start + (STROBE_PHASE + bit * BIT_CLOCKS) * fb.CLOCK_PERIOD for bit in range(BITS)]
+    return fb.search_strobes(fb.clock_edge(fb.RELEASE) + fb.SYNC_CLOCKS * fb.CLOCK_PERIOD)
 
 
 def transient_deck(env):
-    return f"""calibration transient
-{fb.includes(env, logic=True)}
-
-{fb.references()}
-* INPUT AT REST, LOGIC SUPPLY APART
-vin_source in_s 0 {{vdd/2}}
-rin in_s in 1k
-vdig vdig 0 {{vdd}}
-vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY} 1n 1n 124n {fb.CLOCK_PERIOD})
-rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 0 {fb.RELEASE} 0 {fb.RELEASE + 1e-9} {{vdd}})
-rrst rst_s rst_n 1k
-rrecal recal 0 1k
-rpd pd 0 1k
-{fb.fine_steps(strobe_edges())}
-* DUT
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4 sleep
-+ autozero reset integrate strobe decision vdd 0 filter
-xlogic clk rst_n decision recal pd code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4
-+ sleep autozero reset integrate strobe busy done vdig 0 calibration_logic
-
-* CONTROL
-* The ramp and the held threshold are saved for the datasheet's plot of the sequence only.
-.save v(done) v(strobe) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) v(xfilter.ramp) v(xfilter.vthr_held)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 2n {STOP}
+    stimulus = fb.digital_source("recal", []) + fb.digital_source("pd", []) + fb.fine_steps(strobe_edges())
+    # The ramp and the held threshold are saved for the datasheet's plot of the sequence only.
+    saves = ("v(done) v(strobe) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) v(xfilter.ramp) "
+             "v(xfilter.vthr_held)")
+    control = f"""tran 2n {STOP}
 let ramp = v(xfilter.ramp)
 let vthr_held = v(xfilter.vthr_held)
 let code_value = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)) / {env["vdd"]}
 wrdata sequence.txt ramp vthr_held code_value
-{strobe_checks(env["vdd"])}meas tran done_at when v(done)={env["vdd"] / 2} rise=1
+{fb.strobe_checks(env["vdd"], strobe_edges())}meas tran done_at when v(done)={env["vdd"] / 2} rise=1
 let done_us = (done_at - {fb.RELEASE}) * 1e6
 echo "done_us = $&done_us"
 let average_from = done_at
@@ -70,27 +38,8 @@ meas tran bit0 find v(code0) at={STOP - 10e-9}
 meas tran bit1 find v(code1) at={STOP - 10e-9}
 meas tran bit2 find v(code2) at={STOP - 10e-9}
 meas tran bit3 find v(code3) at={STOP - 10e-9}
-meas tran bit4 find v(code4) at={STOP - 10e-9}
-.endc
-.end
-"""
-
-
-def strobe_checks(vdd):
-    lines = []
-    for bit, edge in enumerate(strobe_edges(), start=1):
-        lines.append(f"meas tran strobe{bit} when v(strobe)={vdd / 2} rise={bit}")
-        lines.append(f"let strobe_late{bit} = (strobe{bit} - {edge:.6e}) * 1e9")
-        lines.append(f'echo "strobe_late{bit}_ns = $&strobe_late{bit}"')
-    return "\n".join(lines) + "\n"
-
-
-def check_strobes(log):
-    """Every strobe must rise inside its fine-step window, or the decision rests on the solver."""
-    for bit in range(1, BITS + 1):
-        late = fb.value(log, f"strobe_late{bit}_ns")
-        if not 0 <= late <= fb.FINE_SPAN * 1e9 / 4:
-            raise fb.BenchError(f"strobe {bit} rose {late:.3g} ns after its clock edge, outside its fine steps")
+meas tran bit4 find v(code4) at={STOP - 10e-9}"""
+    return fb.logic_deck(env, "calibration transient", stimulus, saves, control)
 
 
 def ac_deck(env, code, iref="10u", name="response"):
@@ -143,7 +92,7 @@ def cutoff_mhz(env, code, iref="10u", name="response"):
 def main():
     env = fb.environment()
     log = fb.run(transient_deck(env), "transient", env)
-    check_strobes(log)
+    fb.check_strobes(log, fb.BITS)
     done_us = fb.value(log, "done_us")
     supply_ma = fb.value(log, "supply_ma")
     code = bits(log, env["vdd"])

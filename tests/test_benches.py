@@ -136,15 +136,31 @@ def test_strobe_edges_follow_the_logic_schedule():
     assert np.allclose(calibration.strobe_edges(), expected, rtol=0, atol=1e-12)
 
 
+def test_clock_edges_and_a_later_search():
+    assert fb.clock_edge(1e-6) == pytest.approx(1.125e-6)
+    assert fb.clock_edge(1.125e-6) == pytest.approx(1.125e-6)
+    assert fb.clock_edge(1.126e-6) == pytest.approx(1.375e-6)
+    assert fb.search_strobes(20.625e-6)[0] == pytest.approx(23.625e-6)
+    assert fb.search_strobes(20.625e-6)[-1] - fb.search_strobes(20.625e-6)[0] == pytest.approx(13e-6)
+
+
+def test_digital_source_toggles_at_each_edge():
+    text = fb.digital_source("pd", [2e-6, 3e-6])
+    assert "2.000000e-06 {0*vdd} 2.001000e-06 {1*vdd}" in text
+    assert "3.000000e-06 {1*vdd} 3.001000e-06 {0*vdd}" in text
+    assert text.rstrip().endswith("rpd pd_s pd 1k")
+    assert "{1*vdd}" not in fb.digital_source("recal", [])
+
+
 def strobe_log(*lates):
     return "".join(f"strobe_late{bit}_ns = {late}\n" for bit, late in enumerate(lates, start=1))
 
 
 def test_check_strobes_refuses_a_late_early_or_missing_strobe():
-    calibration.check_strobes(strobe_log(3.1, 3.1, 3.1, 3.1, 3.1))
+    fb.check_strobes(strobe_log(3.1, 3.1, 3.1, 3.1, 3.1), 5)
     for lates in ((3.1, 3.1, 3.1, 3.1, 9), (-1, 3.1, 3.1, 3.1, 3.1), (3.1, 3.1, 3.1, 3.1)):
         with pytest.raises(fb.BenchError):
-            calibration.check_strobes(strobe_log(*lates))
+            fb.check_strobes(strobe_log(*lates), 5)
 
 
 # TRIM SEARCH
