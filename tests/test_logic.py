@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -106,6 +108,22 @@ def test_bench_accepts_either_code_at_a_tie(logic_bench):
     assert logic.counts(text) == (CASES, 0)
     assert "expected 15 to 16" in nominal_line(text)
     assert "note: case 36 (factor 1.0000): a ramp lies within 0.05 mV" in text
+
+
+def test_bench_catches_code_following_trial_in_a_recal(tmp_path):
+    # the planted fault, applied to a copy of the RTL
+    patch = logic.ROOT / "tests/faults/recal_code_follows_trial.patch"
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(modelsim.RTL[0], tmp_path / "rtl/calibration.sv")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
+    executable = modelsim.build([tmp_path / "rtl/calibration.sv", *modelsim.MODEL[1:], logic.BENCH], "bench",
+                                tmp_path)
+    (tmp_path / "p.txt").write_text(parameters())
+    text = modelsim.run(executable, ["+parameters=p.txt"], tmp_path, "fault")
+    cases, failures = logic.counts(text)
+    assert cases == CASES and failures > 0
+    assert re.search(r"^FAIL case \d+ \(recal from code 15 to 16, .*\): code is 16 at edge 77, expected 15",
+                     text, re.M)
 
 
 def test_bench_fails_on_garbled_parameters(logic_bench):
