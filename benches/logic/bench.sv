@@ -619,7 +619,7 @@ module bench;
     recal = 1'b0;
   endtask
 
-  // Further recal rises during a recal's search, each acted on at edge seen.
+  // Further recal rises during a recal's search, each reaching the logic at edge seen.
   task automatic recal_in_recal(input int count, input int seen [4]);
     int last;
     begin_sequence(count > 1 ? $sformatf("%0d more recal rises during a recal", count)
@@ -727,7 +727,7 @@ module bench;
     recal = 1'b0;
   endtask
 
-  // A long pd after done: done again exactly the wake count after sleep falls.
+  // pd after done: done again exactly the wake count after sleep falls.
   task automatic wake_with_code(input int clocks);
     int finish, wake;
     begin_sequence($sformatf("pd for %0d clocks after done", clocks), factor_for(plain));
