@@ -1,5 +1,12 @@
 CONFIG := signoff/foretunefilter.toml
-BLOCK := python3 benches/blocks/run.py
+BLOCKS := records/blocks.toml
+FILTER := records/filter.toml
+RECORDS := build/records
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+commas = $(subst $(space),$(comma),$(strip $(1)))
 
 .PHONY: all calibration test unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings model-parameters model-corners model-temperature model-mismatch
 
@@ -26,32 +33,32 @@ signoff: cosim layout
 	signoff run signoff/core.toml
 
 # BLOCK BENCHES
-# For sizing, outside CI. Each prints its figures at the corners named.
+# For sizing, outside CI, on the schematic blocks of records/blocks.toml. Each prints its figures
+# at the corners named.
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ss_cold_lowcap ff_cold_highcap ff_cold_low
 
 ota-gm:
-	for corner in tt ss_cold ss_hot ff_cold; do for code in 0 10 20 31; do \
-	  $(BLOCK) benches/blocks/ota_gm.sp $$corner --set code=$$code || exit 1; done; done
+	signoff sim $(BLOCKS) ota_gm --corner tt,ss_cold,ss_hot,ff_cold --at code=0,10,20,31 -j 2 \
+	  --out $(RECORDS)/blocks/ota_gm
 
 headroom:
-	for corner in $(CORNERS); do for code in 0 16 24 31; do \
-	  $(BLOCK) benches/blocks/headroom.sp $$corner --set code=$$code || exit 1; done; done
+	signoff sim $(BLOCKS) headroom --corner $(call commas,$(CORNERS)) --at code=0,16,24,31 -j 2 \
+	  --out $(RECORDS)/blocks/headroom
 
 dac-steps:
-	for corner in tt ss_cold; do for code in 0 1 2 3 4 7 8 15 16 31; do \
-	  $(BLOCK) benches/blocks/dac_steps.sp $$corner --set code=$$code || exit 1; done; done
+	signoff sim $(BLOCKS) dac_steps --corner tt,ss_cold --at code=0,1,2,3,4,7,8,15,16,31 -j 2 \
+	  --out $(RECORDS)/blocks/dac_steps
 
 replica-ramp:
-	for corner in tt ss_cold ss_hot ff_cold; do for code in 2 10 22 31; do \
-	  $(BLOCK) benches/blocks/replica_ramp.sp $$corner --set code=$$code || exit 1; done; done
+	signoff sim $(BLOCKS) replica_ramp --corner tt,ss_cold,ss_hot,ff_cold --at code=2,10,22,31 -j 2 \
+	  --out $(RECORDS)/blocks/replica_ramp
 
 replica-offset:
-	for seed in 1 2 3 4 5 6 7 8 9 10; do \
-	  $(BLOCK) benches/blocks/replica_offset.sp tt --seed $$seed || exit 1; done
+	signoff sim $(BLOCKS) replica_offset --corner tt --samples 10 -j 2 --out $(RECORDS)/blocks/replica_offset
 
 replica-hold:
-	for corner in $(CORNERS); do for code in 3 11 20; do \
-	  $(BLOCK) benches/blocks/replica_hold.sp $$corner --set code=$$code || exit 1; done; done
+	signoff sim $(BLOCKS) replica_hold --corner $(call commas,$(CORNERS)) --at code=3,11,20 -j 2 \
+	  --out $(RECORDS)/blocks/replica_hold
 
 # CORE LAYOUT
 # Needs a Python with the klayout module, such as the one in PYTHON_EXE.
@@ -63,55 +70,58 @@ layout:
 # the specification's ranges allow beyond the locked four, each block's shortest bench and the
 # calibration on the extracted core.
 CROSSINGS := ff_hot_low ss_cold_lowcap ff_cold_highcap ff_cold_low
+CROSSING_RECORDS := $(RECORDS)/crossings
 
 crossings: cosim layout
-	signoff extract signoff/core.toml core
-	for corner in $(CROSSINGS); do \
-	  $(BLOCK) benches/blocks/ota_gm.sp $$corner --set code=10 && \
-	  $(BLOCK) benches/blocks/dac_steps.sp $$corner --set code=31 && \
-	  $(BLOCK) benches/blocks/headroom.sp $$corner --set code=16 && \
-	  $(BLOCK) benches/blocks/replica_ramp.sp $$corner --set code=10 && \
-	  $(BLOCK) benches/blocks/replica_hold.sp $$corner --set code=10 && \
-	  python3 benches/corner.py calibration $$corner --extracted || exit 1; done
-	$(COMPARATOR_BENCH) step --corners $(CROSSINGS) --work-dir $(COMPARATOR_WORK_DIR)/crossings
-	$(COMPARATOR_BENCH) delay --corners $(CROSSINGS) --work-dir $(COMPARATOR_WORK_DIR)/crossings
+	signoff sim $(BLOCKS) ota_gm --corner $(call commas,$(CROSSINGS)) --at code=10 -j 2 \
+	  --out $(CROSSING_RECORDS)/ota_gm
+	signoff sim $(BLOCKS) dac_steps --corner $(call commas,$(CROSSINGS)) --at code=31 -j 2 \
+	  --out $(CROSSING_RECORDS)/dac_steps
+	signoff sim $(BLOCKS) headroom --corner $(call commas,$(CROSSINGS)) --at code=16 -j 2 \
+	  --out $(CROSSING_RECORDS)/headroom
+	signoff sim $(BLOCKS) replica_ramp --corner $(call commas,$(CROSSINGS)) --at code=10 -j 2 \
+	  --out $(CROSSING_RECORDS)/replica_ramp
+	signoff sim $(BLOCKS) replica_hold --corner $(call commas,$(CROSSINGS)) --at code=10 -j 2 \
+	  --out $(CROSSING_RECORDS)/replica_hold
+	signoff sim $(FILTER) calibration --corner $(call commas,$(CROSSINGS)) -j 2 \
+	  --out $(CROSSING_RECORDS)/calibration
+	$(COMPARATOR_BENCH) step --corners $(CROSSINGS) --work-dir $(CROSSING_RECORDS)/comparator_step
+	$(COMPARATOR_BENCH) delay --corners $(CROSSINGS) --work-dir $(CROSSING_RECORDS)/comparator_delay
 
 mismatch-300: cosim layout
-	signoff sim $(CONFIG) mismatch --samples 300 -j 4 --out build/records/mismatch-300
+	signoff sim $(CONFIG) mismatch --samples 300 -j 2 --out $(RECORDS)/mismatch-300
 
+# The calibration with the logic against the mismatch bench, on the same ten samples at tt.
 mismatch-loop: cosim layout
-	signoff extract signoff/core.toml core
-	python3 benches/mismatch_loop.py --seeds 10 --jobs 5 --extracted
+	python3 benches/mismatch_loop.py --samples 10 --jobs 2 --out $(RECORDS)/mismatch-loop
 
 # MODEL RECORDS
 # The logic bench reads the committed parameter file at tt, which the model bench writes.
-MODEL_RECORDS := build/records/model
-MISMATCH_SEEDS := $(shell seq 1 20)
+MODEL_RECORDS := $(RECORDS)/model
+MISMATCH_SAMPLES := 20
+MISMATCH_RUNS := $(MODEL_RECORDS)/mismatch/samples/spec/model_parameters
 
 model-parameters: cosim layout
 	signoff sim $(CONFIG) model --corner tt --out build/model_tt
 	cp build/model_tt/spec/model/tt/parameters.txt model/parameters/tt.txt
 
 # Cut-off before (code 16) and after the model's calibration, at every corner and crossing.
-model-corners: layout
-	signoff extract signoff/core.toml core
-	for corner in $(CORNERS); do \
-	  python3 benches/corner.py model $$corner --extracted --out $(MODEL_RECORDS)/corners/$$corner || exit 1; done
+model-corners: cosim layout
+	signoff sim $(FILTER) model --corner $(call commas,$(CORNERS)) -j 2 --out $(MODEL_RECORDS)/corners
 
 # The same against temperature at three supplies, typical process.
 model-temperature: cosim layout
 	signoff sim $(CONFIG) model --corner tt --at temp=-40,-15,10,35,60,85 --at vdd=1.7,1.8,1.9 \
 	  -j 4 --out $(MODEL_RECORDS)/temperature
 
-# 300 draws of the model's parameters, from block runs at tt with 20 mismatch seeds.
+# 300 draws of the model's parameters, from block runs at tt on 20 mismatch samples.
 model-mismatch: layout
-	signoff extract signoff/core.toml core
-	python3 benches/corner.py model_parameters tt --extracted --out $(MODEL_RECORDS)/mismatch/nominal
-	printf '%s\n' $(MISMATCH_SEEDS) | xargs -P 4 -I SEED python3 benches/corner.py model_parameters tt \
-	  --extracted --seed SEED --out $(MODEL_RECORDS)/mismatch/seed_SEED
-	python3 benches/model_mismatch.py $(MODEL_RECORDS)/mismatch/nominal/parameters.txt \
-	  $(foreach seed,$(MISMATCH_SEEDS),$(MODEL_RECORDS)/mismatch/seed_$(seed)/parameters.txt) \
-	  --draws 300 --jobs 4 --out $(MODEL_RECORDS)/mismatch/draws
+	signoff sim $(FILTER) model_parameters --corner tt --out $(MODEL_RECORDS)/mismatch/nominal
+	signoff sim $(FILTER) model_parameters --corner tt --samples $(MISMATCH_SAMPLES) -j 2 \
+	  --out $(MODEL_RECORDS)/mismatch/samples
+	python3 benches/model_mismatch.py $(MODEL_RECORDS)/mismatch/nominal/spec/model_parameters/tt/parameters.txt \
+	  $(foreach sample,$(shell seq 1 $(MISMATCH_SAMPLES)),$(MISMATCH_RUNS)/tt_sample_$(sample)/parameters.txt) \
+	  --draws 300 --jobs 2 --out $(MODEL_RECORDS)/mismatch/draws
 
 # DATASHEET PLOTS
 # Read the run folder of the last `signoff run`; need matplotlib.

@@ -3,9 +3,12 @@ Design notes
 
 These notes keep each design failure met while sizing and drawing the filter, with its cause and
 fix. Every figure is from ngspice with the kit's models and names the command that made it, and
-says whether it comes from the schematic or from the extracted core. Block benches run through
-``benches/blocks/run.py``, which writes the kit section, temperature and supply of the corner
-it is given; ``benches/corner.py`` does the same for a command bench of the whole filter.
+says whether it comes from the schematic or from the extracted core. Block benches and records
+run through ``signoff sim`` on two configurations outside CI. ``records/blocks.toml`` holds the
+schematic blocks with their decks, and ``records/filter.toml`` the cells of the signed-off
+configuration, the extracted core included, with the command benches of the whole filter. Both
+carry the four locked corners and the four crossings, and the blocks' configuration also tt at
+85 °C.
 
 Operating point
 ---------------

@@ -1,6 +1,6 @@
 # COMPARATOR BENCHES
 COMPARATOR_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
-COMPARATOR_WORK_DIR ?= $(COMPARATOR_ROOT)/build/comparator
+COMPARATOR_WORK_DIR ?= $(COMPARATOR_ROOT)/build/records/comparator
 COMPARATOR_BENCH = python3 $(COMPARATOR_ROOT)/benches/blocks/comparator_bench.py
 
 .PHONY: comparator-selftest comparator-offset comparator-offset-direct comparator-delay comparator-step

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import pathlib
 import re
 import sys
@@ -9,13 +10,16 @@ import numpy as np
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH_DIR))
-import run as runner  # noqa: E402
+import sim_runs  # noqa: E402
 
+CONFIG = sim_runs.ROOT / "records/blocks.toml"
 OFFSET_DECK = BENCH_DIR / "comparator_offset.sp"
 DELAY_DECK = BENCH_DIR / "comparator_delay.sp"
 STEP_DECK = BENCH_DIR / "comparator_step.sp"
+OFFSET_NAMES = ["v(strobe)", "v(decision)", "v(inp)", "v(inn)"]
+DELAY_NAMES = ["v(strobe)", "v(clk)", "v(decision)", "v(inp)", "v(inn)"]
 
-SEEDS = range(1, 21)
+SAMPLES = 20
 CHATTER_LIMIT_V = 0.5e-3
 RAMP_START_S = 1e-6  # hold at the start of the ramp in comparator_offset.sp
 OFFSET_SIGMA_LIMIT_MV = 2.0
@@ -86,27 +90,31 @@ def read_wrdata(path, names):
     return {name: table[:, index] for name, index in columns.items()}
 
 
-def vdd_of(corner):
-    if corner not in runner.CORNERS:
-        raise BenchError(f"unknown corner {corner}")
-    return runner.CORNERS[corner][1]
+def wave_of(deck, folder, names):
+    """The waveform that `deck` wrote in its run folder, checked to reach the deck's stop time."""
+    data = pathlib.Path(folder) / (deck.stem + ".dat")
+    wave = read_wrdata(data, names)
+    stop = stop_time(deck.read_text())
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{data.name} ends at {wave['time'][-1]:.4g} s before the stop time {stop:.4g} s")
+    return wave
 
 
-def execute(deck, corner, folder, seed=None, settings=(), data=None):
+def simulate(bench, work_dir, corners, at=(), samples=None, jobs=2):
     try:
-        return runner.run(deck, corner, seed, settings, folder, data)
-    except runner.RunError as error:
+        return sim_runs.sim(CONFIG, bench, work_dir, corners, at, samples, jobs=jobs)
+    except sim_runs.RunError as error:
         raise BenchError(str(error)) from error
 
 
-def simulate(deck, corner, folder, names, seed=None, settings=()):
-    data = deck.stem + ".dat"
-    folder, _ = execute(deck, corner, folder, seed, settings, data)
-    wave = read_wrdata(folder / data, names)
-    stop = stop_time(deck.read_text())
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{data} ends at {wave['time'][-1]:.4g} s before the stop time {stop:.4g} s")
-    return wave
+def run_figures(runs, name, wanted):
+    """The figures of one run, which must have printed every name in `wanted`."""
+    if name not in runs:
+        raise BenchError(f"no run {name}")
+    missing = [figure for figure in wanted if figure not in runs[name]]
+    if missing:
+        raise BenchError(f"run {name} printed no {' '.join(missing)}")
+    return runs[name]
 
 
 # MEASUREMENTS
@@ -226,20 +234,6 @@ def offset_statistics(offsets):
 
 # STEP DECISIONS
 
-def figures(lines):
-    """name: value from the `TAG: name = number` lines that run.py returns."""
-    values = {}
-    for line in lines:
-        match = re.fullmatch(r"\S+: (\w+)\s*=\s*(\S+)", line.strip())
-        if not match:
-            raise BenchError(f"cannot read {line!r}")
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError as error:
-            raise BenchError(f"{match.group(1)} is not a number: {match.group(2)}") from error
-    return values
-
-
 def step_case(values, overdrive_mv):
     """Decisions at the coarse and the fine step; a disagreement or a wrong decision raises."""
     decisions = {}
@@ -271,29 +265,49 @@ def report(name, value):
     print(f"{name} = {value:.4g}", flush=True)
 
 
-def offset_run(work_dir, corner, seed, held):
-    folder = work_dir / (f"{corner}_held{held}" + ("" if seed is None else f"_seed{seed}"))
-    wave = simulate(OFFSET_DECK, corner, folder, ["v(strobe)", "v(decision)", "v(inp)", "v(inn)"],
-                    seed=seed, settings=[f"held={held}"])
-    difference, decision = strobe_decisions(wave, vdd_of(corner), after=RAMP_START_S)
+def offset_figures(folder, vdd):
+    wave = wave_of(OFFSET_DECK, folder, OFFSET_NAMES)
+    difference, decision = strobe_decisions(wave, vdd, after=RAMP_START_S)
     up, down = flip_points(difference, decision)
-    return up * 1e3, down * 1e3
+    return {"flip_up_mv": up * 1e3, "flip_down_mv": down * 1e3, "offset_mv": 0.5 * (up + down) * 1e3,
+            "hysteresis_mv": (up - down) * 1e3}
+
+
+def delay_figures(folder, vdd):
+    rise, fall = edge_delays(wave_of(DELAY_DECK, folder, DELAY_NAMES), vdd)
+    return {"delay_rise_ns": rise * 1e9, "delay_fall_ns": fall * 1e9, "delay_ns": max(rise, fall) * 1e9}
+
+
+def post(kind):
+    """Figures of the run that signoff has just made, from the waveform in its folder."""
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise BenchError("post needs SIGNOFF_DIR and SIGNOFF_VDD")
+    measure = offset_figures if kind == "offset" else delay_figures
+    for name, value in measure(folder, float(vdd)).items():
+        report(name, value)
+
+
+OFFSET_FIGURES = ("flip_up_mv", "flip_down_mv", "offset_mv", "hysteresis_mv")
 
 
 def offset_bench(work_dir, held):
-    up, down = offset_run(work_dir, "tt", None, held)
-    report("tt.flip_up_mv", up)
-    report("tt.flip_down_mv", down)
-    report("tt.offset_mv", 0.5 * (up + down))
-    report("tt.hysteresis_mv", up - down)
+    setting = f"held={held}"
+    runs = simulate("comparator_offset", work_dir / f"held{held}", ["tt"], [setting])
+    values = run_figures(runs, sim_runs.run_name("tt", setting), OFFSET_FIGURES)
+    for name in OFFSET_FIGURES:
+        report(f"tt.{name}", values[name])
 
+    runs = simulate("comparator_offset", work_dir / f"held{held}_mismatch", ["tt"], [setting], SAMPLES)
+    if len(runs) != SAMPLES:
+        raise BenchError(f"{len(runs)} runs for {SAMPLES} samples")
     offsets = []
-    for seed in SEEDS:
-        up, down = offset_run(work_dir, "tt", seed, held)
-        offset = 0.5 * (up + down)
-        offsets.append(offset)
-        report(f"tt_mm.seed{seed}.offset_mv", offset)
-        report(f"tt_mm.seed{seed}.hysteresis_mv", up - down)
+    for name in sorted(runs, key=lambda name: int(name.rsplit("_", 1)[-1])):
+        values = run_figures(runs, name, OFFSET_FIGURES)
+        sample = name.rsplit("_", 1)[-1]
+        offsets.append(values["offset_mv"])
+        report(f"tt_mm.sample{sample}.offset_mv", values["offset_mv"])
+        report(f"tt_mm.sample{sample}.hysteresis_mv", values["hysteresis_mv"])
     mean, sigma = offset_statistics(offsets)
     report("tt_mm.offset_min_mv", min(offsets))
     report("tt_mm.offset_max_mv", max(offsets))
@@ -304,28 +318,27 @@ def offset_bench(work_dir, held):
 
 
 def delay_bench(work_dir, corners=DELAY_CORNERS):
+    runs = simulate("comparator_delay", work_dir, corners)
     worst = {}
     for corner in corners:
-        wave = simulate(DELAY_DECK, corner, work_dir / corner,
-                        ["v(strobe)", "v(clk)", "v(decision)", "v(inp)", "v(inn)"])
-        rise, fall = edge_delays(wave, vdd_of(corner))
-        worst[corner] = max(rise, fall) * 1e9
-        report(f"{corner}.delay_rise_ns", rise * 1e9)
-        report(f"{corner}.delay_fall_ns", fall * 1e9)
-        report(f"{corner}.delay_ns", worst[corner])
+        values = run_figures(runs, corner, ("delay_rise_ns", "delay_fall_ns", "delay_ns"))
+        worst[corner] = values["delay_ns"]
+        for name in ("delay_rise_ns", "delay_fall_ns", "delay_ns"):
+            report(f"{corner}.{name}", values[name])
     if worst.get(DELAY_LIMIT_CORNER, 0) > DELAY_LIMIT_NS:
         raise BenchError(f"{DELAY_LIMIT_CORNER} delay exceeds {DELAY_LIMIT_NS} ns")
 
 
 def step_bench(work_dir, corners=STEP_CORNERS):
+    settings = ",".join(f"{overdrive:g}m" for overdrive in STEP_OVERDRIVES_MV)
+    runs = simulate("comparator_step", work_dir, corners, [f"overdrive={settings}"])
     failures = 0
     for corner in corners:
         for overdrive in STEP_OVERDRIVES_MV:
             case = f"{corner} {overdrive:+.0f} mV"
             try:
-                _, lines = execute(STEP_DECK, corner, work_dir / f"{corner}_{overdrive:+.0f}mv",
-                                   settings=[f"overdrive={overdrive:g}m"])
-                coarse, fine = step_case(figures(lines), overdrive)
+                values = run_figures(runs, sim_runs.run_name(corner, f"overdrive={overdrive:g}m"), ())
+                coarse, fine = step_case(values, overdrive)
             except BenchError as error:
                 failures += 1
                 print(f"{case}: FAIL, {error}", flush=True)
@@ -505,28 +518,28 @@ def self_test():
     missing = dict(good)
     del missing["decision_fine"]
     expect_failure(lambda: step_case(missing, 1.0), "a missing decision")
-    lines = ["tt_overdrive1m: difference_coarse_mv = 1", "tt_overdrive1m: decision_coarse = 1",
-             "tt_overdrive1m: level               =  1.800460e+00"]
-    assert figures(lines) == {"difference_coarse_mv": 1.0, "decision_coarse": 1.0, "level": 1.80046}
-    expect_failure(lambda: figures(["tt: decision_fine = x1"]), "a garbled figure")
-    expect_failure(lambda: figures(["decision_fine = 1"]), "a line without its tag")
+    text = "difference_coarse_mv = 1\ndecision_coarse = 1\nlevel               =  1.800460e+00\nlevel = x1\n"
+    runs = {"tt_overdrive_1m": sim_runs.figures(text)}
+    assert run_figures(runs, "tt_overdrive_1m", ("level",)) == {
+        "difference_coarse_mv": 1.0, "decision_coarse": 1.0, "level": 1.80046}
+    expect_failure(lambda: run_figures(runs, "tt_overdrive_-1m", ()), "a run that is missing")
+    expect_failure(lambda: run_figures(runs, "tt_overdrive_1m", ("split_fine",)), "a figure that is missing")
+    assert sim_runs.run_name("ff_cold", "overdrive=-1m") == "ff_cold_overdrive_-1m"
 
-    # corners come from the runner
-    assert vdd_of("ss_cold") == 1.7 and vdd_of("ff_cold") == 1.9
-    expect_failure(lambda: vdd_of("nokit"), "an unknown corner")
     print("self test passed")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Comparator block benches")
-    parser.add_argument("bench", choices=["offset", "delay", "step", "selftest"])
+    parser.add_argument("bench", choices=["offset", "delay", "step", "selftest", "post-offset", "post-delay"],
+                        help="post-offset and post-delay measure the run signoff has just made")
     parser.add_argument("--work-dir", default="build/comparator",
-                        help="folder for the run folders of the decks")
+                        help="--out folder of signoff sim, one for each call")
     parser.add_argument("--held", type=int, choices=[0, 1], default=1,
                         help="offset bench: 1 samples vthr onto Cv as the core does, "
                              "0 keeps it on Cv through 1 kOhm during the strobe")
-    parser.add_argument("--corners", nargs="+", choices=sorted(runner.CORNERS),
-                        help="delay and step benches: these corners in place of the usual four")
+    parser.add_argument("--corners", nargs="+",
+                        help="delay and step benches: corners of records/blocks.toml in place of the usual four")
     arguments = parser.parse_args()
     work_dir = pathlib.Path(arguments.work_dir).resolve()
     try:
@@ -536,6 +549,8 @@ def main():
             delay_bench(work_dir, arguments.corners or DELAY_CORNERS)
         elif arguments.bench == "step":
             step_bench(work_dir, arguments.corners or STEP_CORNERS)
+        elif arguments.bench.startswith("post-"):
+            post(arguments.bench.removeprefix("post-"))
         else:
             self_test()
     except BenchError as error:

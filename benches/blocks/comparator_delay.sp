@@ -1,9 +1,7 @@
 comparator delay, clk edge to decision with 1 mV overdrive
 
 * INCLUDES
-.include header.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ROOT/circuit/comparator.spice
 .param vthr={vdd/2+0.314}
 .param overdrive=1m
 .param vlow={vthr-overdrive}

@@ -1,10 +1,8 @@
 comparator offset, slow ramp on Cr against the threshold on Cv
 
 * INCLUDES
-.include header.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ROOT/circuit/comparator.spice
-.include ROOT/circuit/core.spice
+.include circuit/core.spice
 * The default reltol lets the charge on the ramp node drift by about 0.1 mV over the run and
 * makes decisions next to the threshold chatter.
 .option reltol=1e-4

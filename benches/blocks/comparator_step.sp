@@ -1,10 +1,8 @@
 comparator decision at 1 mV against the largest time step
 
 * INCLUDES
-.include header.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ROOT/circuit/comparator.spice
-.include ROOT/circuit/core.spice
+.include circuit/core.spice
 .param overdrive=1m
 .param grid_at=250n
 .param vthr={vdd/2+0.314}

@@ -1,9 +1,6 @@
 headroom of the ota stack in the biquad and in the replica
 
-* INCLUDES
-.include header.spice
-.include ROOT/circuit/ota.spice
-.include ROOT/circuit/dac.spice
+* CODE, SWING AND RAMP LEVELS
 .param code=31
 .param swing=0.03
 .param ramp_top=0.314

@@ -1,9 +1,6 @@
 ota transconductance, gain and mirror pole against code
 
-* INCLUDES
-.include header.spice
-.include ROOT/circuit/ota.spice
-.include ROOT/circuit/dac.spice
+* CODE
 .param code=10
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
 .param b3={floor(code/8) - 2*floor(code/16)} b4={floor(code/16)}

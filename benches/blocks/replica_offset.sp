@@ -1,10 +1,7 @@
 replica residual offset after auto-zero
 
 * INCLUDES
-.include header.spice
-.include ROOT/circuit/ota.spice
-.include ROOT/circuit/replica.spice
-.include ROOT/circuit/dac.spice
+.include circuit/replica.spice
 .param step=0.025
 
 * SUPPLIES, REFERENCES AND CODE 10

@@ -1,10 +1,7 @@
 replica ramp against code
 
 * INCLUDES
-.include header.spice
-.include ROOT/circuit/ota.spice
-.include ROOT/circuit/replica.spice
-.include ROOT/circuit/dac.spice
+.include circuit/replica.spice
 .param code=12
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
 .param b3={floor(code/8) - 2*floor(code/16)} b4={floor(code/16)}

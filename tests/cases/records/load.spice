@@ -1,0 +1,3 @@
+.subckt load node vss
+r1 node vss 1k
+.ends load
