@@ -62,15 +62,39 @@ def test_command_line():
                             samples=10, seed=2, jobs=2)
     assert line == ["signoff", "sim", "records/filter.toml", "mismatch", "--out", "build/x", "-j", "2",
                     "--corner", "tt,ss_cold", "--at", "code=3,4", "--samples", "10", "--seed", "2"]
-    assert sim_runs.run_name("tt", "overdrive=-1m") == "tt_overdrive_-1m"
-    assert sim_runs.run_name("tt", sample=7) == "tt_sample_7"
+
+
+def test_run_names_compare_values_as_numbers():
+    runs = ["tt_code_10.0", "tt_code_1.0", "ss_cold_code_10.0", "tt_overdrive_-1m", "tt_overdrive_1m",
+            "tt_temp_-27.5", "tt_sample_7", "tt_sample_17", "tt_held_1.0_sample_3", "tt"]
+    assert sim_runs.run_name(runs, "tt", "code=10") == "tt_code_10.0"
+    assert sim_runs.run_name(runs, "tt", "code=1") == "tt_code_1.0"
+    assert sim_runs.run_name(runs, "tt", "overdrive=-0.001") == "tt_overdrive_-1m"
+    assert sim_runs.run_name(runs, "tt", "overdrive=1m") == "tt_overdrive_1m"
+    assert sim_runs.run_name(runs, "tt", "temp=-27.5") == "tt_temp_-27.5"
+    assert sim_runs.run_name(runs, "tt", sample=7) == "tt_sample_7"
+    assert sim_runs.run_name(runs, "tt", "held=1", sample=3) == "tt_held_1.0_sample_3"
+    assert sim_runs.run_name(runs, "tt") == "tt"
+    for setting in ("code=20", "temp=27.5", "code=x"):
+        with pytest.raises(sim_runs.RunError):
+            sim_runs.run_name(runs, "tt", setting)
+    with pytest.raises(sim_runs.RunError, match="0 runs"):
+        sim_runs.run_name(runs, "ff_cold", "code=10")
+
+
+def test_numbers():
+    assert sim_runs.number("101u") == pytest.approx(101e-6)
+    assert sim_runs.number("-3mV") == pytest.approx(-3e-3)
+    assert sim_runs.number("2meg") == 2e6 and sim_runs.number("10.0") == 10.0
+    with pytest.raises(sim_runs.RunError):
+        sim_runs.number("1x5")
 
 
 def test_signoff_runs_the_corner_and_the_setting(tmp_path):
     runs = sim_runs.sim(CASES / "divider.toml", "divider", tmp_path / "out", ["ss_cold", "ff_cold"],
                         ["ratio=0.25"])
-    assert runs["ss_cold_ratio_0.25"]["half"] == pytest.approx(0.425, rel=1e-6)
-    assert runs["ff_cold_ratio_0.25"]["half"] == pytest.approx(0.475, rel=1e-6)
+    assert runs[sim_runs.run_name(runs, "ss_cold", "ratio=0.25")]["half"] == pytest.approx(0.425, rel=1e-6)
+    assert runs[sim_runs.run_name(runs, "ff_cold", "ratio=0.25")]["half"] == pytest.approx(0.475, rel=1e-6)
     runs = sim_runs.sim(CASES / "divider.toml", "divider", tmp_path / "tt", ["tt"])
     assert list(runs) == ["tt"] and runs["tt"]["half"] == pytest.approx(0.9, rel=1e-6)
 

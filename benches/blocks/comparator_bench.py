@@ -39,16 +39,11 @@ class BenchError(Exception):
 
 # SIMULATION
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
-         "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def spice_number(word):
-    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg]?)[a-z]*",
-                         word.lower())
-    if not match:
-        raise BenchError(f"cannot read {word!r} as a number")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        return sim_runs.number(word)
+    except sim_runs.RunError as error:
+        raise BenchError(str(error)) from error
 
 
 def stop_time(text):
@@ -107,10 +102,13 @@ def simulate(bench, work_dir, corners, at=(), samples=None, jobs=2):
         raise BenchError(str(error)) from error
 
 
-def run_figures(runs, name, wanted):
-    """The figures of one run, which must have printed every name in `wanted`."""
-    if name not in runs:
-        raise BenchError(f"no run {name}")
+def run_figures(runs, corner, setting, wanted, sample=None):
+    """The figures of the run at `corner`, `setting` and `sample`, which must have printed every
+    name in `wanted`."""
+    try:
+        name = sim_runs.run_name(runs, corner, setting, sample)
+    except sim_runs.RunError as error:
+        raise BenchError(str(error)) from error
     missing = [figure for figure in wanted if figure not in runs[name]]
     if missing:
         raise BenchError(f"run {name} printed no {' '.join(missing)}")
@@ -294,7 +292,7 @@ OFFSET_FIGURES = ("flip_up_mv", "flip_down_mv", "offset_mv", "hysteresis_mv")
 def offset_bench(work_dir, held):
     setting = f"held={held}"
     runs = simulate("comparator_offset", work_dir / f"held{held}", ["tt"], [setting])
-    values = run_figures(runs, sim_runs.run_name("tt", setting), OFFSET_FIGURES)
+    values = run_figures(runs, "tt", setting, OFFSET_FIGURES)
     for name in OFFSET_FIGURES:
         report(f"tt.{name}", values[name])
 
@@ -302,9 +300,8 @@ def offset_bench(work_dir, held):
     if len(runs) != SAMPLES:
         raise BenchError(f"{len(runs)} runs for {SAMPLES} samples")
     offsets = []
-    for name in sorted(runs, key=lambda name: int(name.rsplit("_", 1)[-1])):
-        values = run_figures(runs, name, OFFSET_FIGURES)
-        sample = name.rsplit("_", 1)[-1]
+    for sample in range(1, SAMPLES + 1):
+        values = run_figures(runs, "tt", setting, OFFSET_FIGURES, sample)
         offsets.append(values["offset_mv"])
         report(f"tt_mm.sample{sample}.offset_mv", values["offset_mv"])
         report(f"tt_mm.sample{sample}.hysteresis_mv", values["hysteresis_mv"])
@@ -321,7 +318,7 @@ def delay_bench(work_dir, corners=DELAY_CORNERS):
     runs = simulate("comparator_delay", work_dir, corners)
     worst = {}
     for corner in corners:
-        values = run_figures(runs, corner, ("delay_rise_ns", "delay_fall_ns", "delay_ns"))
+        values = run_figures(runs, corner, None, ("delay_rise_ns", "delay_fall_ns", "delay_ns"))
         worst[corner] = values["delay_ns"]
         for name in ("delay_rise_ns", "delay_fall_ns", "delay_ns"):
             report(f"{corner}.{name}", values[name])
@@ -337,7 +334,7 @@ def step_bench(work_dir, corners=STEP_CORNERS):
         for overdrive in STEP_OVERDRIVES_MV:
             case = f"{corner} {overdrive:+.0f} mV"
             try:
-                values = run_figures(runs, sim_runs.run_name(corner, f"overdrive={overdrive:g}m"), ())
+                values = run_figures(runs, corner, f"overdrive={overdrive:g}m", ())
                 coarse, fine = step_case(values, overdrive)
             except BenchError as error:
                 failures += 1
@@ -519,12 +516,12 @@ def self_test():
     del missing["decision_fine"]
     expect_failure(lambda: step_case(missing, 1.0), "a missing decision")
     text = "difference_coarse_mv = 1\ndecision_coarse = 1\nlevel               =  1.800460e+00\nlevel = x1\n"
-    runs = {"tt_overdrive_1m": sim_runs.figures(text)}
-    assert run_figures(runs, "tt_overdrive_1m", ("level",)) == {
+    runs = {"tt_overdrive_1m": sim_runs.figures(text), "tt_overdrive_-1m": {}}
+    assert run_figures(runs, "tt", "overdrive=0.001", ("level",)) == {
         "difference_coarse_mv": 1.0, "decision_coarse": 1.0, "level": 1.80046}
-    expect_failure(lambda: run_figures(runs, "tt_overdrive_-1m", ()), "a run that is missing")
-    expect_failure(lambda: run_figures(runs, "tt_overdrive_1m", ("split_fine",)), "a figure that is missing")
-    assert sim_runs.run_name("ff_cold", "overdrive=-1m") == "ff_cold_overdrive_-1m"
+    expect_failure(lambda: run_figures(runs, "tt", "overdrive=2m", ()), "a run that is missing")
+    expect_failure(lambda: run_figures(runs, "tt", "overdrive=1m", ("split_fine",)), "a figure that is missing")
+    expect_failure(lambda: run_figures(runs, "tt", "overdrive=-1m", ("level",)), "a run with no figures")
 
     print("self test passed")
 

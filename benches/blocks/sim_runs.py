@@ -79,12 +79,45 @@ def sim(config, bench, out, corners=(), at=(), samples=None, seed=None, jobs=1):
     return read_runs(out, bench)
 
 
-def run_name(corner, setting=None, sample=None):
-    """The run folder that signoff names for a corner, one --at setting or one sample."""
-    name = corner
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(word):
+    """A SPICE number such as 10, 10.0, -1m or 2meg."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg]?)[a-z]*",
+                         word.lower())
+    if not match:
+        raise RunError(f"cannot read {word!r} as a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def run_name(runs, corner, setting=None, sample=None):
+    """The one run folder of `runs` for a corner, one --at setting and one sample.
+
+    signoff writes a setting's value as it reads it (code=10 gives CORNER_code_10.0), so values
+    are compared as numbers.
+    """
+    prefix = corner
     if setting is not None:
         parameter, _, value = setting.partition("=")
-        name += f"_{parameter}_{value}"
-    if sample is not None:
-        name += f"_sample_{sample}"
-    return name
+        prefix += f"_{parameter}_"
+        wanted = number(value)
+    suffix = "" if sample is None else f"_sample_{sample}"
+    found = []
+    for name in runs:
+        if not name.startswith(prefix) or not name.endswith(suffix):
+            continue
+        middle = name[len(prefix):len(name) - len(suffix)]
+        if setting is None:
+            matches = middle == ""
+        else:
+            try:
+                matches = abs(number(middle) - wanted) <= 1e-9 * max(abs(wanted), 1e-30)
+            except RunError:
+                matches = False
+        if matches:
+            found.append(name)
+    if len(found) != 1:
+        what = " ".join(part for part in (corner, setting, suffix.strip("_")) if part)
+        raise RunError(f"{len(found)} runs for {what} among {', '.join(sorted(runs))}")
+    return found[0]
