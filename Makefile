@@ -8,7 +8,7 @@ empty :=
 space := $(empty) $(empty)
 commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all calibration test unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings model-parameters model-corners model-temperature model-mismatch
+.PHONY: all calibration test unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings modes-crossings drift-fixed-code model-parameters model-corners model-temperature model-mismatch
 
 all: cosim dac-netlist calibration
 
@@ -87,6 +87,26 @@ crossings: cosim layout
 	  --out $(CROSSING_RECORDS)/calibration
 	$(COMPARATOR_BENCH) step --corners $(CROSSINGS) --work-dir $(CROSSING_RECORDS)/comparator_step
 	$(COMPARATOR_BENCH) delay --corners $(CROSSINGS) --work-dir $(CROSSING_RECORDS)/comparator_delay
+	$(MAKE) modes-crossings
+
+# The modes' benches at the crossings.
+modes-crossings: cosim layout
+	signoff sim $(FILTER) code_step --corner $(call commas,$(CROSSINGS)) -j 2 \
+	  --out $(CROSSING_RECORDS)/code_step
+	signoff sim $(FILTER) power_down --corner $(call commas,$(CROSSINGS)) -j 2 \
+	  --out $(CROSSING_RECORDS)/power_down
+	signoff sim $(FILTER) recal --corner $(call commas,$(CROSSINGS)) -j 2 \
+	  --out $(CROSSING_RECORDS)/recal
+
+# Cut-off at the code found at tt and 27 C, with the temperature moved to either end.
+DRIFT_RECORDS := $(RECORDS)/drift-fixed-code
+
+drift-fixed-code: cosim layout
+	signoff sim $(FILTER) calibration --corner tt --out $(DRIFT_RECORDS)/calibration
+	code=$$(sed -n 's/^code = //p' $(DRIFT_RECORDS)/calibration/spec/calibration/tt/command.log); \
+	  test -n "$$code" || { echo "drift-fixed-code: the calibration printed no code"; exit 1; }; \
+	  signoff sim $(FILTER) response --corner tt --at temp=-40,27,85 --at code=$$code -j 2 \
+	    --out $(DRIFT_RECORDS)/response
 
 mismatch-300: cosim layout
 	signoff sim $(CONFIG) mismatch --samples 300 -j 2 --out $(RECORDS)/mismatch-300

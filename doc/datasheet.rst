@@ -5,8 +5,10 @@ foretunefilter is a single-ended, second-order Butterworth gm-C low-pass with a 
 for the baseband of a low-IF receiver on SKY130. It tunes itself at power-up against the
 receiver's 4 MHz clock: a replica of the filter's transconductor integrates a known step onto a
 matched capacitor, and a 5-bit successive-approximation search sets the current of every
-transconductor until the replica's ramp meets a threshold. It runs from 1.7 to 1.9 V over −40
-to 85 °C and is built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone.
+transconductor until the replica's ramp meets a threshold. The receiver can ask for a new search
+(recal) while the filter keeps filtering, and can power the filter down (pd) with its code kept.
+It runs from 1.7 to 1.9 V over −40 to 85 °C and is built from nfet_01v8, pfet_01v8 and
+cap_mim_m3_1 alone.
 
 Every figure below was printed by ``signoff run signoff/foretunefilter.toml`` and
 ``signoff run signoff/core.toml`` (signoff 1.6c) on 2026-12-25, unless it names a make target.
@@ -25,8 +27,9 @@ Block diagram
 
   vstep --> replica OTA, auto-zeroed on Ch --> ramp (Cr) --+
   vthr ---> sample switch --> vthr_held (Cv) --------------+--> StrongARM --> decision
-  iref ---> 5-bit DAC --> tail currents I_u (12 + code); replica I_u (11.5 + code)
-  clk, rst_n, decision --> calibration logic --> code[4:0], autozero, reset, integrate, strobe, done
+  iref ---> 5-bit DAC --> tail currents I_u (12 + code); replica I_u (11.5 + trial)
+  clk, rst_n, recal, pd, decision --> calibration logic --> code[4:0], trial[4:0], sleep,
+                                      autozero, reset, integrate, strobe, busy, done
 
 The four OTAs are one current-mirror cell (K = 1, NMOS input pair, cascoded output). C1, C2, Cr,
 Cv and Ch are 29, 12, 17, 17 and 8 tiles of 17 × 17 µm MiM in one common-centroid array.
@@ -64,9 +67,18 @@ Ports
    * - rst_n
      - digital input
      - active low; asserting it stops and restarts the calibration
+   * - recal
+     - digital input
+     - a rise while done is high starts a search on the replica alone; synchronised inside
+   * - pd
+     - digital input
+     - 1 turns every current off and keeps the code; its fall wakes the filter
    * - done
      - digital output
-     - high once the calibration has ended, until rst_n is asserted
+     - high once a code is found and the filter is awake, until rst_n or pd is asserted
+   * - busy
+     - digital output
+     - high while a search runs
    * - vdd, vss
      - supply
      - 1.7 to 1.9 V
@@ -164,13 +176,59 @@ Worst and range are over the four corners unless the row says otherwise.
      - 4 (ff_cold)
      - 4 to 21
      - extracted core with the logic
+   * - Cut-off after a recal that follows a −10 % or +10 % step of iref
+     - 0.95 to 1.05 MHz
+     - 0.968 MHz (ss_hot, +10 %)
+     - 0.968 to 1.026 MHz
+     - extracted core with the logic
+   * - Changes of the filter's code before a recal's search ends
+     - 0
+     - 0
+     -
+     - extracted core with the logic
+   * - Smallest move of the code over the two recals
+     - at least 1
+     - 2 (ff_cold)
+     - 2 to 5
+     - extracted core with the logic
+   * - Step of out at a code change (7 → 8, 15 → 16, 23 → 24), in at vcm
+     - 1 mV
+     - 0.359 mV (ss_hot)
+     - 0.176 to 0.359 mV
+     - extracted core
+   * - vdd current with pd high, iref on its own source, logic apart
+     - 1 µA
+     - 0.080 µA (ss_hot)
+     - 0.051 to 0.080 µA
+     - extracted core with the logic
+   * - Wake, pd's fall to done, v1 and out starting at vdd
+     - 8 µs
+     - 6.38 µs
+     - 6.38 µs at every corner
+     - extracted core with the logic
+   * - Distance of out from its value before pd, 1 µs from done's rise
+     - 1 mV
+     - 0.085 mV (ff_cold)
+     -
+     - extracted core with the logic
+   * - Code after the wake less the code before pd
+     - 0
+     - 0
+     -
+     - extracted core with the logic
+   * - Cut-off after pd in the power-up search and the search it reruns
+     - 0.95 to 1.05 MHz
+     - 0.968 MHz (ss_cold)
+     - 0.968 to 1.015 MHz
+     - extracted core with the logic
    * - Area of the drawn core
      - reported
      - 119 120 µm²
      -
      - layout
 
-The supply current leaves out the logic, which is not simulated in ngspice. The flow's power
+The modes' rows are the project's own, with the budgets of the plan as limits. The supply
+current leaves out the logic, which is not simulated in ngspice. The flow's power
 report gives 6.0 and 9.2 µW for it at its two corners, a few µA at 4 MHz.
 
 Cut-off before and after calibration
@@ -243,6 +301,93 @@ whose ramp is nearest the threshold.
 
 .. image:: sequence.png
 
+Recalibration
+-------------
+
+A calibration holds only at the temperature where it ran. At tt on the extracted core, the code
+found at 27 °C (11) gives 0.996 MHz at 27 °C, 1.119 MHz at −40 °C and 0.903 MHz at 85 °C
+(``make drift-fixed-code``). The receiver therefore asks for a new search when the temperature
+or the supply has moved.
+
+A rise of recal while done is high starts a search on the replica's own DAC line (trial). It is
+synchronised in two clocks, and the search then runs exactly as at power-up, 65 clocks
+(16.25 µs). The filter keeps its code throughout and takes the result on the clock edge after
+the last strobe, in one step. done stays high and busy is high during the search. A rise of
+recal during a search, while pd is high or while the filter wakes is ignored. rst_n during a
+recal restarts the whole calibration, and pd stops the search and keeps the old code.
+
+Each bit of the DAC steers its current between its line and a dummy diode held near the line's
+voltage, so a code change moves out by 0.18 to 0.36 mV at the carries 7 → 8, 15 → 16 and
+23 → 24, with in at vcm. The dummies carry the bits that are off, so the DAC draws its full
+scale at every code.
+
+Power-down
+----------
+
+pd = 1 raises sleep at once, also with the clock stopped. Sleep opens the NMOS copy of iref,
+pulls pref and pcas to vdd and nbias, nbias_replica and ncas to vss, so no tail or cascode
+conducts. The logic's outputs take autozero = 0, reset = 1, integrate = strobe = 0 and
+busy = done = 0 at once, the code and whether one was found are kept, and out floats. The clock
+may stop while pd is high.
+
+sleep falls on the second clock edge after pd falls. The logic then counts 24 clocks and raises
+done with the kept code, 6.38 µs after pd's fall. With no code found yet (pd during the
+power-up search) it runs the whole search after the same count. The wake bench starts v1 and
+out at vdd, where a long power-down leaves them, and out is back within 1 mV of its value
+before pd 4.3 to 5.8 µs after pd's fall.
+
+Modes at the four corners
+-------------------------
+
+Every figure is from ``signoff sim signoff/foretunefilter.toml`` on the recal, power_down and
+code_step benches, with the extracted core and the DAC and comparator as schematics. In the recal
+bench iref steps from 10 to 9 µA after the power-up search, a recal follows, then iref steps to
+11 µA and a second recal follows. "Uncorrected" is the power-up code with the stepped iref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes: power-up, −10 %, +10 %
+     - After recal, −10 % / +10 % (MHz)
+     - Uncorrected, −10 % / +10 % (MHz)
+     - out during a recal (mV)
+     - Step at a carry (mV)
+     - Current in pd (µA)
+     - Wake (µs)
+   * - tt
+     - 11, 14, 9
+     - 1.010 / 0.998
+     - 0.923 / 1.065
+     - 1.84
+     - 0.32
+     - 0.063
+     - 6.38
+   * - ss_cold
+     - 12, 16, 10
+     - 1.003 / 0.972
+     - 0.899 / 1.033
+     - 0.58
+     - 0.24
+     - 0.051
+     - 6.38
+   * - ss_hot
+     - 21, 26, 18
+     - 0.991 / 0.968
+     - 0.911 / 1.020
+     - 1.19
+     - 0.36
+     - 0.080
+     - 6.38
+   * - ff_cold
+     - 4, 6, 2
+     - 1.026 / 0.983
+     - 0.935 / 1.091
+     - 3.44
+     - 0.28
+     - 0.051
+     - 6.38
+
 Layout
 ------
 
@@ -268,6 +413,11 @@ Integration notes
 * rst_n may be asserted at any time. Its release is synchronised inside, so it needs no
   relation to clk. The filter passes signal at code 16 while rst_n is low, at the trial codes
   during the calibration, and at its calibrated code once done is high.
+* Ask for a recal between packets. Every bit of its search resets Cr, about 10 pF at
+  vcm + 314 mV, onto vcm, which moves out by up to 1.8 mV at tt and 3.4 mV at ff_cold through
+  vcm's 1 kΩ source. The code step at the end moves out by less than 0.4 mV.
+* recal and pd are synchronised inside and need no relation to clk. A recal needs clk for its
+  16.75 µs. While pd is high, out floats toward a rail, and done is low until the wake ends.
 * For the chip's simulations, model/foretunefilter.sv is a real-number SystemVerilog model of
   the filter and the calibration logic, with the same clk, rst_n, in, vcm, vstep, vthr, out
   and done. Its parameters are read at start-up from the file named by ``+parameters=FILE``.

@@ -11,6 +11,7 @@ import filterbench as fb
 import measure
 import mismatch
 import mismatch_loop
+import response
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -331,3 +332,12 @@ def test_summary_gives_mean_sigma_and_the_furthest_value():
 def test_summary_refuses_short_or_garbled_input(values):
     with pytest.raises(measure.MeasureError):
         mismatch_loop.summary(values)
+
+
+def test_response_takes_a_whole_code_and_refuses_others():
+    assert response.code_from("11") == 11
+    assert response.code_from("11.0") == 11
+    assert response.code_from("0") == 0
+    for text in ("", "eleven", "11.5", "32", "-1", "nan"):
+        with pytest.raises(fb.BenchError):
+            response.code_from(text)

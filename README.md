@@ -13,6 +13,12 @@ whether the ramp passed vthr = vcm + 314 mV, which the core samples onto Cv befo
 The calibration logic runs a successive approximation over the code, one bit every 13 clocks,
 and is done after 68 clocks (17 µs).
 
+The replica has a DAC line of its own (trial), so the receiver can ask for a new search with
+recal while the filter keeps its code, and the filter takes the result in one step when the
+search ends. Each DAC bit steers its current between its line and a dummy diode, so a code
+change moves out by less than 0.4 mV. pd turns every current off and keeps the code, and its
+fall wakes the filter with that code after 24 clocks.
+
 The biquad, the replica and the threshold sample with Cv are drawn as one matched core by
 `layout/core.py` (klayout.db): the five OTAs in one row, and C1, C2, Cr, Cv and Ch in one array
 of 17 µm MiM tiles with a ring of dummies. Every row of the specification runs on its extracted
@@ -34,8 +40,9 @@ at each corner. doc/datasheet.rst is the datasheet.
   +--------------------------------|------------------|-------------------+
   iref --> DAC --> nbias, ncas, pcas, nbias_replica   |                   |
                                    ramp --> StrongARM <-- vthr_held
-  clk, rst_n --> calibration logic <-- decision
-                 calibration logic --> code[4:0], autozero, reset, integrate, strobe, done
+  clk, rst_n, recal, pd --> calibration logic <-- decision
+      calibration logic --> code[4:0], trial[4:0], sleep, autozero, reset, integrate, strobe,
+                            busy, done
 ```
 
 ## Interface
@@ -49,7 +56,10 @@ at each corner. doc/datasheet.rst is the datasheet.
 | iref | input | analog | 10 µA into an NMOS diode |
 | clk | input | digital | 4 MHz reference clock |
 | rst_n | input | digital | active low; calibration restarts on every release |
-| done | output | digital | calibration finished |
+| recal | input | digital | a rise while done is high starts a search on the replica alone |
+| pd | input | digital | 1 turns every current off and keeps the code; its fall wakes the filter |
+| done | output | digital | calibration finished and the filter awake |
+| busy | output | digital | a search is running |
 | vdd, vss | supply | | 1.7 to 1.9 V |
 
 ## Results
