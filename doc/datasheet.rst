@@ -388,6 +388,12 @@ bench iref steps from 10 to 9 µA after the power-up search, a recal follows, th
      - 0.051
      - 6.38
 
+The plot shows out and the filter's code at tt through the recal bench (left) and through the
+power-down bench (right), where pd comes in the power-up search at 9 µs and after done at
+about 34.8 µs, and v1 and out are held at vdd for the last 2 µs of pd.
+
+.. image:: modes.png
+
 Layout
 ------
 

@@ -345,10 +345,15 @@ The replica's ramp leaked through gr
 Logic and flow
 --------------
 
-The logic bench (``benches/logic/bench.sv``, 53 cases) and the Icarus reset test pass on the
-RTL. Nine mutations of the RTL, tried on copies while the bench was written, each gave between
-7 and 1108 failures; the planted fault (seven integrate clocks) gives 312. The flow places and
-routes the logic in a 70 × 70 µm die (86 cells after synthesis, 1242 µm² of cells after repair).
+The logic bench (``benches/logic/bench.sv``, 158 cases) and the Icarus reset test pass on the
+RTL. The 105 cases of the modes compare all 17 outputs at every clock edge with a sequence built
+from the timing alone: recal at every edge of a power-up search, during a recal, while pd is
+high and during a wake, recals to new codes, rst_n and pd during a recal, wakes with and without
+a code, pd at seven points of the power-up search, and six cases with the clock stopped in pd.
+Nine mutations of the RTL, tried on copies while the first 53 cases were written, each gave
+between 7 and 1108 failures. The planted faults give 750 failures (seven integrate clocks) and
+29 (the filter's code following trial during a recal). The flow places and routes the logic in
+a 70 × 70 µm die.
 
 Failures met:
 
@@ -370,6 +375,58 @@ The slow corner is cold
 Verilator and $abs
    Verilator 5.046 stops on ``$abs`` as an unknown system call. The logic bench compares both
    signs instead.
+
+Modes
+-----
+
+Recalibration and power-down act through the DAC and the logic. The drawn core did not change.
+
+* The DAC's replica line follows its own code, trial, and the filter line follows code. At
+  code 16 and trial 15 the lines give 27.87 and 26.36 units, at code 0 and trial 31 11.93 and
+  42.26 units, at tt (``make dac-steps``, schematic).
+* Each bit steers its units between its line and a dummy diode of two tail units, half the
+  line's diode, through two 0.5/0.15 nfets whose gates come from two inverters on the bit. The
+  dummy sits 3.4 mV from the line at code 16 and about 47 mV from it at codes 7, 8, 23 and 24
+  (tt). At a carry the bits that move each way carry almost the same charge, so that error
+  cancels. The bits that are off flow in the dummies, so the DAC draws its full scale at every
+  code and the supply after calibration rose from 0.141 to 0.158 mA at tt.
+* A code change moves out by 0.18 to 0.36 mV at the four corners and 0.18 to 0.41 mV at the
+  crossings, against 1 mV (``signoff sim signoff/foretunefilter.toml code_step``,
+  ``make modes-crossings``). What is left has the same sign at every carry and peaks 55 to
+  90 ns after the edge: it is the filter's own response to every tail rising by about 1/27.
+* In sleep the DAC alone draws 0.7 to 11 nA and the whole filter 0.05 to 0.08 µA from vdd at
+  the four corners, with iref on its own source (power_down bench).
+* The logic waits 24 clocks after sleep falls before done, or before the search when no code was
+  found. From v1 and out at vdd, out is back within 1 mV of its value before pd 4.3 to 5.8 µs
+  after pd's fall, and done rises at 6.38 µs at every corner.
+* Recal after iref steps by −10 % and then to +10 % moves the code by 2 to 5 and brings the
+  cut-off back to 0.968 to 1.026 MHz, where the power-up code would give 0.899 to 1.091 MHz.
+  During a recal out moves by 0.6 to 3.4 mV (ff_cold), from the resets of Cr onto vcm.
+* At tt the code found at 27 °C gives 1.119 MHz at −40 °C and 0.903 MHz at 85 °C on the
+  extracted core (``make drift-fixed-code``), so the cut-off leaves ±5 % without a recal.
+
+Failures met:
+
+A code change moved out by 4.3 mV
+   The first code-step bench gave 2.09, 4.31 and 2.26 mV at the carries 7 → 8, 15 → 16 and
+   23 → 24 at tt with the old DAC. Cause: an off unit's drain rests at vdd, and turning the bit
+   on dumps about 1.2 V of its drain's charge into nbias. The spike at out peaked 20 to 30 ns
+   after the edge. Fix: steering into dummy diodes, as above.
+
+A heavier dummy than needed
+   The first dummy had 12 extra fixed units and a full four-unit diode. A two-unit diode with no
+   extra units gave the same steps to 1 µV at tt and ss_hot and saves 9.6 µA, so it was kept.
+
+The logic bench ran 16 times slower
+   Verilator re-evaluated every inlined ``wait (expr)`` at each 0.1 ns step of the model, and
+   the bench took 153 s. Fix: a named event from the bench's edge counter, 6 s. Driving each
+   kind of sequence from one loop over a table of cases brought the build from about 100 s to
+   42 s.
+
+The reset test could miss a dropped reset
+   Sampled after four clock edges, X handling had made some outputs known, so deleting strobe's
+   reset went unseen. Fix: the test samples before the first clock edge, and has a case for a
+   sleep that waits for the clock.
 
 Open points
 -----------

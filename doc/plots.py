@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots from a signoff run of the models configuration: python3 doc/plots.py RUN_FOLDER.
-Writes response.png, precal.png, noise.png and sequence.png beside this script."""
+Writes response.png, precal.png, noise.png, sequence.png and modes.png beside this script."""
 
 import pathlib
 import sys
@@ -76,6 +76,33 @@ def sequence_plot(run):
     plt.close(figure)
 
 
+def code_steps(data, vdd):
+    """The code once a clock period, half a period after each rising edge, clear of the edges."""
+    time = np.arange(0.25e-6, data["time"][-1], 0.25e-6)
+    bits = [data[f"v(code{bit})"] for bit in range(5)]
+    return time, [measure.code_at(data["time"], bits, at, vdd) for at in time]
+
+
+def modes_plot(run):
+    recal = measure.read_wrdata(run / "spec/recal/tt/recal.txt")
+    wake = measure.read_wrdata(run / "spec/power_down/tt/power_down.txt")
+    figure, axes = plt.subplots(2, 2, figsize=(7.5, 4.4), dpi=100, sharex="col")
+    for column, (data, title) in enumerate(((recal, "Recals after iref steps, tt"),
+                                            (wake, "pd in the search, then pd and wake, tt"))):
+        axes[0, column].plot(data["time"] * 1e6, data["v(out)"], linewidth=0.8)
+        axes[0, column].set_title(title, fontsize=9)
+        time, codes = code_steps(data, 1.8)
+        axes[1, column].plot(time * 1e6, codes, drawstyle="steps-post")
+        axes[1, column].set_xlabel("time (us)")
+        for axis in axes[:, column]:
+            axis.grid(True, linewidth=0.3)
+    axes[0, 0].set_ylabel("out (V)")
+    axes[1, 0].set_ylabel("code")
+    figure.tight_layout()
+    figure.savefig(HERE / "modes.png")
+    plt.close(figure)
+
+
 def main():
     run = pathlib.Path(sys.argv[1])
     gain_plot(run, "response.png", "Calibrated response, extracted core",
@@ -84,6 +111,7 @@ def main():
               lambda run, corner: run / "spec/model" / corner / f"response_code{PRECAL_CODE}.txt")
     noise_plot(run)
     sequence_plot(run)
+    modes_plot(run)
 
 
 if __name__ == "__main__":
