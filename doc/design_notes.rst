@@ -405,6 +405,50 @@ Recalibration and power-down act through the DAC and the logic. The drawn core d
 * At tt the code found at 27 °C gives 1.119 MHz at −40 °C and 0.903 MHz at 85 °C on the
   extracted core (``make drift-fixed-code``), so the cut-off leaves ±5 % without a recal.
 
+``make modes-crossings`` runs the code_step, power_down and recal benches at the four crossings
+on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Codes: power-up, −10 %, +10 %
+     - After recal, −10 % / +10 % (MHz)
+     - Step at a carry (mV)
+     - Current in pd (µA)
+     - out settled after pd's fall (µs)
+   * - ff_hot_low
+     - 10, 13, 8
+     - 1.025 / 1.006
+     - 0.41
+     - 0.443
+     - 4.36
+   * - ss_cold_lowcap
+     - 6, 8, 4
+     - 1.031 / 1.011
+     - 0.30
+     - 0.051
+     - 5.31
+   * - ff_cold_highcap
+     - 10, 12, 7
+     - 0.972 / 0.947
+     - 0.22
+     - 0.051
+     - 5.37
+   * - ff_cold_low
+     - 5, 7, 3
+     - 1.033 / 1.003
+     - 0.27
+     - 0.051
+     - 5.37
+
+Every wake ends at 6.38 µs with the kept code, and the search rerun after pd in the power-up
+search ends on the power-up code at each crossing. One figure misses its limit: at
+ff_cold_highcap the recal after iref steps to +10 % ends on code 7 with 0.947 MHz, 5.3 % low.
+The power-up calibration there is already 1.6 % low (0.984 MHz), and one code moves the
+cut-off by 3 to 4 % at these low codes (see Margins). The case is listed in signoff/pending. A sixth bit would halve the quantisation
+(finding 18 of the design review), and was left for later because it lengthens every search.
+
 Failures met:
 
 A code change moved out by 4.3 mV
