@@ -43,6 +43,7 @@ meas tran bit4 find v(code4) at={STOP - 10e-9}"""
 
 
 def ac_deck(env, code, iref="10u", name="response"):
+    control = f"ac dec 40 1k 10meg\nlet response = v(out)\nwrdata {name}.txt response"
     return f"""filter response at a fixed code
 {fb.includes(env)}
 
@@ -56,17 +57,7 @@ vhigh high 0 {{vdd}}
 xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 0 high 0 0
 + decision vdd 0 filter
 
-* CONTROL
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec 40 1k 10meg
-let response = v(out)
-wrdata {name}.txt response
-.endc
-.end
-"""
+{fb.control_block(control)}"""
 
 
 def bits(log, vdd):

@@ -80,15 +80,7 @@ vhigh high 0 {{vdd}}
 xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4 0
 + 0 high 0 0 decision vdd 0 filter
 
-* CONTROL
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{newline.join(runs)}
-.endc
-.end
-"""
+{fb.control_block(newline.join(runs))}"""
 
 
 # MEASUREMENT

@@ -84,6 +84,19 @@ def includes(env, logic=False):
     return "\n".join(lines)
 
 
+def control_block(body):
+    """The deck's control block around `body`, one thread, with wrdata's names and one scale."""
+    return f"""* CONTROL
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
 def references(iref="10u", iref_supply="vdd"):
     """Bench side of the filter's ports: sources with their real impedances. `iref` is the
     reference's current source value (a PWL for a step); a bench that must keep it out of
@@ -191,16 +204,8 @@ xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 trial0 trial1 t
 xlogic {LOGIC_PORTS}
 + vdig 0 calibration_logic
 
-* CONTROL
 .save {saves}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+{control_block(control)}"""
 
 
 def code_sources(code):
@@ -289,15 +294,7 @@ rin in_s in 1k
 xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0
 + autozero reset integrate strobe decision vdd 0 filter
 
-* CONTROL
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+{control_block(control)}"""
 
 
 def trimmed_deck(env, title, source, analysis):

@@ -352,15 +352,7 @@ xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 cod
 + decision vdd 0 filter
 .save v(in) i(vhold_v1) i(vhold_out) i(vhold_ramp)
 
-* CONTROL
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+{fb.control_block(control)}"""
 
 
 def ramp_deck(env, codes):
@@ -394,15 +386,7 @@ xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 cod
 + autozero reset integrate 0 decision vdd 0 filter
 .save v({RAMP}) v(vstep) v(vcm)
 
-* CONTROL
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+{fb.control_block(control)}"""
 
 
 # EXTRACTION
