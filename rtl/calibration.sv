@@ -64,8 +64,10 @@ module calibration (
   logic [2:0] bit_index, bit_next;
   logic [3:0] phase, phase_next;
   logic [4:0] code_next, trial_next;
+  logic       start;
 
   always_comb begin
+    start              = 1'b0;
     waking_next        = waking;
     found_next         = found;
     recalibrating_next = recalibrating;
@@ -88,18 +90,12 @@ module calibration (
         done_next   = 1'b1;
       end else begin
         waking_next = 1'b0;
-        busy_next   = 1'b1;
-        bit_next    = 3'd4;
-        phase_next  = 4'd0;
-        trial_next  = ResetCode;
+        start       = 1'b1;
       end
     end else if (!busy) begin
       if (recal_rise) begin
         recalibrating_next = 1'b1;
-        busy_next          = 1'b1;
-        bit_next           = 3'd4;
-        phase_next         = 4'd0;
-        trial_next         = ResetCode;
+        start              = 1'b1;
       end
     end else if (phase != StrobePhase) begin
       phase_next = phase + 4'd1;
@@ -117,6 +113,13 @@ module calibration (
         bit_next = bit_index - 3'd1;
         trial_next[bit_next] = 1'b1;
       end
+    end
+
+    if (start) begin
+      busy_next  = 1'b1;
+      bit_next   = 3'd4;
+      phase_next = 4'd0;
+      trial_next = ResetCode;
     end
 
     // A power-up search moves the filter's code with each trial. A recal holds it until the
