@@ -421,7 +421,7 @@ Integration notes
   during the calibration, and at its calibrated code once done is high.
 * Ask for a recal between packets. Every bit of its search resets Cr, about 10 pF at
   vcm + 314 mV, onto vcm, which moves out by up to 1.8 mV at tt and 3.4 mV at ff_cold through
-  vcm's 1 kΩ source. The code step at the end moves out by less than 0.4 mV.
+  vcm's 1 kΩ source. The code step at the end moves out by at most 0.36 mV.
 * recal and pd are synchronised inside and need no relation to clk. A recal needs clk for its
   16.75 µs. While pd is high, out floats toward a rail, and done is low until the wake ends.
 * For the chip's simulations, model/foretunefilter.sv is a real-number SystemVerilog model of

@@ -16,8 +16,8 @@ and is done after 68 clocks (17 µs).
 The replica has a DAC line of its own (trial), so the receiver can ask for a new search with
 recal while the filter keeps its code, and the filter takes the result in one step when the
 search ends. Each DAC bit steers its current between its line and a dummy diode, so a code
-change moves out by less than 0.4 mV. pd turns every current off and keeps the code, and its
-fall wakes the filter with that code after 24 clocks.
+change moves out by at most 0.36 mV at the four corners. pd turns every current off and keeps
+the code, and its fall wakes the filter with that code after 24 clocks.
 
 The biquad, the replica and the threshold sample with Cv are drawn as one matched core by
 `layout/core.py` (klayout.db): the five OTAs in one row, and C1, C2, Cr, Cv and Ch in one array
@@ -131,9 +131,12 @@ it against the schematic in seconds and writes build/extracted/core.spice.
 Block benches for sizing are make targets outside CI, on the schematic: `ota-gm`, `headroom`,
 `dac-steps`, `replica-ramp`, `replica-offset`, `replica-hold`, `comparator-offset`,
 `comparator-offset-direct`, `comparator-delay`, `comparator-step` and `logic-smoke`. Records too
-long for CI are `crossings` (every block and the calibration at the corners beyond the locked
-four), `mismatch-300` and `mismatch-loop`, and on the model `model-corners`, `model-temperature`
-and `model-mismatch`; doc/design_notes.rst quotes what they printed. `make model-parameters`
+long for CI are `crossings` (every block, the calibration and the modes at the corners beyond
+the locked four; `modes-crossings` runs the modes alone), `drift-fixed-code`, `mismatch-300`
+and `mismatch-loop`, and on the model `model-corners`, `model-temperature`, `model-mismatch`
+and `model-drift`; doc/design_notes.rst quotes what they printed. Every one runs through
+`signoff sim` on a configuration in records/, which carries the crossings as corners and gates
+nothing. `make model-parameters`
 rewrites model/parameters/tt.txt, the model's parameters at tt, which the logic bench reads.
 
 ## Layout of the repository
@@ -147,6 +150,7 @@ rewrites model/parameters/tt.txt, the model's parameters at tt, which the logic 
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the logic |
 | benches/ | signoff benches and their measurement code; blocks/ holds the block benches, model/, logic/ and reset/ the SystemVerilog testbenches |
 | signoff/ | the configurations, the locked limits and the pending list |
+| records/ | configurations for the block benches and the records outside CI, with the crossings |
 | tests/ | unit tests of the measurement code, their cases and the planted faults |
 | doc/ | datasheet, design review, design notes, and the plots with their scripts |
 
