@@ -187,11 +187,17 @@ def edge_delays(wave, vdd):
     clock_falls = crossings(time, wave["v(clk)"], half, rising=False)
     if len(clock_rises) == 0:
         raise BenchError("no strobe in the waveform")
-    # The latch settles from its operating point before the first strobe, either way.
+    # The operating point leaves the latch in either state, and at ff_hot_low the first strobe
+    # pulsed the decision up and down again from one of them. The first strobe only sets the
+    # latch, so its edges are not timed; its final decision is still checked.
+    first_falls = clock_falls[clock_falls > clock_rises[0]]
+    if len(first_falls) == 0:
+        raise BenchError("the first strobe does not end")
+    settled = first_falls[0]
     decision_rises = crossings(time, wave["v(decision)"], half, rising=True)
     decision_falls = crossings(time, wave["v(decision)"], half, rising=False)
-    decision_rises = decision_rises[decision_rises > clock_rises[0]]
-    decision_falls = decision_falls[decision_falls > clock_rises[0]]
+    decision_rises = decision_rises[decision_rises > settled]
+    decision_falls = decision_falls[decision_falls > settled]
     difference = wave["v(inp)"] - wave["v(inn)"]
     delays = {"rise": [], "fall": []}
     explained = 0
@@ -204,6 +210,8 @@ def edge_delays(wave, vdd):
         level = np.interp(end, time, wave["v(decision)"]) > half
         if level != expected:
             raise BenchError(f"wrong decision for the strobe at {edge * 1e9:.1f} ns")
+        if end == settled:
+            continue
         rises = decision_rises[(decision_rises > edge) & (decision_rises < end)]
         falls = decision_falls[(decision_falls > edge) & (decision_falls < end)]
         if len(rises) + len(falls) > 1:
@@ -406,6 +414,17 @@ def synthetic_edges(vdd, rise_delays, fall_delays, period=500e-9):
             "v(inn)": np.full(len(time), 1.164)}
 
 
+def with_pulse(wave, start, level, width=0.3e-9):
+    """The waveform with the decision held at `level` for `width` from `start`."""
+    edges = np.array([start - 1e-12, start, start + width, start + width + 1e-12])
+    time = np.union1d(wave["time"], edges)
+    pulsed = {name: np.interp(time, wave["time"], values) for name, values in wave.items()}
+    pulsed["time"] = time
+    inside = (time >= start) & (time <= start + width)
+    pulsed["v(decision)"] = np.where(inside, level, pulsed["v(decision)"])
+    return pulsed
+
+
 def expect_failure(action, label):
     try:
         action()
@@ -454,9 +473,7 @@ def self_test():
     assert abs(up - 1.05e-3) < 1e-9, up
 
     # a glitch inside a strobe and a decision that moves while clk is low
-    wave = synthetic_edges(vdd, [2e-9], [2e-9])
-    glitch = (wave["time"] > 101e-9) & (wave["time"] < 200e-9)
-    wave["v(decision)"] = np.where(glitch, vdd, wave["v(decision)"])
+    wave = with_pulse(synthetic_edges(vdd, [2e-9], [2e-9]), 700e-9, 0.0)
     expect_failure(lambda: edge_delays(wave, vdd), "a glitch inside a strobe")
     wave = synthetic_edges(vdd, [2e-9], [2e-9])
     late = (wave["time"] > 390e-9) & (wave["time"] < 410e-9)
@@ -466,6 +483,12 @@ def self_test():
     settling = wave["time"] < 50e-9
     wave["v(decision)"] = np.where(settling, vdd, wave["v(decision)"])
     assert np.allclose(edge_delays(wave, vdd), (2e-9, 2e-9), atol=0.2e-9)
+
+    # a pulse from the operating point's state in the first strobe is not timed
+    wave = with_pulse(synthetic_edges(vdd, [2e-9], [2e-9]), 102e-9, vdd)
+    assert np.allclose(edge_delays(wave, vdd), (2e-9, 2e-9), atol=0.2e-9)
+    wave = with_pulse(synthetic_edges(vdd, [2e-9], [2e-9]), 345e-9, vdd, width=10e-9)
+    expect_failure(lambda: edge_delays(wave, vdd), "a first strobe that ends on the wrong decision")
 
     # a decision against the sign of the input
     wave = synthetic_edges(vdd, [2e-9], [2e-9])
