@@ -106,7 +106,7 @@ model-parameters: cosim layout
 	cp build/model_tt/spec/model/tt/parameters.txt model/parameters/tt.txt
 
 # Cut-off before (code 16) and after the model's calibration, at every corner and crossing.
-model-corners: cosim layout
+model-corners: layout
 	signoff sim $(FILTER) model --corner $(call commas,$(CORNERS)) -j 2 --out $(MODEL_RECORDS)/corners
 
 # The same against temperature at three supplies, typical process.

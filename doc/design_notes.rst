@@ -16,21 +16,25 @@ Operating point
 * Each OTA runs at I_u·(12 + code) of tail current, with I_u near 0.40 µA from iref/23. On the
   extracted core the search lands on code 11 at tt, 12 at ss_cold, 21 at ss_hot and 4 at
   ff_cold (``signoff sim signoff/foretunefilter.toml calibration``).
-* The DAC's filter line gives 11.94 units at code 0 and 42.79 at code 31 at tt, and the replica
-  line sits 0.51 of a unit below it (``make dac-steps``).
+* The DAC's filter line gives 11.93 units at code 0 and 42.78 at code 31 at tt, and the replica
+  line sits 0.50 to 0.52 of a unit below it at tt and ss_cold (``make dac-steps``).
 * The NMOS mirror (xm7, xm8) is W = 1.5 µm, L = 7 µm, which puts the OTA's mirror pole near
-  19.6 MHz at tt and code 10 (``make ota-gm``).
+  20.2 MHz at tt and code 10 (``make ota-gm``).
 * C1, C2, Cr and Cv are 29, 12, 17 and 17 tiles, and Ch is 8. Fitted to a second-order low-pass
   from 10 kHz to 1.5 MHz, the calibrated response of the extracted core has Q = 0.697 to 0.708
   and ω0/2π = 0.983 to 1.014 MHz over the four corners.
-* The replica's residual offset after auto-zero is 0.014 to 0.018 mV over seeds 1 to 10, and
-  its hold node moves 0.42 to 0.64 mV during integration at every corner and crossing, codes 3,
-  11 and 20, with ±5 µV of charge left on it when auto-zero ends (``make replica-offset``,
-  ``make replica-hold``, schematic).
-* The comparator's offset has σ = 0.60 mV and a mean of −0.09 mV over seeds 1 to 20 at tt, with
-  vthr sampled onto Cv. It decides ±1 mV within 1.91 ns at ss_cold, 2.03 ns at ss_hot, 1.50 ns at
-  tt and 1.08 ns at ff_cold (``make comparator-offset``, ``make comparator-delay``). The first
-  cut's offset deck, run on the same seeds, read σ = 1.17 mV: its random draws fell differently.
+* The replica's residual offset after auto-zero is 0.014 to 0.019 mV over mismatch samples 1 to
+  10, and its hold node moves 0.42 to 0.64 mV during integration at every corner and crossing,
+  codes 3, 11 and 20, with −6 to +5 µV of charge left on it when auto-zero ends (``make
+  replica-offset``, ``make replica-hold``, schematic).
+* The comparator's offset has σ = 1.11 mV and a mean of +0.59 mV over mismatch samples 1 to 20
+  at tt, with vthr sampled onto Cv, from −1.08 to +3.02 mV. It decides ±1 mV within 1.88 ns at
+  ss_cold, 2.02 ns at ss_hot, 1.49 ns at tt and 1.06 ns at ff_cold, timed from the second strobe
+  on, since the first only sets the latch from its operating point (``make comparator-offset``,
+  ``make comparator-delay``). The block runner used before signoff's, with its own kit section,
+  read σ = 0.60 mV and a mean of −0.09 mV on seeds 1 to 20, and the first cut's offset deck read
+  σ = 1.17 mV on those seeds: twenty samples leave σ uncertain, and each way of running drew
+  differently.
 
 Failures and fixes
 ------------------
@@ -146,36 +150,39 @@ of the biquad's and the replica's saturated devices at code 16, the first trial 
      - Comparator delay, ±1 mV (ns)
    * - ff_hot_low (ff, 1.7 V, 85 °C, low MiM)
      - 10
-     - 1.009
-     - 0.08
-     - 85.3
+     - 1.007
+     - 0.07
+     - 85.5
      - 0.55
-     - 1.77
+     - 1.75
    * - ss_cold_lowcap (ss, 1.7 V, −40 °C, low MiM)
      - 6
-     - 1.030
-     - 0.26
-     - 54.7
+     - 1.029
+     - 0.25
+     - 54.0
      - 0.61
-     - 1.91
+     - 1.88
    * - ff_cold_highcap (ff, 1.9 V, −40 °C, high MiM)
      - 10
      - 0.984
      - 0.13
-     - 60.7
+     - 61.3
      - 0.45
-     - 1.07
+     - 1.06
    * - ff_cold_low (ff, 1.7 V, −40 °C, low MiM)
      - 5
      - 1.027
      - 0.24
-     - 48.8
+     - 48.9
      - 0.60
-     - 1.75
+     - 1.73
 
 Every block works at every crossing, and the comparator's ±1 mV decisions agree between the
-fine and the 0.05 ns step at each. The one miss is the replica's input device xm1 at
-ff_cold_low, code 16: 48.8 mV against the 50 mV goal, while the final code there is 5.
+fine and the 0.05 ns step at each. At ff_hot_low the operating point left the comparator's latch
+low, and the first strobe of the delay bench pulsed the decision to the rail for about 0.3 ns
+before it settled low. The delays are therefore timed from the second strobe on. The one miss
+is the replica's input device xm1 at ff_cold_low, code 16: 48.9 mV against the 50 mV goal,
+while the final code there is 5.
 
 Margins
 -------
@@ -190,7 +197,7 @@ These are design goals beyond the specification's rows. The figures are from the
      - Result
      - Met
    * - Cut-off within ±3 % at every corner and crossing
-     - 0.968 (ss_cold) to 1.030 MHz (ss_cold_lowcap)
+     - 0.968 (ss_cold) to 1.029 MHz (ss_cold_lowcap)
      - no: −3.2 % at ss_cold, −3.0 % at ss_hot
    * - Noise at most 90 µV rms at 85 °C, supply at most 0.2 mA at tt
      - 91.2 µV rms, 0.141 mA
@@ -206,7 +213,7 @@ These are design goals beyond the specification's rows. The figures are from the
      - no
    * - 50 mV of VDS − Vdsat at every code the search reaches
      - met at the four corners and the three crossings of the plan
-       (``make headroom``); 48.8 mV at ff_cold_low, code 16
+       (``make headroom``); 48.9 mV at ff_cold_low, code 16
      - no: at one crossing
 
 Three attempts were recorded on the noise goal:
@@ -234,11 +241,11 @@ Both runs use the extracted core at tt.
 * ``make mismatch-300`` (the mismatch bench, 300 samples): the cut-off error has a mean of
   −1.00 %, σ = 1.72 % and runs from −4.98 % (sample 153) to +4.05 %. The 30 samples of CI are the
   first 30 of these.
-* ``make mismatch-loop`` (the calibration bench with the logic, seeds 1 to 10, against the
-  mismatch bench on the same seeds): the loop's error has a mean of −0.40 % and σ = 2.25 %,
-  worst −4.59 % (seed 1); the estimate's has a mean of −0.72 % and σ = 1.99 %. The loop minus
-  the estimate has a mean of +0.32 % and σ = 0.85 %, at most 1.71 %, which is the loop's
-  quantisation (one code is about 3 % of cut-off at code 11).
+* ``make mismatch-loop`` (the calibration bench with the logic against the mismatch bench, on
+  mismatch samples 1 to 10 of ``records/filter.toml``): the loop's error has a mean of −1.06 %
+  and σ = 2.51 %, worst −4.70 % (sample 1); the estimate's has a mean of −0.93 % and
+  σ = 2.18 %. The loop minus the estimate has a mean of −0.13 % and σ = 0.97 %, at most 1.55 %
+  apart, which is the loop's quantisation (one code is about 3 % of cut-off at code 11).
 * The largest contributor to σ is the biquad itself. Split along the bench's two measurements
   over the 300 samples, the biquad's cut-off at the fixed code has σ = 1.66 %, and the point
   where the replica and comparator trip has σ = 1.14 % of the swing. The two are partly
@@ -252,8 +259,8 @@ extracted core at each corner, lets the model calibrate itself, and runs the tra
 at the code the model found and at code 16. ``make model-corners`` runs it at the four corners
 and the four crossings, ``make model-temperature`` at tt from −40 to 85 °C at 1.7, 1.8 and
 1.9 V. At the four corners and the four crossings the model found the same code as the
-transistors' calibration bench. Over all 26 runs its cut-off lies 0.03 to 0.25 % below the
-transistors' at the same code.
+transistors' calibration bench, and its cut-off lies 0.04 to 0.25 % below the transistors' at
+the same code. Over the 18 runs against temperature it lay 0.03 to 0.25 % below.
 
 .. list-table::
    :header-rows: 1
@@ -266,32 +273,32 @@ transistors' at the same code.
    * - tt
      - 11
      - 0.994
-     - 0.997
+     - 0.996
      - 1.144
    * - ss_cold
      - 12
      - 0.967
      - 0.968
-     - 1.077
+     - 1.076
    * - ss_hot
      - 21
+     - 0.969
      - 0.970
-     - 0.970
-     - 0.877
+     - 0.876
    * - ff_cold
      - 4
-     - 1.013
+     - 1.012
      - 1.015
-     - 1.539
+     - 1.538
    * - ff_hot_low
      - 10
-     - 1.006
-     - 1.009
-     - 1.197
+     - 1.005
+     - 1.007
+     - 1.196
    * - ss_cold_lowcap
      - 6
      - 1.027
-     - 1.030
+     - 1.029
      - 1.418
    * - ff_cold_highcap
      - 10
@@ -308,13 +315,13 @@ Against temperature at tt (``make model-temperature``) the search ends on codes 
 transistors' cut-off at that code is 0.980 to 1.009 MHz, and before calibration it is 1.020
 (85 °C, 1.7 V) to 1.308 MHz (−40 °C, 1.9 V).
 
-``make model-mismatch`` takes the parameters from block runs at tt with mismatch seeds 1 to 20
+``make model-mismatch`` takes the parameters from block runs at tt on mismatch samples 1 to 20
 and draws 300 sets that keep those samples' mean and correlations, with the comparator's offset
-drawn apart (σ = 0.60 mV). Over the 300 draws the code is 10 to 12. Before calibration the
-cut-off is 1.139 MHz on average with σ = 1.6 %. After calibration it is 0.988 MHz on average with
-σ = 2.1 % (0.918 to 1.049 MHz), and 13 of the 300 draws fall below 0.95 MHz. The worst, −7.7 %
-from the model's nominal 0.994 MHz, is inside the ±8 % of the mismatch row but outside the
-±5 % that the specification sets at the corners without mismatch. The transistors' own
+drawn apart (σ = 0.60 mV). Over the 300 draws the code is 10 to 11. Before calibration the
+cut-off is 1.140 MHz on average with σ = 1.7 %. After calibration it is 0.988 MHz on average with
+σ = 2.1 % (0.919 to 1.052 MHz), 14 of the 300 draws fall below 0.95 MHz and one lies above
+1.05 MHz. The worst, −7.6 % from the model's nominal 0.994 MHz, is inside the ±8 % of the
+mismatch row but outside the ±5 % that the specification sets at the corners without mismatch. The transistors' own
 ``make mismatch-300`` estimate (σ = 1.72 %, above) leaves out the search's quantisation, which
 the model includes.
 
@@ -374,7 +381,7 @@ Verilator and $abs
 Open points
 -----------
 
-* Code 31 has 13 mV of headroom at ss_cold, 32 mV at ss_hot and 25 mV at ff_hot_low
+* Code 31 has 13 mV of headroom at ss_cold, 31 mV at ss_hot and 25 mV at ff_hot_low
   (``make headroom``). The searches there end at codes 12, 21 and 10 and visit at most code 24,
   so the calibration is not affected. At ss_cold the pair and tail have about 0.28 V under the
   PMOS loads' 1.4 V of VSG, and only new PMOS loads would give more.
