@@ -8,7 +8,7 @@ empty :=
 space := $(empty) $(empty)
 commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all calibration test unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings model-parameters model-corners model-temperature model-mismatch
+.PHONY: all calibration test unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings model-parameters model-corners model-temperature model-mismatch model-drift
 
 all: cosim dac-netlist calibration
 
@@ -122,6 +122,12 @@ model-mismatch: layout
 	python3 benches/model_mismatch.py $(MODEL_RECORDS)/mismatch/nominal/spec/model_parameters/tt/parameters.txt \
 	  $(foreach sample,$(shell seq 1 $(MISMATCH_SAMPLES)),$(MISMATCH_RUNS)/tt_sample_$(sample)/parameters.txt) \
 	  --draws 300 --jobs 2 --out $(MODEL_RECORDS)/mismatch/draws
+
+# The model's cut-off at tt from -40 to 85 C, held at the code found at -40, 27 or 85 C and after
+# a fresh search at each temperature, and after a search that follows a step of iref by -10 % and
+# +10 % at every corner and crossing.
+model-drift: layout
+	python3 benches/model_drift.py --jobs 2 --out $(MODEL_RECORDS)/drift
 
 # DATASHEET PLOTS
 # Read the run folder of the last `signoff run`; need matplotlib.
