@@ -23,7 +23,7 @@ import model_parameters
 import modelsim
 
 SEED = 1
-COMPARATOR_SIGMA = 0.60e-3  # V, the comparator offset record at tt, seeds 1 to 20
+COMPARATOR_SIGMA = 1.11e-3  # V, make comparator-offset at tt, mismatch samples 1 to 20
 KEYS = model_parameters.SCALARS + model_parameters.TABLES
 
 

@@ -306,8 +306,51 @@ Recalibration
 
 A calibration holds only at the temperature where it ran. At tt on the extracted core, the code
 found at 27 °C (11) gives 0.996 MHz at 27 °C, 1.119 MHz at −40 °C and 0.903 MHz at 85 °C
-(``make drift-fixed-code``). The receiver therefore asks for a new search when the temperature
-or the supply has moved.
+(``make drift-fixed-code``). The model's ramp at tt (``make model-drift``, with the model's
+parameters from block runs on the extracted core every 10 °C) agrees: held at code 11 the
+cut-off moves by about 1.7 % every 10 °C, from +11.6 % at −40 °C to −9.8 % at 85 °C, while a
+new search every 10 °C keeps it within 0.974 to 1.008 MHz. The receiver therefore asks for a
+new search when the temperature or the supply has moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (°C)
+     - −40
+     - −20
+     - 0
+     - 20
+     - 27
+     - 40
+     - 60
+     - 85
+   * - Code 11, calibrated at 27 °C (MHz)
+     - 1.116
+     - 1.077
+     - 1.041
+     - 1.006
+     - 0.994
+     - 0.973
+     - 0.940
+     - 0.902
+   * - After a new search there (MHz)
+     - 1.007
+     - 1.008
+     - 0.974
+     - 1.006
+     - 0.994
+     - 1.003
+     - 0.999
+     - 0.985
+   * - Its code
+     - 8
+     - 9
+     - 9
+     - 11
+     - 11
+     - 12
+     - 13
+     - 14
 
 A rise of recal while done is high starts a search on the replica's own DAC line (trial). It is
 synchronised in two clocks, and the search then runs exactly as at power-up, 65 clocks
@@ -410,7 +453,7 @@ Integration notes
 
 * vcm, vstep and vthr are high-impedance references. Each is rated from a 1 kΩ source, and
   vstep and vthr must stay 25 mV and 314 mV above vcm to within the comparator's offset
-  (σ = 0.60 mV at tt, ``make comparator-offset``). 1 mV of error on vstep moves the cut-off by
+  (σ = 1.11 mV at tt over 20 mismatch samples, ``make comparator-offset``). 1 mV of error on vstep moves the cut-off by
   about 4 %, 1 mV on vthr by about 0.3 %.
 * iref must be 10 µA. The DAC scales every tail from it, and the search absorbs its error only
   while the code stays inside 0 to 31.
@@ -425,8 +468,8 @@ Integration notes
 * recal and pd are synchronised inside and need no relation to clk. A recal needs clk for its
   16.75 µs. While pd is high, out floats toward a rail, and done is low until the wake ends.
 * For the chip's simulations, model/foretunefilter.sv is a real-number SystemVerilog model of
-  the filter and the calibration logic, with the same clk, rst_n, in, vcm, vstep, vthr, out
-  and done. Its parameters are read at start-up from the file named by ``+parameters=FILE``.
+  the filter and the calibration logic, with the same clk, rst_n, recal, pd, in, vcm, vstep,
+  vthr, out, busy and done. Its parameters are read at start-up from the file named by ``+parameters=FILE``.
   model/parameters/tt.txt holds those of tt, written by the model bench
   (``make model-parameters``), which writes them at any corner. The model takes no supply, iref
   or noise, and has none of the replica's auto-zero dynamics beyond what the ramp's block runs

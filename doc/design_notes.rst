@@ -239,8 +239,9 @@ Mismatch beyond CI
 Both runs use the extracted core at tt.
 
 * ``make mismatch-300`` (the mismatch bench, 300 samples): the cut-off error has a mean of
-  −1.00 %, σ = 1.72 % and runs from −4.98 % (sample 153) to +4.05 %. The 30 samples of CI are the
-  first 30 of these.
+  −1.00 %, σ = 1.72 % and runs from −4.98 % (sample 153) to +4.05 %. It ran before the DAC
+  steered its bits into dummy diodes (Modes, below) and has not been run again since, so its
+  first 30 samples are CI's mismatch row on the DAC of that time, not on the present one.
 * ``make mismatch-loop`` (the calibration bench with the logic against the mismatch bench, on
   mismatch samples 1 to 10 of ``records/filter.toml``): the loop's error has a mean of −1.06 %
   and σ = 2.51 %, worst −4.70 % (sample 1); the estimate's has a mean of −0.93 % and
@@ -317,13 +318,207 @@ transistors' cut-off at that code is 0.980 to 1.009 MHz, and before calibration 
 
 ``make model-mismatch`` takes the parameters from block runs at tt on mismatch samples 1 to 20
 and draws 300 sets that keep those samples' mean and correlations, with the comparator's offset
-drawn apart (σ = 0.60 mV). Over the 300 draws the code is 10 to 11. Before calibration the
-cut-off is 1.140 MHz on average with σ = 1.7 %. After calibration it is 0.988 MHz on average with
-σ = 2.1 % (0.919 to 1.052 MHz), 14 of the 300 draws fall below 0.95 MHz and one lies above
-1.05 MHz. The worst, −7.6 % from the model's nominal 0.994 MHz, is inside the ±8 % of the
-mismatch row but outside the ±5 % that the specification sets at the corners without mismatch. The transistors' own
+drawn apart (σ = 1.11 mV, the ``make comparator-offset`` record above; the run before it used
+that record's earlier 0.60 mV and found codes 10 to 11, 14 draws below 0.95 MHz and one above
+1.05 MHz). Over the 300 draws the code is 10 to 12. Before calibration the cut-off is 1.141 MHz
+on average with σ = 1.6 %. After calibration it is 0.988 MHz on average with σ = 2.1 % (0.920
+to 1.058 MHz), 12 of the 300 draws fall below 0.95 MHz and one lies above 1.05 MHz. The worst,
+−7.4 % from the model's nominal 0.994 MHz, is inside the ±8 % of the mismatch row but outside
+the ±5 % that the specification sets at the corners without mismatch. The transistors' own
 ``make mismatch-300`` estimate (σ = 1.72 %, above) leaves out the search's quantisation, which
 the model includes.
+
+``make model-drift`` (``benches/model_drift.py``) asks how far the model's cut-off drifts once
+it is calibrated. It takes the parameters from block runs on the extracted core at tt every 10 °C
+from −40 to 85 °C, and at 27 °C, each a separate run at that temperature. The model's search at
+tt ends on code 8 at −40 °C, 11 at 27 °C and 14 at 85 °C. Held at one of those codes, the
+cut-off moves by about 1.7 % every 10 °C, so a calibration at 27 °C leaves +11.6 % at −40 °C
+and −9.8 % at 85 °C, and one at an end of the range leaves up to 22 %. With a fresh search at
+each temperature, which a recalibration every 10 °C gives, the cut-off stays within 0.974 MHz
+(0 °C) and 1.008 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (°C)
+     - Code of a fresh search
+     - Cut-off after it (MHz)
+     - At code 8, from −40 °C (MHz)
+     - At code 11, from 27 °C (MHz)
+     - At code 14, from 85 °C (MHz)
+   * - −40
+     - 8
+     - 1.007
+     - 1.007
+     - 1.116
+     - 1.219
+   * - −30
+     - 8
+     - 0.989
+     - 0.989
+     - 1.096
+     - 1.197
+   * - −20
+     - 9
+     - 1.008
+     - 0.972
+     - 1.077
+     - 1.175
+   * - −10
+     - 9
+     - 0.991
+     - 0.956
+     - 1.059
+     - 1.155
+   * - 0
+     - 9
+     - 0.974
+     - 0.939
+     - 1.041
+     - 1.135
+   * - 10
+     - 10
+     - 0.991
+     - 0.924
+     - 1.023
+     - 1.116
+   * - 20
+     - 11
+     - 1.006
+     - 0.908
+     - 1.006
+     - 1.098
+   * - 27
+     - 11
+     - 0.994
+     - 0.897
+     - 0.994
+     - 1.085
+   * - 30
+     - 11
+     - 0.989
+     - 0.892
+     - 0.989
+     - 1.079
+   * - 40
+     - 12
+     - 1.003
+     - 0.877
+     - 0.973
+     - 1.061
+   * - 50
+     - 12
+     - 0.986
+     - 0.862
+     - 0.956
+     - 1.044
+   * - 60
+     - 13
+     - 0.999
+     - 0.848
+     - 0.940
+     - 1.027
+   * - 70
+     - 13
+     - 0.982
+     - 0.833
+     - 0.925
+     - 1.010
+   * - 80
+     - 14
+     - 0.993
+     - 0.819
+     - 0.909
+     - 0.993
+   * - 85
+     - 14
+     - 0.985
+     - 0.812
+     - 0.902
+     - 0.985
+
+A step of iref scales every tail current alike, so the driver reads each table at the
+fractional code (12 + k)·s − 12 for a step s, on the filter line and on the replica line, and
+lets the model search again. After a step of −10 % or +10 % the search moves the code by 1 to 4
+at every corner and crossing, and the cut-off is 0.969 (ss_hot, +10 %) to 1.027 MHz
+(ss_cold_lowcap, −10 %). The worst, −3.1 %, is no worse than at ss_hot without the step. The
+stepped tables reach beyond the measured codes at codes 0 and 1 (−10 %) and 28 to 31 (+10 %),
+where they are extended along their end segments, but no search tried those codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Cut-off (MHz)
+     - Code, iref −10 %
+     - Cut-off, iref −10 % (MHz)
+     - Code, iref +10 %
+     - Cut-off, iref +10 % (MHz)
+   * - tt
+     - 11
+     - 0.994
+     - 13
+     - 0.978
+     - 9
+     - 0.997
+   * - ss_cold
+     - 12
+     - 0.967
+     - 15
+     - 0.975
+     - 10
+     - 0.972
+   * - ss_hot
+     - 21
+     - 0.969
+     - 25
+     - 0.974
+     - 18
+     - 0.969
+   * - ff_cold
+     - 4
+     - 1.012
+     - 6
+     - 1.022
+     - 2
+     - 0.982
+   * - ff_hot_low
+     - 10
+     - 1.005
+     - 13
+     - 1.022
+     - 8
+     - 1.005
+   * - ss_cold_lowcap
+     - 6
+     - 1.027
+     - 8
+     - 1.027
+     - 4
+     - 1.009
+   * - ff_cold_highcap
+     - 10
+     - 0.983
+     - 12
+     - 0.970
+     - 8
+     - 0.983
+   * - ff_cold_low
+     - 5
+     - 1.025
+     - 6
+     - 0.987
+     - 3
+     - 1.001
+
+The transistors' recal bench (``signoff sim signoff/foretunefilter.toml recal`` and ``make
+modes-crossings``, extracted core) ends on the same codes as the model at ff_cold, ff_hot_low
+and ss_cold_lowcap, and one code apart elsewhere: one code higher after −10 % at tt, ss_cold,
+ss_hot and ff_cold_low, and one code lower after +10 % at ff_cold_highcap, where its code 7
+gives 0.947 MHz (the miss in Modes below) and the model's code 8 gives 0.983 MHz. The model's
+step scales every tail alike, and its search rounds on the tables of one block run, so a
+search that lies near the middle between two codes can end on either.
 
 The parameters of the extracted core also give the loops' margins without the stability
 bench's schematic OTAs. With each OTA's one-pole fit from the model bench at tt (7.5 MHz at code
@@ -410,7 +605,9 @@ Recalibration and power-down act through the DAC and the logic. The drawn core d
   cut-off back to 0.968 to 1.026 MHz, where the power-up code would give 0.899 to 1.091 MHz.
   During a recal out moves by 0.6 to 3.4 mV (ff_cold), from the resets of Cr onto vcm.
 * At tt the code found at 27 °C gives 1.119 MHz at −40 °C and 0.903 MHz at 85 °C on the
-  extracted core (``make drift-fixed-code``), so the cut-off leaves ±5 % without a recal.
+  extracted core (``make drift-fixed-code``), so the cut-off leaves ±5 % without a recal. The
+  model's ramp (under Model) gives +11.6 % and −9.8 % there, and 0.974 to 1.008 MHz with a
+  recal every 10 °C.
 
 ``make modes-crossings`` runs the code_step, power_down and recal benches at the four crossings
 on the extracted core.
