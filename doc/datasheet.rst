@@ -123,13 +123,13 @@ Worst and range are over the four corners unless the row says otherwise.
      - extracted core with the logic
    * - Cut-off after calibration, typical
      - 0.95 to 1.05 MHz
-     - 0.997 MHz (tt)
+     - 0.996 MHz (tt)
      -
      - extracted core with the logic
    * - Cut-off error from mismatch, 30 samples at tt
      - ±8 %
-     - −4.96 % (sample 17)
-     - −4.96 to +1.83 %
+     - −4.98 % (sample 17)
+     - −4.98 to +1.83 %
      - extracted core, replica ramp and biquad at code 11
    * - Output noise, 10 kHz to 1 MHz, code frozen
      - 150 µV rms
@@ -148,8 +148,8 @@ Worst and range are over the four corners unless the row says otherwise.
      - extracted core
    * - Error against Butterworth, 10 kHz to 1 MHz (stretch goal)
      - 0.5 dB
-     - 0.27 dB (ss_cold)
-     - 0.04 to 0.27 dB
+     - 0.28 dB (ss_cold)
+     - 0.04 to 0.28 dB
      - extracted core
    * - Calibration time after rst_n rises
      - 20 µs
@@ -158,7 +158,7 @@ Worst and range are over the four corners unless the row says otherwise.
      - extracted core with the logic
    * - Supply current after calibration, tt
      - 0.3 mA
-     - 0.141 mA
+     - 0.158 mA
      -
      - extracted core
    * - Phase margin, biquad loop, damping cell and auto-zero loop, codes 0 and 31
@@ -249,31 +249,31 @@ extracted core. The model column is the real-number model's own search and respo
    * - tt
      - 1.144
      - 11
-     - 0.997
+     - 0.996
      - 11, 0.994
    * - ss_cold
-     - 1.077
+     - 1.076
      - 12
      - 0.968
      - 12, 0.967
    * - ss_hot
-     - 0.877
+     - 0.876
      - 21
      - 0.970
-     - 21, 0.970
+     - 21, 0.969
    * - ff_cold
-     - 1.539
+     - 1.538
      - 4
      - 1.015
-     - 4, 1.013
+     - 4, 1.012
 
 Beyond the four corners the model bench gives, on the extracted core (``make model-corners``),
-1.006 to 1.027 MHz after calibration at the crossings ff_hot_low, ss_cold_lowcap,
+0.983 to 1.027 MHz after the model's calibration at the crossings ff_hot_low, ss_cold_lowcap,
 ff_cold_highcap and ff_cold_low, and at tt from −40 to 85 °C at 1.7, 1.8 and 1.9 V
 (``make model-temperature``) 0.980 to 1.009 MHz after calibration against 1.020 to 1.308 MHz
 before. Over 300 mismatch draws of the model's parameters at tt (``make model-mismatch``) the
-cut-off after calibration is 0.988 MHz on average with σ = 2.1 %, and 13 draws fall below
-0.95 MHz.
+cut-off after calibration is 0.988 MHz on average with σ = 2.1 %, 12 draws fall below
+0.95 MHz and one lies above 1.05 MHz.
 
 .. image:: precal.png
 
@@ -443,7 +443,7 @@ Layout
 The core (biquad, replica and threshold sample with Cv) is drawn by layout/core.py and is clean
 in DRC and LVS (``signoff run signoff/core.toml``). The DAC, the comparator and the logic are not
 drawn. The logic goes through the stock OpenROAD flow on sky130hd in a 70 × 70 µm die with no
-routing violation, 6.65 ns of setup slack and 0.102 ns of hold slack at the slow and fast
+routing violation, 6.49 ns of setup slack and 0.126 ns of hold slack at the slow and fast
 corners with a 5 % derate.
 
 .. image:: core_layout.png

@@ -200,7 +200,7 @@ These are design goals beyond the specification's rows. The figures are from the
      - 0.968 (ss_cold) to 1.029 MHz (ss_cold_lowcap)
      - no: −3.2 % at ss_cold, −3.0 % at ss_hot
    * - Noise at most 90 µV rms at 85 °C, supply at most 0.2 mA at tt
-     - 91.2 µV rms, 0.141 mA
+     - 91.2 µV rms, 0.158 mA (0.141 mA before the DAC steered into dummies)
      - no: 1.2 µV over
    * - Error against Butterworth at most 0.35 dB at every corner
      - 0.04 (tt) to 0.28 dB (ss_cold)

@@ -74,15 +74,15 @@ which only the schematic has, so it runs on the schematic OTAs.
 
 | Row | Limit | Worst (where) | Range over the run | Netlist | Status |
 |---|---|---|---|---|---|
-| Cut-off after calibration, typical | 0.95 to 1.05 MHz | 0.997 MHz (tt) | | extracted core | met |
+| Cut-off after calibration, typical | 0.95 to 1.05 MHz | 0.996 MHz (tt) | | extracted core | met |
 | Cut-off after calibration, every corner | 0.95 to 1.05 MHz | 0.968 MHz (ss_cold) | 0.968 to 1.015 | extracted core | met |
 | Calibration time after rst_n release | ≤ 20 µs | 16.88 µs | | extracted core | met |
-| Supply current after calibration, tt | ≤ 0.3 mA | 0.141 mA | | extracted core | met |
-| Cut-off error from mismatch, 30 samples at tt | ±8 % | −4.96 % (sample 17) | −4.96 to +1.83 % | extracted core | met |
+| Supply current after calibration, tt | ≤ 0.3 mA | 0.158 mA | | extracted core | met |
+| Cut-off error from mismatch, 30 samples at tt | ±8 % | −4.98 % (sample 17) | −4.98 to +1.83 % | extracted core | met |
 | Output noise, 10 kHz to 1 MHz, tt | ≤ 150 µV rms | 91.2 µV (85 °C) | 82.9 (27 °C) to 91.2 | extracted core | met |
 | Output noise, stretch goal | ≤ 90 µV rms | 91.2 µV (85 °C) | | extracted core | missed (stretch) |
 | HD3, 60 mVpp at 200 kHz | ≤ −38 dBc | −43.7 dBc (ff_cold) | −51.3 to −43.7 | extracted core | met |
-| Error against Butterworth, stretch goal | ≤ 0.5 dB | 0.27 dB (ss_cold) | 0.04 to 0.27 | extracted core | met (stretch) |
+| Error against Butterworth, stretch goal | ≤ 0.5 dB | 0.28 dB (ss_cold) | 0.04 to 0.28 | extracted core | met (stretch) |
 | Phase margin, three loops, codes 0 and 31 | ≥ 55° | 63.9° (ff_cold, code 31) | 63.9 to 65.9 | schematic OTAs | met |
 | Calibrated code | 2 to 29 | 4 (ff_cold) | 4 (ff_cold) to 21 (ss_hot) | extracted core | met |
 | Core: DRC (KLayout deck, Magic's full rules), LVS (netgen) | clean | clean | | layout | met |
@@ -90,15 +90,30 @@ which only the schematic has, so it runs on the schematic OTAs.
 | Area of the drawn core | reported | 119 120 µm² | | layout | |
 | Model's cut-off against the transistors' at the same code | ±3 % | −0.23 % (ff_cold) | −0.23 to −0.03 | model, extracted core | met |
 | Tuning monotonic: smallest step of the loop's gm between codes | ≥ 0 % | 0.79 % (ss_hot) | 0.79 to 1.43 | extracted core | met |
-| Logic bench around the model: failures | 0 | 0 (53 cases) | | RTL and model | met |
+| Logic bench around the model: failures | 0 | 0 (158 cases) | | RTL and model | met |
 | Reset test in Icarus: unknown outputs | 0 | 0 | | RTL | met |
 | Flow on sky130hd: routing and antenna violations | 0 | 0 | | routed logic | met |
-| Flow: worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 6.65 ns | | routed logic | met |
-| Flow: worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.102 ns | | routed logic | met |
+| Flow: worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 6.49 ns | | routed logic | met |
+| Flow: worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.126 ns | | routed logic | met |
+| Cut-off after a recal that follows a −10 % step of iref | 0.95 to 1.05 MHz | 1.026 MHz (ff_cold) | 0.991 to 1.026 | extracted core | met |
+| Cut-off after a recal that follows a +10 % step of iref | 0.95 to 1.05 MHz | 0.968 MHz (ss_hot) | 0.968 to 0.998 | extracted core | met |
+| Smallest move of the code over the two recals | ≥ 1 | 2 (ff_cold) | 2 to 5 | extracted core | met |
+| Changes of the filter's code before a recal's search ends | 0 | 0 | | extracted core | met |
+| Step of out at a code change (7 → 8, 15 → 16, 23 → 24), in at vcm | ≤ 1 mV | 0.359 mV (ss_hot) | 0.240 to 0.359 | extracted core | met |
+| vdd current with pd high, iref on its own source, logic apart | ≤ 1 µA | 0.080 µA (ss_hot) | 0.051 to 0.080 | extracted core | met |
+| Wake, pd's fall to done, v1 and out starting at vdd | ≤ 8 µs | 6.38 µs | 6.38 at every corner | extracted core | met |
+| Distance of out from its value before pd, after the wake | ≤ 1 mV | 0.085 mV (ff_cold) | | extracted core | met |
+| Code after the wake less the code before pd | 0 | 0 | | extracted core | met |
+| Cut-off after pd in the power-up search and the search it reruns | 0.95 to 1.05 MHz | 0.968 MHz (ss_cold) | 0.968 to 1.015 | extracted core | met |
 
-All four planted faults are caught: the comparator's swapped inputs fail cutoff_typical, the
+The last ten rows, from the recal after a −10 % step of iref on, are the project's own, for the
+modes: their limits are the budgets of the architecture plan, section "Modes". Every other row
+is the specification's.
+
+All five planted faults are caught: the comparator's swapped inputs fail cutoff_typical, the
 DAC's two top code bits swapped at the analog top fail tuning_monotonic, a replica that
-integrates for seven clocks instead of eight fails the logic bench, and the crossed drains of
+integrates for seven clocks instead of eight fails the logic bench (750 failures), a filter
+code that follows trial during a recal fails it too (29 failures), and the crossed drains of
 the input pair in the layout fail LVS.
 
 ![Calibrated response at the four corners, extracted core](doc/response.png)
