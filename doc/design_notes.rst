@@ -319,7 +319,7 @@ transistors' cut-off at that code is 0.980 to 1.009 MHz, and before calibration 
 ``make model-mismatch`` takes the parameters from block runs at tt on mismatch samples 1 to 20
 and draws 300 sets that keep those samples' mean and correlations, with the comparator's offset
 drawn apart (σ = 1.11 mV, the ``make comparator-offset`` record above; the run before it used
-that record's earlier 0.60 mV and found codes 10 to 11, 14 draws below 0.95 MHz and one above
+the 0.60 mV of the earlier block runner and found codes 10 to 11, 14 draws below 0.95 MHz and one above
 1.05 MHz). Over the 300 draws the code is 10 to 12. Before calibration the cut-off is 1.141 MHz
 on average with σ = 1.6 %. After calibration it is 0.988 MHz on average with σ = 2.1 % (0.920
 to 1.058 MHz), 12 of the 300 draws fall below 0.95 MHz and one lies above 1.05 MHz. The worst,
