@@ -93,9 +93,9 @@ def excursion_mv(time, v, step_at, window):
     if not time[0] < step_at or time[-1] < (step_at + window) * (1 - measure.GRID_TOLERANCE):
         raise measure.MeasureError(f"record {time[0]:g} to {time[-1]:g} s does not hold the step at"
                                    f" {step_at:g} s and {window:g} s after it")
-    before = float(np.interp(step_at, time, v))
-    inside = (time >= step_at) & (time <= step_at + window)
-    return 1e3 * float(np.max(np.abs(v[inside] - before)))
+    # wrdata's last time may fall a rounding short of the window's end
+    stop = min(step_at + window, float(time[-1]))
+    return 1e3 * measure.excursion(time, v, measure.level_at(time, v, step_at), step_at, stop)
 
 
 def check_code(time, code, old, new, step_at):
