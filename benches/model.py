@@ -3,6 +3,7 @@
 calibration and response, and the transistors' response at the code the model found."""
 
 import math
+import pathlib
 import re
 import sys
 
@@ -41,6 +42,16 @@ def read_response(output):
     if code != int(code) or not 0 <= code < CODES:
         raise measure.MeasureError(f"code {code} is not a 5-bit code")
     return sweeps, int(code), fb.value(output, "done_us")
+
+
+def run_cutoffs(executable, folder, name, parameters, corner, vdd, temperature, netlist):
+    """(code, cut-off before calibration, cut-off after it) of the built response bench on
+    `parameters`, which it reads from folder/NAME.txt."""
+    path = pathlib.Path(folder) / f"{name}.txt"
+    model_parameters.write_parameters(path, parameters, corner, vdd, temperature, netlist)
+    output = modelsim.run(executable, [f"+parameters={path.name}", f"+vdd={vdd}"], folder, name)
+    sweeps, code, _ = read_response(output)
+    return code, measure.cutoff_hz(*sweeps["precal"]), measure.cutoff_hz(*sweeps["calibrated"])
 
 
 def tuning_steps_pct(tables):

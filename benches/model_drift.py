@@ -143,12 +143,8 @@ class Model:
         """(code, cut-off before calibration, cut-off after it) of the block's parameters, or of
         `parameters` at the block's corner."""
         parameters = block.parameters if parameters is None else parameters
-        path = self.folder / f"{tag}.txt"
-        path.write_text(model_parameters.format_parameters(parameters, block.corner, block.vdd, block.temperature,
-                                                           f"model drift case {tag}"))
-        output = modelsim.run(self.executable, [f"+parameters={path.name}", f"+vdd={block.vdd}"], self.folder, tag)
-        sweeps, code, _ = model.read_response(output)
-        return code, measure.cutoff_hz(*sweeps["precal"]), measure.cutoff_hz(*sweeps["calibrated"])
+        return model.run_cutoffs(self.executable, self.folder, tag, parameters, block.corner, block.vdd,
+                                 block.temperature, f"model drift case {tag}")
 
     def run_all(self, cases):
         """{tag: run(...)} for cases of (tag, block[, parameters])."""

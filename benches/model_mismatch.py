@@ -72,11 +72,8 @@ def summary(values):
 
 
 def run_draw(executable, folder, index, parameters):
-    path = folder / f"draw{index:03d}.txt"
-    path.write_text(model_parameters.format_parameters(parameters, "tt", 1.8, 27, f"mismatch draw {index}"))
-    output = modelsim.run(executable, [f"+parameters={path.name}", "+vdd=1.8"], folder, f"draw{index:03d}")
-    sweeps, code, _ = model.read_response(output)
-    return (code, measure.cutoff_hz(*sweeps["precal"]), measure.cutoff_hz(*sweeps["calibrated"]))
+    return model.run_cutoffs(executable, folder, f"draw{index:03d}", parameters, "tt", 1.8, 27,
+                             f"mismatch draw {index}")
 
 
 def main():
