@@ -19,7 +19,7 @@ SAMPLES = ("powerup", "asserted", "asleep", "released")
 JUDGED = ("asserted", "asleep", "released")
 OUTPUTS = (("code", 5), ("trial", 5), ("sleep", 1), ("autozero", 1), ("reset", 1), ("integrate", 1),
            ("strobe", 1), ("busy", 1), ("done", 1))
-SLEEP_BIT = 10  # position of sleep in a sample's bits
+SLEEP_BIT = sum(width for _, width in OUTPUTS[:OUTPUTS.index(("sleep", 1))])  # in a sample's bits
 SAMPLE = re.compile(r"^sample (\w+) " + " ".join(rf"{name} ([01xzXZ]{{{width}}})" for name, width in OUTPUTS)
                     + r"\s*$")
 
