@@ -7,7 +7,8 @@ import filterbench as fb
 import measure
 
 AVERAGE = 2e-6  # supply current is averaged over this long after done
-STOP = 21e-6
+# rst_n's release, the synchroniser, the search and the edge that raises done, then the average
+STOP = fb.RELEASE + (fb.SYNC_CLOCKS + fb.BITS * fb.BIT_CLOCKS + 1) * fb.CLOCK_PERIOD + AVERAGE + 1e-6
 
 
 def strobe_edges():
@@ -51,10 +52,10 @@ def ac_deck(env, code, iref="10u", name="response"):
 * INPUT AND CODE
 vin_source in_s 0 dc {{vdd/2}} ac 1
 rin in_s in 1k
-{fb.code_sources(code)}
+{fb.code_sources(code)}{fb.half_source()}
 * DUT
 vhigh high 0 {{vdd}}
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 0 high 0 0
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 half 0 0 high 0 0
 + decision vdd 0 filter
 
 {fb.control_block(control)}"""
@@ -92,7 +93,8 @@ def main():
     data = measure.read_wrdata(env["dir"] / "response.txt")
     freq, response = data["frequency"], data["response"]
     measure.print_figure("cutoff_mhz", measure.cutoff_hz(freq, response) / 1e6)
-    measure.print_figure("butterworth_error_db", measure.butterworth_error_db(freq, response))
+    error_db = measure.butterworth_error_db(freq, response, f0=fb.RANGE.cutoff_hz, fmax=fb.RANGE.cutoff_hz)
+    measure.print_figure("butterworth_error_db", error_db)
     measure.print_figure("done_us", done_us)
     measure.print_figure("supply_ma", supply_ma)
     measure.print_figure("code", code)

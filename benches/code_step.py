@@ -72,13 +72,13 @@ vin_source in_s 0 {{vdd/2}}
 rin in_s in 1k
 vdig vdig 0 {{vdd}}
 vhigh high 0 {{vdd}}
-
+{fb.half_source()}
 * CODE THROUGH THE LOGIC'S OUTPUT BUFFERS, 1 NS EDGES
 {newline.join(drives)}
 
 * DUT
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4 0
-+ 0 high 0 0 decision vdd 0 filter
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4 half
++ 0 0 high 0 0 decision vdd 0 filter
 
 {fb.control_block(newline.join(runs))}"""
 

@@ -1,5 +1,6 @@
 """Decks around the whole filter, shared by the command benches."""
 
+import dataclasses
 import math
 import os
 import pathlib
@@ -13,19 +14,58 @@ RELEASE = 1.0e-6  # rst_n rises between clock edges
 CLOCK_DELAY = 125e-9  # first rising clock edge
 BITS = 5
 SYNC_CLOCKS = 2  # rst_n's release synchroniser
-BIT_CLOCKS = 13
-STROBE_PHASE = 12
 STEP_MV = 25.0
 THRESHOLD_MV = 314.0
+
+
+class BenchError(RuntimeError):
+    """A simulation or its environment failed."""
+
+
+# RANGES
+# Range 1 halves the cut-off: half scales every DAC current by 2/5, and the logic auto-zeroes
+# and integrates twice as long, so the ramp still meets the same threshold.
+@dataclasses.dataclass(frozen=True)
+class Range:
+    number: int
+    cutoff_hz: float
+    autozero_clocks: int
+    integrate_clocks: int
+    wake_clocks: int  # sleep's fall to done with a kept code
+
+    @property
+    def strobe_phase(self):
+        return self.autozero_clocks + 1 + self.integrate_clocks
+
+    @property
+    def bit_clocks(self):
+        return self.strobe_phase + 1
+
+
+RANGES = (Range(0, 1e6, 3, 8, 24), Range(1, 0.5e6, 6, 16, 56))
+
+
+def bench_range(text):
+    """The range that SIGNOFF_RANGE's text names (signoff writes 1 as 1 or 1.0); 0 when unset."""
+    if text is None:
+        return RANGES[0]
+    try:
+        number = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_RANGE must be 0 or 1, got {text!r}") from None
+    if number not in (0, 1):
+        raise BenchError(f"SIGNOFF_RANGE must be 0 or 1, got {text!r}")
+    return RANGES[int(number)]
+
+
+RANGE = bench_range(os.environ.get("SIGNOFF_RANGE"))
+BIT_CLOCKS = RANGE.bit_clocks
+STROBE_PHASE = RANGE.strobe_phase
 
 # A StrongARM fed a few millivolts can latch the wrong way when the solver steps past its
 # regeneration, so every deck that decides holds the step to FINE_STEP for FINE_SPAN after a strobe.
 FINE_STEP = 0.1e-9
 FINE_SPAN = 20e-9
-
-
-class BenchError(RuntimeError):
-    """A simulation or its environment failed."""
 
 
 def environment():
@@ -117,6 +157,11 @@ xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF next stage
 """
 
 
+def half_source():
+    """half held at the bench's range, for decks without the logic."""
+    return f"vhalf half 0 {{{RANGE.number}*vdd}}\n"
+
+
 def fine_steps(starts, span=FINE_SPAN, step=FINE_STEP):
     """A source on a node of its own with a corner every `step` for `span` after each start.
 
@@ -177,8 +222,8 @@ def check_strobes(log, count):
             raise BenchError(f"strobe {number} rose {late:.3g} ns after its clock edge, outside its fine steps")
 
 
-LOGIC_PORTS = ("clk rst_n decision recal pd code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4\n"
-               "+ sleep autozero reset integrate strobe busy done")
+LOGIC_PORTS = ("clk rst_n decision recal range pd code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3\n"
+               "+ trial4 half sleep autozero reset integrate strobe busy done")
 
 
 def logic_deck(env, title, stimulus, saves, control, reference_lines=None):
@@ -197,10 +242,10 @@ vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY} 1n 1n 124n {CLOCK_PERIOD})
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})
 rrst rst_s rst_n 1k
-{stimulus}
+{digital_source("range", [], high_first=RANGE.number == 1)}{stimulus}
 * DUT
 xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4
-+ sleep autozero reset integrate strobe decision vdd 0 filter
++ half sleep autozero reset integrate strobe decision vdd 0 filter
 xlogic {LOGIC_PORTS}
 + vdig 0 calibration_logic
 
@@ -240,8 +285,13 @@ def value(log, name):
         raise BenchError(f"{name}: not a number: {matches[0]}") from error
 
 
-STROBE = 3.0e-6  # strobe edge of the phases in phases_deck; the logic samples at DECIDED
-DECIDED = 3.24e-6
+# One bit's phases in phases_deck, as the logic times them at the bench's range: auto-zero from
+# the start, reset's fall a clock later, then integration up to the strobe. The logic samples
+# the decision at DECIDED.
+AUTOZERO_END = RANGE.autozero_clocks * CLOCK_PERIOD
+RESET_FALL = AUTOZERO_END + CLOCK_PERIOD
+STROBE = RESET_FALL + RANGE.integrate_clocks * CLOCK_PERIOD
+DECIDED = STROBE + 0.24e-6
 
 # One bit a transient, as the logic does it: a trial bit stays set unless the comparator finds
 # the ramp above vthr at the end of the phases of phases_deck.
@@ -263,6 +313,20 @@ echo "code = $code"
 """
 
 
+def phase_sources():
+    """Sources of one bit's phases at the bench's range, with 1 ns edges."""
+    def pwl(name, first, edges):
+        points, level = [f"0 {{{first}*vdd}}"], first
+        for edge in edges:
+            points.append(f"{edge:.6g} {{{level}*vdd}}")
+            level = 1 - level
+            points.append(f"{edge + 1e-9:.6g} {{{level}*vdd}}")
+        return f"v{name} {name} 0 pwl(" + " ".join(points) + ")\n"
+
+    return (pwl("autozero", 1, [AUTOZERO_END]) + pwl("reset", 1, [RESET_FALL, STROBE + 0.4e-6])
+            + pwl("integrate", 0, [RESET_FALL, STROBE]) + pwl("strobe", 0, [STROBE, STROBE + 0.25e-6]))
+
+
 def phases_deck(env, title, source, control, code=16):
     """The whole filter, fed at `in` by the SPICE source line `source` (named vin_source) through
     1 kOhm, at the parameter `code`, with one bit's phases of the logic; `control` is the body
@@ -281,17 +345,13 @@ vcode1 code1 0 {{b1*vdd}}
 vcode2 code2 0 {{b2*vdd}}
 vcode3 code3 0 {{b3*vdd}}
 vcode4 code4 0 {{b4*vdd}}
-vautozero autozero 0 pwl(0 {{vdd}} 750n {{vdd}} 751n 0)
-vreset reset 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0 3.4u 0 3.401u {{vdd}})
-vintegrate integrate 0 pwl(0 0 1u 0 1.001u {{vdd}} 3u {{vdd}} 3.001u 0)
-vstrobe strobe 0 pwl(0 0 3u 0 3.001u {{vdd}} 3.25u {{vdd}} 3.251u 0)
-{fine_steps([STROBE])}
+{phase_sources()}{half_source()}{fine_steps([STROBE])}
 * INPUT
 {source}
 rin in_s in 1k
 
 * DUT
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 half 0
 + autozero reset integrate strobe decision vdd 0 filter
 
 {control_block(control)}"""

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Third harmonic for 60 mVpp at 200 kHz at the code a trim search on the replica finds."""
+"""Third harmonic for 60 mVpp at a fifth of the cut-off (200 kHz, or 100 kHz at range 1) at the
+code a trim search on the replica finds."""
 
 import sys
 
 import filterbench as fb
 import measure
 
-FREQUENCY = 200e3
+FREQUENCY = fb.RANGE.cutoff_hz / 5
 PERIODS = 4  # analysed, after two periods of settling
 STOP = (PERIODS + 2) / FREQUENCY
 

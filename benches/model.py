@@ -44,12 +44,18 @@ def read_response(output):
     return sweeps, int(code), fb.value(output, "done_us")
 
 
+def response_arguments(parameters, vdd, range_number):
+    """The response bench's arguments: its tables of one range, read from `parameters`."""
+    tables = "parameters_half" if range_number else "parameters"
+    return [f"+{tables}={parameters}", f"+vdd={vdd}", f"+range={range_number}"]
+
+
 def run_cutoffs(executable, folder, name, parameters, corner, vdd, temperature, netlist):
     """(code, cut-off before calibration, cut-off after it) of the built response bench on
     `parameters`, which it reads from folder/NAME.txt."""
     path = pathlib.Path(folder) / f"{name}.txt"
     model_parameters.write_parameters(path, parameters, corner, vdd, temperature, netlist)
-    output = modelsim.run(executable, [f"+parameters={path.name}", f"+vdd={vdd}"], folder, name)
+    output = modelsim.run(executable, response_arguments(path.name, vdd, 0), folder, name)
     sweeps, code, _ = read_response(output)
     return code, measure.cutoff_hz(*sweeps["precal"]), measure.cutoff_hz(*sweeps["calibrated"])
 
@@ -79,7 +85,8 @@ def main():
     tables = model_parameters.read_parameters(parameters)
 
     executable = modelsim.build(modelsim.MODEL + [RESPONSE], "response", env["dir"])
-    output = modelsim.run(executable, [f"+parameters={parameters}", f"+vdd={env['vdd']}"], env["dir"], "response")
+    output = modelsim.run(executable, response_arguments(parameters, env["vdd"], fb.RANGE.number), env["dir"],
+                          "response")
     sweeps, code, done_us = read_response(output)
     model_cutoff = measure.cutoff_hz(*sweeps["calibrated"])
     model_precal = measure.cutoff_hz(*sweeps["precal"])

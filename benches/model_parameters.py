@@ -198,6 +198,7 @@ def format_parameters(parameters, corner, vdd, temperature, netlist):
     lines = [
         "# foretunefilter model parameters",
         f"# corner {corner}, vdd {vdd:g} V, temperature {temperature:g} C",
+        f"# range {fb.RANGE.number}, cut-off {fb.RANGE.cutoff_hz / 1e6:g} MHz",
         f"# netlist {netlist}",
     ]
     for key in SCALARS:
@@ -345,10 +346,10 @@ vhold_ramp {RAMP} 0 dc {{vdd/2}} ac 0
 * INPUT AND CODE
 vin_source in_s 0 dc {{vdd/2}} ac 0
 rin in_s in 1k
-{fb.code_sources(0)}
+{fb.code_sources(0)}{fb.half_source()}
 * DUT
 vhigh high 0 {{vdd}}
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 0 high 0 0
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 half 0 0 high 0 0
 + decision vdd 0 filter
 .save v(in) i(vhold_v1) i(vhold_out) i(vhold_ramp)
 
@@ -375,14 +376,14 @@ def ramp_deck(env, codes):
 * INPUT AND CODE
 vin_source in_s 0 dc {{vdd/2}}
 rin in_s in 1k
-{fb.code_sources(0)}
+{fb.code_sources(0)}{fb.half_source()}
 * PHASES, 1 NS EDGES
 vautozero autozero 0 pwl(0 {{vdd}} 750n {{vdd}} 751n 0)
 vreset reset 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 vintegrate integrate 0 pwl(0 0 1u 0 1.001u {{vdd}} 3u {{vdd}} 3.001u 0)
 
 * DUT
-xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0
+xfilter in out vcm vstep vthr iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 half 0
 + autozero reset integrate 0 decision vdd 0 filter
 .save v({RAMP}) v(vstep) v(vcm)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output noise from 10 kHz to 1 MHz at the code a trim search on the replica finds."""
+"""Output noise from 10 kHz to the cut-off at the code a trim search on the replica finds."""
 
 import sys
 
@@ -19,7 +19,7 @@ def main():
     deck = fb.trimmed_deck(env, "output noise at the trimmed code", source, ANALYSIS)
     log = fb.run(deck, "noise", env)
     data = measure.read_wrdata(env["dir"] / "density.txt")
-    rms = measure.integrated_noise_rms(data["frequency"], data["density"], 10e3, 1e6)
+    rms = measure.integrated_noise_rms(data["frequency"], data["density"], 10e3, fb.RANGE.cutoff_hz)
     measure.print_figure("noise_uv", rms * 1e6)
     measure.print_figure("code", fb.value(log, "code"))
 

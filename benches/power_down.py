@@ -10,12 +10,12 @@ import measure
 import model_parameters
 
 # After a wake with no code the search starts this many clocks after the first edge that sees
-# pd low: two for sleep's release, then the wake count of 24 (range 0) less one.
-WAKE_SEARCH_CLOCKS = 25
+# pd low: two for sleep's release, then the wake count less one.
+WAKE_SEARCH_CLOCKS = 2 + fb.RANGE.wake_clocks - 1
 SEARCH_CLOCKS = fb.BITS * fb.BIT_CLOCKS  # first phase to the edge that raises done
-WAKE_CLOCKS = 32  # the longest wake this bench waits for, 8 us
+WAKE_CLOCKS = fb.RANGE.wake_clocks + 8  # the longest wake this bench waits for: 8 us, or 16 us at range 1
 
-FIRST_PD = 9.0e-6  # halfway through the power-up search, between clock edges
+FIRST_PD = (9.0e-6, 16.0e-6)[fb.RANGE.number]  # halfway through the power-up search, between clock edges
 FIRST_PD_LENGTH = 1.0e-6
 AFTER_DONE = 2.0e-6  # for out to settle from the last reset of Cr
 SLEEP_SETTLE = 2.0e-6  # pd's rise to the current's window

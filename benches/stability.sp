@@ -6,6 +6,7 @@ stability of the biquad loop, the damping cell and the replica in auto-zero
 .include circuit/ota.spice
 .include circuit/biquad.spice
 .include circuit/replica.spice
+.param range=0
 .param code=0
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
 .param b3={floor(code/8) - 2*floor(code/16)} b4={floor(code/16)}
@@ -21,7 +22,8 @@ vcode1 code1 0 {b1*vdd}
 vcode2 code2 0 {b2*vdd}
 vcode3 code3 0 {b3*vdd}
 vcode4 code4 0 {b4*vdd}
-xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 nbias nbias_replica ncas pcas vdd 0 dac
+vhalf half 0 {range*vdd}  $ range 1: every DAC current at 2/5
+xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 half 0 nbias nbias_replica ncas pcas vdd 0 dac
 
 * BIQUAD LOOP, BROKEN AT OTA3'S INPUT
 * The inductor closes the loop at dc and the capacitor injects the test signal above it.

@@ -1,6 +1,7 @@
 dac steps
 
 * CODE
+.param range=0
 .param code=0
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
 .param b3={floor(code/8) - 2*floor(code/16)} b4={floor(code/16)}
@@ -25,10 +26,11 @@ vt1 trial1 0 {t1*vdd}
 vt2 trial2 0 {t2*vdd}
 vt3 trial3 0 {t3*vdd}
 vt4 trial4 0 {t4*vdd}
+vhalf half 0 {range*vdd}  $ range 1: every DAC current at 2/5
 vsleep sleep 0 pwl(0 0 1u 0 1.001u {vdd})
 
 * DUT
-xdac iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4 sleep nbias nbias_replica ncas pcas vdd 0 dac
+xdac iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4 half sleep nbias nbias_replica ncas pcas vdd 0 dac
 
 * TAIL COPIES, DRAIN AT A TYPICAL 0.15 V
 vpf tf 0 0.15

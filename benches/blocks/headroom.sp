@@ -1,6 +1,7 @@
 headroom of the ota stack in the biquad and in the replica
 
 * CODE, SWING AND RAMP LEVELS
+.param range=0
 .param code=31
 .param swing=0.03
 .param ramp_top=0.314
@@ -18,7 +19,8 @@ vc1 code1 0 {b1*vdd}
 vc2 code2 0 {b2*vdd}
 vc3 code3 0 {b3*vdd}
 vc4 code4 0 {b4*vdd}
-xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 nbias nbias_replica ncas pcas vdd 0 dac
+vhalf half 0 {range*vdd}  $ range 1: every DAC current at 2/5
+xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 half 0 nbias nbias_replica ncas pcas vdd 0 dac
 
 * BIQUAD CELLS AT THE TOP AND BOTTOM OF THE SWING
 * Inputs and output move together, so the pair and the PMOS output see the top and the tail

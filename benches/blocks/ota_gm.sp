@@ -1,6 +1,7 @@
 ota transconductance, gain and mirror pole against code
 
 * CODE
+.param range=0
 .param code=10
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
 .param b3={floor(code/8) - 2*floor(code/16)} b4={floor(code/16)}
@@ -15,7 +16,8 @@ vc1 code1 0 {b1*vdd}
 vc2 code2 0 {b2*vdd}
 vc3 code3 0 {b3*vdd}
 vc4 code4 0 {b4*vdd}
-xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 nbias nbias_replica ncas pcas vdd 0 dac
+vhalf half 0 {range*vdd}  $ range 1: every DAC current at 2/5
+xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 half 0 nbias nbias_replica ncas pcas vdd 0 dac
 
 * SMALL SIGNAL: INPUT DRIVEN, OUTPUT HELD AT VCM
 vsmall inp_a vcm dc 0 ac 1

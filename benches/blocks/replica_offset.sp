@@ -2,6 +2,7 @@ replica residual offset after auto-zero
 
 * INCLUDES
 .include circuit/replica.spice
+.param range=0
 .param step=0.025
 
 * SUPPLIES, REFERENCES AND CODE 10
@@ -17,6 +18,7 @@ vc1 code1 0 {vdd}
 vc2 code2 0 0
 vc3 code3 0 {vdd}
 vc4 code4 0 0
+vhalf half 0 {range*vdd}  $ range 1: every DAC current at 2/5
 
 * ONE BIT'S PHASES
 vaz autozero 0 pwl 0 {vdd} 750n {vdd} 751n 0
@@ -24,7 +26,7 @@ vrs reset 0 pwl 0 {vdd} 1u {vdd} 1.001u 0
 vin integrate 0 pwl 0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0
 
 * DUT
-xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 0 nbias nbias_replica ncas pcas vdd 0 dac
+xdac iref code0 code1 code2 code3 code4 code0 code1 code2 code3 code4 half 0 nbias nbias_replica ncas pcas vdd 0 dac
 xrep step vcm ramp autozero reset integrate nbias_replica ncas pcas vdd 0 replica
 
 * CONTROL

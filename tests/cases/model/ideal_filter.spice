@@ -8,7 +8,7 @@ c0 top bottom {2e-15*w*l}
 .ends sky130_fd_pr__cap_mim_m3_1
 
 .subckt filter in out vcm vstep vthr iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3
-+ trial4 sleep autozero reset integrate strobe decision vdd vss
++ trial4 half sleep autozero reset integrate strobe decision vdd vss
 bcode code 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4))/v(vdd)
 xcore in out vcm vstep ramp code reset integrate vdd vss core
 .ends filter
