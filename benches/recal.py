@@ -17,7 +17,8 @@ RECAL_START_CLOCKS = 2
 SEARCH_CLOCKS = fb.BITS * fb.BIT_CLOCKS  # the code moves on the edge after the last strobe
 SETTLE = 1.5e-6  # iref step to recal, for the bias lines
 PULSE = 0.5e-6
-RECORD_AFTER = 0.5e-6
+RECORD_AFTER = 2.0e-6  # after each search, for out to settle from its last reset of Cr and the new code
+DC_WINDOW = 0.5e-6  # out's dc after the code change: its mean over the record's last stretch
 
 
 def schedule():
@@ -28,7 +29,7 @@ def schedule():
     events = []
     previous = power_up_end
     for name, factor in STEPS:
-        step = fb.clock_edge(previous + 0.5e-6) + fb.CLOCK_PERIOD / 2
+        step = fb.clock_edge(previous + RECORD_AFTER) + fb.CLOCK_PERIOD / 2
         rise = step + SETTLE
         start = fb.clock_edge(rise) + RECAL_START_CLOCKS * fb.CLOCK_PERIOD
         end = start + SEARCH_CLOCKS * fb.CLOCK_PERIOD
@@ -66,8 +67,9 @@ wrdata recal.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(out)
 
 
 def judge_record(data, vdd):
-    """Codes before and after each recal, the filter's code changes inside each search, and
-    out's largest excursion from its value at each recal's rise until the search ends."""
+    """Codes before and after each recal, the filter's code changes inside each search, out's
+    largest excursion from its value at each recal's rise until the search ends, and out's dc
+    before the recal and after its code change with the largest excursion after that change."""
     time = data["time"]
     bits = [data[f"v(code{bit})"] for bit in range(fb.BITS)]
     out = data["v(out)"]
@@ -75,13 +77,23 @@ def judge_record(data, vdd):
     results = {"power_up": measure.code_at(time, bits, events[0]["step"] - 50e-9, vdd)}
     changes = 0
     excursion = 0.0
-    for event in events:
+    for index, event in enumerate(events):
         # the code may move only on the edge that ends the search, plus the buffers' delay
         search_stop = event["end"] - 20e-9
         changes += sum(measure.transitions(time, bit, vdd / 2, event["rise"], search_stop) for bit in bits)
         results[event["name"]] = measure.code_at(time, bits, event["end"] + 50e-9, vdd)
         reference = measure.level_at(time, out, event["rise"])
         excursion = max(excursion, measure.excursion(time, out, reference, event["rise"], search_stop))
+
+        # out's dc after the new code, up to the next iref step or the record's end
+        settled = events[index + 1]["step"] if index + 1 < len(events) else time[-1]
+        if settled - DC_WINDOW < event["end"] + 0.5e-6:
+            raise measure.MeasureError(f"the {event['name']} recal leaves no settled window after its code change")
+        window = (time >= settled - DC_WINDOW) & (time <= settled)
+        after = float(out[window].mean())
+        results[f"dc_before_{event['name']}"] = reference
+        results[f"dc_after_{event['name']}"] = after
+        results[f"end_excursion_{event['name']}"] = measure.excursion(time, out, reference, search_stop, settled)
     return results, changes, excursion
 
 
@@ -94,6 +106,12 @@ def main():
     codes, changes, excursion = judge_record(data, env["vdd"])
 
     for name, factor in STEPS:
+        # out's dc before the recal and after its code change, and its largest distance from the
+        # first after the search's end
+        measure.print_figure(f"out_dc_before_{name}_mv", codes[f"dc_before_{name}"] * 1e3)
+        measure.print_figure(f"out_dc_after_{name}_mv", codes[f"dc_after_{name}"] * 1e3)
+        measure.print_figure(f"out_step_{name}_mv", (codes[f"dc_after_{name}"] - codes[f"dc_before_{name}"]) * 1e3)
+        measure.print_figure(f"out_end_excursion_{name}_mv", codes[f"end_excursion_{name}"] * 1e3)
         iref = f"{IREF_UA * factor:g}u"
         corrected = calibration.cutoff_mhz(env, codes[name], iref, f"response_{name}")
         uncorrected = calibration.cutoff_mhz(env, codes["power_up"], iref, f"response_{name}_uncorrected")

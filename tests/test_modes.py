@@ -53,12 +53,35 @@ def recal_record(mid_search_code=None, bump=2e-3):
 
 def test_recal_judges_codes_changes_and_excursion():
     codes, changes, excursion = recal.judge_record(recal_record(), VDD)
-    assert codes == {"power_up": 11, "minus": 13, "plus": 9}
+    assert {name: codes[name] for name in ("power_up", "minus", "plus")} == {"power_up": 11, "minus": 13, "plus": 9}
     assert changes == 0
     assert excursion == pytest.approx(2e-3, rel=1e-3)
 
     codes, _, excursion = recal.judge_record(recal_record(bump=-3e-3), VDD)
     assert excursion == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_recal_measures_out_dc_across_each_code_change():
+    # out steps up 1 mV at the first code change, with a 3 mV spike, and down 2 mV at the second
+    _, events = recal.schedule()
+    first, second = events
+    out = [(0.0, 0.9), (first["end"], 0.9), (first["end"] + 20e-9, 0.903), (first["end"] + 200e-9, 0.901),
+           (second["end"], 0.901), (second["end"] + 200e-9, 0.899), (second["end"] + recal.RECORD_AFTER, 0.899)]
+    data = record(second["end"] + recal.RECORD_AFTER, [(0.0, 11), (first["end"] + 5e-9, 13),
+                                                      (second["end"] + 5e-9, 9)], out)
+    codes, _, _ = recal.judge_record(data, VDD)
+    assert codes["dc_after_minus"] - codes["dc_before_minus"] == pytest.approx(1e-3, abs=1e-6)
+    assert codes["dc_after_plus"] - codes["dc_before_plus"] == pytest.approx(-2e-3, abs=1e-6)
+    assert codes["end_excursion_minus"] == pytest.approx(3e-3, rel=1e-2)
+    assert codes["end_excursion_plus"] == pytest.approx(2e-3, rel=1e-2)
+
+
+def test_recal_raises_without_a_settled_window():
+    _, events = recal.schedule()
+    data = recal_record()
+    short = data["time"] <= events[-1]["end"] + 0.6e-6
+    with pytest.raises(MeasureError, match="settled window"):
+        recal.judge_record({name: wave[short] for name, wave in data.items()}, VDD)
 
 
 def test_recal_counts_a_code_that_moves_inside_the_search():
