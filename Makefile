@@ -35,7 +35,7 @@ signoff: cosim layout
 # BLOCK BENCHES
 # For sizing, outside CI, on the schematic blocks of records/blocks.toml. Each prints its figures
 # at the corners named.
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ss_cold_lowcap ff_cold_highcap ff_cold_low
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ss_cold_lowcap ff_cold_highcap ff_cold_low ff_hot_high
 
 ota-gm:
 	signoff sim $(BLOCKS) ota_gm --corner tt,ss_cold,ss_hot,ff_cold --at code=0,10,20,31 -j 2 \
@@ -67,23 +67,25 @@ layout:
 
 # RECORDS OUTSIDE CI
 # Too long for CI; the design notes quote what they print. The crossings are the corners that
-# the specification's ranges allow beyond the locked four, each block's shortest bench and the
-# calibration on the extracted core.
-CROSSINGS := ff_hot_low ss_cold_lowcap ff_cold_highcap ff_cold_low
+# the specification's ranges allow beyond the locked four and the leakage crossing (ff, 1.9 V,
+# 85 C); each block's shortest bench and the calibration on the extracted core run there.
+CROSSINGS := ff_hot_low ss_cold_lowcap ff_cold_highcap ff_cold_low ff_hot_high
+# Both cut-off ranges: 0 is 1 MHz, 1 is 0.5 MHz.
+RANGES := range=0,1
 CROSSING_RECORDS := $(RECORDS)/crossings
 
 crossings: cosim layout
-	signoff sim $(BLOCKS) ota_gm --corner $(call commas,$(CROSSINGS)) --at code=10 -j 2 \
+	signoff sim $(BLOCKS) ota_gm --corner $(call commas,$(CROSSINGS)) --at code=10 --at $(RANGES) -j 2 \
 	  --out $(CROSSING_RECORDS)/ota_gm
-	signoff sim $(BLOCKS) dac_steps --corner $(call commas,$(CROSSINGS)) --at code=31 -j 2 \
+	signoff sim $(BLOCKS) dac_steps --corner $(call commas,$(CROSSINGS)) --at code=31 --at $(RANGES) -j 2 \
 	  --out $(CROSSING_RECORDS)/dac_steps
-	signoff sim $(BLOCKS) headroom --corner $(call commas,$(CROSSINGS)) --at code=16 -j 2 \
+	signoff sim $(BLOCKS) headroom --corner $(call commas,$(CROSSINGS)) --at code=16 --at $(RANGES) -j 2 \
 	  --out $(CROSSING_RECORDS)/headroom
-	signoff sim $(BLOCKS) replica_ramp --corner $(call commas,$(CROSSINGS)) --at code=10 -j 2 \
+	signoff sim $(BLOCKS) replica_ramp --corner $(call commas,$(CROSSINGS)) --at code=10 --at $(RANGES) -j 2 \
 	  --out $(CROSSING_RECORDS)/replica_ramp
-	signoff sim $(BLOCKS) replica_hold --corner $(call commas,$(CROSSINGS)) --at code=10 -j 2 \
+	signoff sim $(BLOCKS) replica_hold --corner $(call commas,$(CROSSINGS)) --at code=10 --at $(RANGES) -j 2 \
 	  --out $(CROSSING_RECORDS)/replica_hold
-	signoff sim $(FILTER) calibration --corner $(call commas,$(CROSSINGS)) -j 2 \
+	signoff sim $(FILTER) calibration --corner $(call commas,$(CROSSINGS)) --at $(RANGES) -j 2 \
 	  --out $(CROSSING_RECORDS)/calibration
 	$(COMPARATOR_BENCH) step --corners $(CROSSINGS) --work-dir $(CROSSING_RECORDS)/comparator_step
 	$(COMPARATOR_BENCH) delay --corners $(CROSSINGS) --work-dir $(CROSSING_RECORDS)/comparator_delay
@@ -91,11 +93,11 @@ crossings: cosim layout
 
 # The modes' benches at the crossings.
 modes-crossings: cosim layout
-	signoff sim $(FILTER) code_step --corner $(call commas,$(CROSSINGS)) -j 2 \
+	signoff sim $(FILTER) code_step --corner $(call commas,$(CROSSINGS)) --at $(RANGES) -j 2 \
 	  --out $(CROSSING_RECORDS)/code_step
-	signoff sim $(FILTER) power_down --corner $(call commas,$(CROSSINGS)) -j 2 \
+	signoff sim $(FILTER) power_down --corner $(call commas,$(CROSSINGS)) --at $(RANGES) -j 2 \
 	  --out $(CROSSING_RECORDS)/power_down
-	signoff sim $(FILTER) recal --corner $(call commas,$(CROSSINGS)) -j 2 \
+	signoff sim $(FILTER) recal --corner $(call commas,$(CROSSINGS)) --at $(RANGES) -j 2 \
 	  --out $(CROSSING_RECORDS)/recal
 
 # Cut-off at the code found at tt and 27 C, with the temperature moved to either end.
@@ -116,18 +118,20 @@ mismatch-loop: cosim layout
 	python3 benches/mismatch_loop.py --samples 10 --jobs 2 --out $(RECORDS)/mismatch-loop
 
 # MODEL RECORDS
-# The logic bench reads the committed parameter file at tt, which the model bench writes.
+# The logic bench reads the committed parameter files at tt, one a range, which the model bench
+# writes.
 MODEL_RECORDS := $(RECORDS)/model
 MISMATCH_SAMPLES := 20
 MISMATCH_RUNS := $(MODEL_RECORDS)/mismatch/samples/spec/model_parameters
 
 model-parameters: cosim layout
-	signoff sim $(CONFIG) model --corner tt --out build/model_tt
-	cp build/model_tt/spec/model/tt/parameters.txt model/parameters/tt.txt
+	signoff sim $(CONFIG) model --corner tt --at $(RANGES) -j 2 --out build/model_tt
+	cp build/model_tt/spec/model/tt_range_0.0/parameters.txt model/parameters/tt.txt
+	cp build/model_tt/spec/model/tt_range_1.0/parameters.txt model/parameters/tt_half.txt
 
 # Cut-off before (code 16) and after the model's calibration, at every corner and crossing.
 model-corners: layout
-	signoff sim $(FILTER) model --corner $(call commas,$(CORNERS)) -j 2 --out $(MODEL_RECORDS)/corners
+	signoff sim $(FILTER) model --corner $(call commas,$(CORNERS)) --at $(RANGES) -j 2 --out $(MODEL_RECORDS)/corners
 
 # The same against temperature at three supplies, typical process.
 model-temperature: cosim layout

@@ -2,6 +2,7 @@
 """Power-down with the logic: pd in the middle of the power-up search, which then reruns;
 then pd after done, its supply current, and the wake with v1 and out starting at a rail."""
 
+import os
 import sys
 
 import calibration
@@ -40,7 +41,21 @@ def schedule():
             "clamp_from": clamp_from, "second_fall": second_fall, "stop": stop}
 
 
-def transient_deck(env, v1):
+def rail_level(text):
+    """The rail that v1 and out start the wake from, from SIGNOFF_RAIL's text: 1 (vdd, where a
+    long power-down leaves them, and the default) or 0 (vss)."""
+    if text is None:
+        return 1
+    try:
+        level = float(text)
+    except ValueError:
+        raise fb.BenchError(f"SIGNOFF_RAIL must be 0 or 1, got {text!r}") from None
+    if level not in (0, 1):
+        raise fb.BenchError(f"SIGNOFF_RAIL must be 0 or 1, got {text!r}")
+    return int(level)
+
+
+def transient_deck(env, v1, rail=1):
     times = schedule()
     strobes = fb.search_strobes(fb.clock_edge(fb.RELEASE) + fb.SYNC_CLOCKS * fb.CLOCK_PERIOD)
     strobes = [edge for edge in strobes if edge < FIRST_PD] + fb.search_strobes(times["rerun_start"])
@@ -53,7 +68,7 @@ def transient_deck(env, v1):
 * Stands in for an initial condition at pd's fall, which a transient can't set mid-run: a
 * long power-down leaves both nodes near vdd. The rail has a source of its own, so the clamp's
 * current stays out of i(vdd).
-vrail rail 0 {{vdd}}
+vrail rail 0 {{{rail}*vdd}}
 vclamp clamp 0 pwl(0 0 {times["clamp_from"]:.6e} 0 {times["clamp_from"] + 1e-9:.6e} 1
 + {times["second_fall"]:.6e} 1 {times["second_fall"] + 1e-9:.6e} 0)
 .model clamp_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
@@ -103,7 +118,7 @@ def judge_record(data, vdd):
 def main():
     env = fb.environment()
     _, v1 = model_parameters.v1_node(model_parameters.netlist_texts(env))
-    deck, strobe_count = transient_deck(env, v1)
+    deck, strobe_count = transient_deck(env, v1, rail_level(os.environ.get("SIGNOFF_RAIL")))
     log = fb.run(deck, "transient", env)
     fb.check_strobes(log, strobe_count)
     results = judge_record(measure.read_wrdata(env["dir"] / "power_down.txt"), env["vdd"])

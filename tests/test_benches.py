@@ -341,3 +341,22 @@ def test_response_takes_a_whole_code_and_refuses_others():
     for text in ("", "eleven", "11.5", "32", "-1", "nan"):
         with pytest.raises(fb.BenchError):
             response.code_from(text)
+
+
+def test_range_from_its_setting():
+    assert fb.bench_range(None).number == 0
+    assert fb.bench_range("1.0").number == 1
+    assert fb.bench_range("0").cutoff_hz == 1e6
+    for text in ("2", "-1", "half", ""):
+        with pytest.raises(fb.BenchError):
+            fb.bench_range(text)
+
+
+def test_range_timing_of_a_bit():
+    # 13 clocks a bit at 1 MHz: auto-zero 3, break 1, integrate 8, strobe; 24 at 0.5 MHz
+    low, high = fb.RANGES
+    assert (low.strobe_phase, low.bit_clocks) == (12, 13)
+    assert (high.strobe_phase, high.bit_clocks) == (23, 24)
+    assert high.integrate_clocks == 2 * low.integrate_clocks
+    assert high.cutoff_hz == low.cutoff_hz / 2
+    assert 2 + 5 * high.bit_clocks + 1 == 123

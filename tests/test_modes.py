@@ -153,3 +153,12 @@ def test_power_down_raises_without_a_rerun_or_a_wake():
     data["v(done)"] = np.where(data["time"] > times["second_rise"], 0.0, data["v(done)"])
     with pytest.raises(MeasureError, match="no rising"):
         power_down.judge_record(data, VDD)
+
+
+def test_power_down_rail_is_vdd_unless_named():
+    assert power_down.rail_level(None) == 1
+    assert power_down.rail_level("0.0") == 0
+    assert power_down.rail_level("1") == 1
+    for text in ("0.5", "vss", ""):
+        with pytest.raises(fb.BenchError):
+            power_down.rail_level(text)
