@@ -38,7 +38,7 @@ logic-smoke: cosim
 	@cd $(COSIM_ROOT)/benches/blocks && \
 	  ngspice -b logic_smoke.sp > $(COSIM_DIR)/logic_smoke.log 2>&1; \
 	  status=$$?; \
-	  grep -E '^(code =|code_after_wake =|done_us =|recal_start_us =|recal_us =|sleep_o[nf]f*_ns =|wake_us =|check |logic_smoke |Total analysis time)' $(COSIM_DIR)/logic_smoke.log; \
+	  grep -E '^(code =|code_after_wake =|done_us =|half_start_us =|half_us =|recal_start_us =|recal_us =|sleep_o[nf]f*_ns =|wake_us =|check |logic_smoke |Total analysis time)' $(COSIM_DIR)/logic_smoke.log; \
 	  grep -q '^logic_smoke PASS' $(COSIM_DIR)/logic_smoke.log || status=1; \
 	  exit $$status
 

@@ -4,9 +4,11 @@ module calibration (
   input  logic       rst_n,
   input  logic       decision,
   input  logic       recal,
+  input  logic       range,
   input  logic       pd,
   output logic [4:0] code,
   output logic [4:0] trial,
+  output logic       half,
   output logic       sleep,
   output logic       autozero,
   output logic       reset,
@@ -16,11 +18,13 @@ module calibration (
   output logic       done
 );
 
-  localparam logic [3:0] BreakPhase     = 4'd3;   // autozero low, reset still high
-  localparam logic [3:0] IntegratePhase = 4'd4;   // first of eight
-  localparam logic [3:0] StrobePhase    = 4'd12;  // last phase of a bit
-  localparam logic [4:0] ResetCode      = 5'b10000;
-  localparam logic [4:0] WakeClocks     = 5'd24;  // from sleep's fall to done
+  // Phases of a bit and the wake count, indexed by half. At half the replica's current is
+  // about 0.4 of its full value, so it auto-zeroes and integrates for longer.
+  localparam logic [1:0][4:0] BreakPhase     = {5'd6, 5'd3};    // autozero low, reset still high
+  localparam logic [1:0][4:0] IntegratePhase = {5'd7, 5'd4};    // first of sixteen or eight
+  localparam logic [1:0][4:0] StrobePhase    = {5'd23, 5'd12};  // last phase of a bit
+  localparam logic [1:0][5:0] WakeClocks     = {6'd56, 6'd24};  // from sleep's fall to done
+  localparam logic [4:0]      ResetCode      = 5'b10000;
 
   // RESET SYNCHRONISER
   logic [1:0] sync;
@@ -55,14 +59,23 @@ module calibration (
 
   wire recal_rise = recal_sync[1] && !recal_sync[2];
 
+  // RANGE SYNCHRONISER
+  // Not reset, so it carries a range set in reset by the time the power-up search starts,
+  // two edges after the reset synchroniser lets go.
+  logic [1:0] range_sync;
+
+  always_ff @(posedge clk) range_sync <= {range_sync[0], range};
+
+  wire range_changed = range_sync[1] != half;
+
   // NEXT STATE
   logic       waking, waking_next;
   logic       found, found_next;
   logic       recalibrating, recalibrating_next;
-  logic       busy_next, done_next;
-  logic [4:0] wake_count, wake_next;
+  logic       busy_next, done_next, half_next;
+  logic [5:0] wake_count, wake_next;
   logic [2:0] bit_index, bit_next;
-  logic [3:0] phase, phase_next;
+  logic [4:0] phase, phase_next;
   logic [4:0] code_next, trial_next;
   logic       start;
 
@@ -73,6 +86,7 @@ module calibration (
     recalibrating_next = recalibrating;
     busy_next          = busy;
     done_next          = done;
+    half_next          = half;
     wake_next          = wake_count;
     bit_next           = bit_index;
     phase_next         = phase;
@@ -83,8 +97,8 @@ module calibration (
 
     if (!busy && !done) begin
       // after rst_n, or a wake that has counted out
-      if (waking && wake_count != WakeClocks - 5'd1) begin
-        wake_next = wake_count + 5'd1;
+      if (waking && wake_count != WakeClocks[half] - 6'd1) begin
+        wake_next = wake_count + 6'd1;
       end else if (found) begin
         waking_next = 1'b0;
         done_next   = 1'b1;
@@ -93,16 +107,19 @@ module calibration (
         start       = 1'b1;
       end
     end else if (!busy) begin
-      if (recal_rise) begin
+      if (recal_rise || range_changed) begin
         recalibrating_next = 1'b1;
         start              = 1'b1;
       end
-    end else if (phase != StrobePhase) begin
-      phase_next = phase + 4'd1;
+    end else if (range_changed) begin
+      // a new range restarts the search, of the same kind
+      start = 1'b1;
+    end else if (phase != StrobePhase[half]) begin
+      phase_next = phase + 5'd1;
     end else begin
       // decision high means the trial code is too high
       if (decision) trial_next[bit_index] = 1'b0;
-      phase_next = 4'd0;
+      phase_next = 5'd0;
       if (bit_index == 3'd0) begin
         recalibrating_next = 1'b0;
         busy_next          = 1'b0;
@@ -115,11 +132,15 @@ module calibration (
       end
     end
 
+    // The code kept through a search at a new range belongs to the old one, so a wake that
+    // cuts the search short must search again.
     if (start) begin
       busy_next  = 1'b1;
+      half_next  = range_sync[1];
       bit_next   = 3'd4;
-      phase_next = 4'd0;
+      phase_next = 5'd0;
       trial_next = ResetCode;
+      if (range_changed) found_next = 1'b0;
     end
 
     // A power-up search moves the filter's code with each trial. A recal holds it until the
@@ -127,15 +148,17 @@ module calibration (
     if (busy_next && !recalibrating_next) code_next = trial_next;
   end
 
-  // CODE AND FOUND FLOPS
+  // CODE, RANGE AND FOUND FLOPS
   // Cleared by rst_n alone, so power-down keeps them.
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       found <= 1'b0;
+      half  <= 1'b0;
       code  <= ResetCode;
       trial <= ResetCode;
     end else begin
       found <= found_next;
+      half  <= half_next;
       code  <= code_next;
       trial <= trial_next;
     end
@@ -154,9 +177,9 @@ module calibration (
       recalibrating <= 1'b0;
       busy          <= 1'b0;
       done          <= 1'b0;
-      wake_count    <= 5'd0;
+      wake_count    <= 6'd0;
       bit_index     <= 3'd4;
-      phase         <= 4'd0;
+      phase         <= 5'd0;
       autozero      <= 1'b0;
       reset         <= 1'b1;
       integrate     <= 1'b0;
@@ -168,10 +191,11 @@ module calibration (
       wake_count    <= wake_next;
       bit_index     <= bit_next;
       phase         <= phase_next;
-      autozero      <= busy_next && phase_next < BreakPhase;
-      reset         <= !busy_next || phase_next < IntegratePhase;
-      integrate     <= busy_next && phase_next >= IntegratePhase && phase_next < StrobePhase;
-      strobe        <= busy_next && phase_next == StrobePhase;
+      autozero      <= busy_next && phase_next < BreakPhase[half_next];
+      reset         <= !busy_next || phase_next < IntegratePhase[half_next];
+      integrate     <= busy_next && phase_next >= IntegratePhase[half_next]
+                       && phase_next < StrobePhase[half_next];
+      strobe        <= busy_next && phase_next == StrobePhase[half_next];
     end
 
 endmodule

@@ -9,23 +9,26 @@ Calibration logic smoke test
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* CLOCK, RESET, RECAL AND POWER-DOWN
+* CLOCK, RESET, RECAL, RANGE AND POWER-DOWN
 * The first clock edge comes at 125 ns, so the reset state is seen before it.
 * rst_n is released at 1.1 us, pulled low mid-search at 7.6 us and released
 * again at 8.1 us. recal rises at 26.1 us, after done, and pd is high from
-* 44.1 to 46.1 us, after the recal's search.
+* 44.1 to 46.1 us, after the recal's search. range rises at 54.1 us, after
+* the wake.
 Vclk clk_src 0 PULSE(0 {vdd} 125n 1n 1n 124n 250n)
 Rclk clk_src clk 1k
 Vrst rst_src 0 PWL(0 0 1.1u 0 1.101u {vdd} 7.6u {vdd} 7.601u 0 8.1u 0 8.101u {vdd})
 Rrst rst_src rst_n 1k
 Vrecal recal_src 0 PWL(0 0 26.1u 0 26.101u {vdd})
 Rrecal recal_src recal 1k
+Vrange range_src 0 PWL(0 0 54.1u 0 54.101u {vdd})
+Rrange range_src range 1k
 Vpd pd_src 0 PWL(0 0 44.1u 0 44.101u {vdd} 46.1u {vdd} 46.101u 0)
 Rpd pd_src pd 1k
 
 * DUT
-Xlogic clk rst_n decision recal pd code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4
-+ sleep autozero reset integrate strobe busy done vdd vss calibration_logic
+Xlogic clk rst_n decision recal range pd code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3
++ trial4 half sleep autozero reset integrate strobe busy done vdd vss calibration_logic
 
 * LOADS
 Ccode0 code0 vss 20f          $ estimate: trim switches and wire
@@ -42,6 +45,7 @@ Ctrial1 trial1 vss 20f        $ estimate: trim switches and wire
 Ctrial2 trial2 vss 20f        $ estimate: trim switches and wire
 Ctrial3 trial3 vss 20f        $ estimate: trim switches and wire
 Ctrial4 trial4 vss 20f        $ estimate: trim switches and wire
+Chalf half vss 20f            $ estimate: range switches and wire
 Csleep sleep vss 20f          $ estimate: sleep switches and wire
 Cbusy busy vss 20f            $ estimate: wire
 Cdone done vss 20f            $ estimate: wire
@@ -75,7 +79,7 @@ Rexpected expected 0 1meg
 * CONTROL
 .control
 set num_threads=1
-tran 2n 53.5u
+tran 2n 86u
 
 let failures = 0
 meas tran vdd_v find v(vdd) at=1u
@@ -95,9 +99,10 @@ foreach at 100n 1u 7.8u
   meas tran dn find v(done) at=$at
   meas tran sl find v(sleep) at=$at
   meas tran bs find v(busy) at=$at
+  meas tran hf find v(half) at=$at
   let low = vdd_v/10
   let high = vdd_v - low
-  if c4 > high & c3 < low & c2 < low & c1 < low & c0 < low & rs > high & az < low & ig < low & st < low & dn < low & sl < low & bs < low
+  if c4 > high & c3 < low & c2 < low & c1 < low & c0 < low & rs > high & az < low & ig < low & st < low & dn < low & sl < low & bs < low & hf < low
     echo "check reset state at $at ok"
   else
     echo "check reset state at $at FAILED"
@@ -232,6 +237,48 @@ if code_now = code_expected
   echo "check code after wake ok"
 else
   echo "check code after wake FAILED"
+  let failures = failures + 1
+end
+
+* range 1 after the wake: a search like a recal at half, 24 clocks a bit, with done high and
+* the code kept until it ends
+meas tran range_at when v(range)=mid rise=1
+meas tran half_at when v(half)=mid rise=1
+meas tran busy_from when v(busy)=mid rise=4
+meas tran busy_to when v(busy)=mid fall=4
+let half_start_us = (half_at - range_at)*1e6
+let half_us = (busy_to - busy_from)*1e6
+echo "half_start_us = $&half_start_us"
+echo "half_us = $&half_us"
+if half_start_us > 0.525 & half_start_us < 0.54 & half_us > 29.99 & half_us < 30.01
+  echo "check range 1 timing ok"
+else
+  echo "check range 1 timing FAILED (expected 0.525 to 0.54 and 29.99 to 30.01)"
+  let failures = failures + 1
+end
+
+let held = 1
+foreach at 55u 65u 75u 84.5u 85.9u
+  let code_now = 0
+  let weight = 1
+  foreach bit code0 code1 code2 code3 code4
+    meas tran level find v($bit) at=$at
+    if level > high
+      let code_now = code_now + weight
+    end
+    let weight = 2*weight
+  end
+  meas tran dn find v(done) at=$at
+  meas tran hf find v(half) at=$at
+  if code_now <> code_expected | dn < high | hf < high
+    let held = 0
+    echo "code $&code_now done $&dn half $&hf at $at"
+  end
+end
+if held = 1
+  echo "check code and half held at range 1 ok"
+else
+  echo "check code and half held at range 1 FAILED"
   let failures = failures + 1
 end
 
