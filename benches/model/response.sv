@@ -12,12 +12,13 @@ module response;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic recal = 1'b0;
+  logic range;
   logic pd = 1'b0;
   logic busy, done;
   real  in, out, vcm, vstep, vthr, vdd;
 
   foretunefilter #(.STEP_NS(StepNs)) dut (
-    .clk, .rst_n, .recal, .pd, .in, .vcm, .vstep, .vthr, .out, .busy, .done
+    .clk, .rst_n, .recal, .range, .pd, .in, .vcm, .vstep, .vthr, .out, .busy, .done
   );
 
   // 4 MHz, first rising edge at 125 ns
@@ -51,25 +52,36 @@ module response;
              2.0 * quadrature / (measure_steps * Amplitude));
   endtask
 
+  // 0.4 to 2.5 MHz, or 0.2 to 1.25 MHz at range 1
   task automatic sweep(input string tag);
     lock_in(tag, 1e4);
-    for (int n = 0; n <= 64; n++) lock_in(tag, 0.4e6 * 10.0 ** (n / 80.0));  // 0.4 to 2.5 MHz
+    for (int n = 0; n <= 64; n++) lock_in(tag, (range ? 0.2e6 : 0.4e6) * 10.0 ** (n / 80.0));
   endtask
 
   initial begin
-    real release_ns;
+    real   release_ns;
+    string range_text;
     if (!$value$plusargs("vdd=%g", vdd)) $fatal(1, "response: no +vdd=VOLTS");
+    if (!$value$plusargs("range=%s", range_text)) $fatal(1, "response: no +range=0|1");
+    if (range_text == "0") range = 1'b0;
+    else if (range_text == "1") range = 1'b1;
+    else $fatal(1, "response: +range=%s is neither 0 nor 1", range_text);
+
+    // The logic holds half low in reset, but the sweep at code 16 must be at the range being
+    // calibrated.
+    if (range) force dut.logic_core.half = 1'b1;
     vcm   = vdd / 2.0;
     vstep = vcm + 0.025;
     vthr  = vcm + 0.314;
     in    = vcm;
-    wait (dut.loaded);
+    wait (dut.ready);
 
     // BEFORE CALIBRATION
     sweep("precal");
 
     // CALIBRATION
     #(ReleaseNs + 250.0 * $ceil($realtime / 250.0) - $realtime);
+    release dut.logic_core.half;
     rst_n = 1'b1;
     release_ns = $realtime;
     wait (done);
