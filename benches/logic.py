@@ -12,6 +12,7 @@ import modelsim
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/logic/bench.sv"
 PARAMETERS = ROOT / "model/parameters/tt.txt"
+PARAMETERS_HALF = ROOT / "model/parameters/tt_half.txt"
 
 COUNT = re.compile(r"^(cases|failures)\s*=(.*)$")
 FAILURE = "FAIL "
@@ -52,13 +53,17 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # LOGIC_PARAMETERS names another parameter file, for runs outside sign-off
+    # LOGIC_PARAMETERS and LOGIC_PARAMETERS_HALF name other parameter files, for runs outside
+    # sign-off
     parameters = pathlib.Path(os.environ.get("LOGIC_PARAMETERS", PARAMETERS)).resolve()
-    if not parameters.is_file():
-        raise LogicError(f"no model parameters at {parameters}")
+    parameters_half = pathlib.Path(os.environ.get("LOGIC_PARAMETERS_HALF", PARAMETERS_HALF)).resolve()
+    for path in (parameters, parameters_half):
+        if not path.is_file():
+            raise LogicError(f"no model parameters at {path}")
 
     executable = modelsim.build([*modelsim.MODEL, BENCH], "bench", folder)
-    output = modelsim.run(executable, [f"+parameters={parameters}"], folder, "logic")
+    output = modelsim.run(executable, [f"+parameters={parameters}", f"+parameters_half={parameters_half}"],
+                          folder, "logic")
     cases, failures = counts(output)
 
     # the full output stays in logic.log, where no line can pass for a figure
