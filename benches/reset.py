@@ -17,7 +17,7 @@ SOURCES = [ROOT / "rtl/calibration.sv", ROOT / "benches/reset/bench.sv"]
 # sample pd is high in reset, so sleep must be 1 as well as known.
 SAMPLES = ("powerup", "asserted", "asleep", "released")
 JUDGED = ("asserted", "asleep", "released")
-OUTPUTS = (("code", 5), ("trial", 5), ("sleep", 1), ("autozero", 1), ("reset", 1), ("integrate", 1),
+OUTPUTS = (("code", 5), ("trial", 5), ("half", 1), ("sleep", 1), ("autozero", 1), ("reset", 1), ("integrate", 1),
            ("strobe", 1), ("busy", 1), ("done", 1))
 SLEEP_BIT = sum(width for _, width in OUTPUTS[:OUTPUTS.index(("sleep", 1))])  # in a sample's bits
 SAMPLE = re.compile(r"^sample (\w+) " + " ".join(rf"{name} ([01xzXZ]{{{width}}})" for name, width in OUTPUTS)

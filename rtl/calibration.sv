@@ -18,13 +18,16 @@ module calibration (
   output logic       done
 );
 
-  // Phases of a bit and the wake count, indexed by half. At half the replica's current is
-  // about 0.4 of its full value, so it auto-zeroes and integrates for longer.
-  localparam logic [1:0][4:0] BreakPhase     = {5'd6, 5'd3};    // autozero low, reset still high
-  localparam logic [1:0][4:0] IntegratePhase = {5'd7, 5'd4};    // first of sixteen or eight
-  localparam logic [1:0][4:0] StrobePhase    = {5'd23, 5'd12};  // last phase of a bit
-  localparam logic [1:0][5:0] WakeClocks     = {6'd56, 6'd24};  // from sleep's fall to done
-  localparam logic [4:0]      ResetCode      = 5'b10000;
+  // At half the replica's current is about 0.4 of its full value, so it auto-zeroes and
+  // integrates for longer, and its bias needs longer to settle after a wake.
+  localparam logic [4:0] AutozeroClocks     = 5'd3;
+  localparam logic [4:0] HalfAutozeroClocks = 5'd6;
+  localparam logic [4:0] BreakClocks        = 5'd1;   // autozero low, reset still high
+  localparam logic [4:0] BitClocks          = 5'd13;  // integrate up to the last, which strobes
+  localparam logic [4:0] HalfBitClocks      = 5'd24;
+  localparam logic [5:0] WakeClocks         = 6'd24;  // from sleep's fall to done
+  localparam logic [5:0] HalfWakeClocks     = 6'd56;
+  localparam logic [4:0] ResetCode          = 5'b10000;
 
   // RESET SYNCHRONISER
   logic [1:0] sync;
@@ -66,7 +69,8 @@ module calibration (
 
   always_ff @(posedge clk) range_sync <= {range_sync[0], range};
 
-  wire range_changed = range_sync[1] != half;
+  wire range_synced  = range_sync[1];
+  wire range_changed = range_synced != half;
 
   // NEXT STATE
   logic       waking, waking_next;
@@ -78,6 +82,17 @@ module calibration (
   logic [4:0] phase, phase_next;
   logic [4:0] code_next, trial_next;
   logic       start;
+
+  // PHASES
+  // The running search's half sets its length, and the next state's half the decoded outputs.
+  logic [4:0] last_phase, break_phase, integrate_phase, strobe_phase;
+  logic [5:0] wake_last;
+
+  assign last_phase      = (half ? HalfBitClocks : BitClocks) - 5'd1;
+  assign wake_last       = (half ? HalfWakeClocks : WakeClocks) - 6'd1;
+  assign break_phase     = half_next ? HalfAutozeroClocks : AutozeroClocks;
+  assign integrate_phase = break_phase + BreakClocks;
+  assign strobe_phase    = (half_next ? HalfBitClocks : BitClocks) - 5'd1;
 
   always_comb begin
     start              = 1'b0;
@@ -97,7 +112,7 @@ module calibration (
 
     if (!busy && !done) begin
       // after rst_n, or a wake that has counted out
-      if (waking && wake_count != WakeClocks[half] - 6'd1) begin
+      if (waking && wake_count != wake_last) begin
         wake_next = wake_count + 6'd1;
       end else if (found) begin
         waking_next = 1'b0;
@@ -114,7 +129,7 @@ module calibration (
     end else if (range_changed) begin
       // a new range restarts the search, of the same kind
       start = 1'b1;
-    end else if (phase != StrobePhase[half]) begin
+    end else if (phase != last_phase) begin
       phase_next = phase + 5'd1;
     end else begin
       // decision high means the trial code is too high
@@ -136,7 +151,7 @@ module calibration (
     // cuts the search short must search again.
     if (start) begin
       busy_next  = 1'b1;
-      half_next  = range_sync[1];
+      half_next  = range_synced;
       bit_next   = 3'd4;
       phase_next = 5'd0;
       trial_next = ResetCode;
@@ -191,11 +206,10 @@ module calibration (
       wake_count    <= wake_next;
       bit_index     <= bit_next;
       phase         <= phase_next;
-      autozero      <= busy_next && phase_next < BreakPhase[half_next];
-      reset         <= !busy_next || phase_next < IntegratePhase[half_next];
-      integrate     <= busy_next && phase_next >= IntegratePhase[half_next]
-                       && phase_next < StrobePhase[half_next];
-      strobe        <= busy_next && phase_next == StrobePhase[half_next];
+      autozero      <= busy_next && phase_next < break_phase;
+      reset         <= !busy_next || phase_next < integrate_phase;
+      integrate     <= busy_next && phase_next >= integrate_phase && phase_next < strobe_phase;
+      strobe        <= busy_next && phase_next == strobe_phase;
     end
 
 endmodule

@@ -6,18 +6,21 @@ module bench;
   logic       rst_n = 1'b1;
   logic       decision = 1'b0;
   logic       recal = 1'b0;
+  logic       range = 1'b0;
   logic       pd = 1'b0;
   logic [4:0] code, trial;
-  logic       sleep, autozero, reset, integrate, strobe, busy, done;
+  logic       half, sleep, autozero, reset, integrate, strobe, busy, done;
 
   calibration dut (
     .clk       (clk),
     .rst_n     (rst_n),
     .decision  (decision),
     .recal     (recal),
+    .range     (range),
     .pd        (pd),
     .code      (code),
     .trial     (trial),
+    .half      (half),
     .sleep     (sleep),
     .autozero  (autozero),
     .reset     (reset),
@@ -34,8 +37,8 @@ module bench;
   always @(posedge strobe) decision <= ~decision;
 
   task automatic sample(input string name);
-    $display("sample %s code %b trial %b sleep %b autozero %b reset %b integrate %b strobe %b busy %b done %b",
-             name, code, trial, sleep, autozero, reset, integrate, strobe, busy, done);
+    $display("sample %s code %b trial %b half %b sleep %b autozero %b reset %b integrate %b strobe %b busy %b done %b",
+             name, code, trial, half, sleep, autozero, reset, integrate, strobe, busy, done);
   endtask
 
   initial begin
@@ -50,8 +53,9 @@ module bench;
     #5;
     sample("asserted");
 
-    // PD RAISED IN RESET
+    // PD AND RANGE RAISED IN RESET
     pd = 1'b1;
+    range = 1'b1;
     #5;
     sample("asleep");
     repeat (2) @(posedge clk);
@@ -62,7 +66,7 @@ module bench;
     // RELEASED, PAST THE FIRST DECISION
     #125;
     rst_n = 1'b1;
-    repeat (20) @(posedge clk);
+    repeat (40) @(posedge clk);
     #60;
     sample("released");
     $finish;
