@@ -10,7 +10,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORT ELECTRICAL
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [get_ports {rst_n decision recal pd}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [get_ports {rst_n decision recal range pd}]
 set_load 0.05 [all_outputs]
 
 # OUTPUTS
@@ -26,11 +26,11 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 set_input_delay -clock clk -max [expr {$output_budget + 5.0}] [get_ports decision]
 set_input_delay -clock clk -min 0.0 [get_ports decision]
 
-# RESET, RECAL AND POWER-DOWN
-# rst_n, recal and pd are asynchronous to clk and each goes through a two-flop synchroniser,
-# so their paths keep a bound and no hold or removal check. pd also sets sleep at once, and
-# the bound covers that path to the port as well.
-set async_inputs [get_ports {rst_n recal pd}]
+# RESET, RECAL, RANGE AND POWER-DOWN
+# rst_n, recal, range and pd are asynchronous to clk and each goes through a two-flop
+# synchroniser, so their paths keep a bound and no hold or removal check. pd also sets sleep
+# at once, and the bound covers that path to the port as well.
+set async_inputs [get_ports {rst_n recal range pd}]
 set_input_delay -clock clk 0.0 $async_inputs
 set_max_delay 10.0 -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -6,18 +6,28 @@ import pytest
 
 import logic
 import modelsim
-from model_cases import ideal_parameters
+from model_cases import INTEGRATE_HALF, ideal_parameters
 
-CASES = 158
+CASES = 249
 
 
 def ramp(code):
     return 0.314 * (11.5 + code) / 28
 
 
+def ramp_half(code):
+    return 0.314 * (7.5 + code) / 28
+
+
 def parameters(offset=0.0):
     """An ideal model whose ramp reaches 314 mV at code 16.5, so code 16 is the search's end."""
     return ideal_parameters(ramp, offset=offset)
+
+
+def parameters_half(integrate=INTEGRATE_HALF):
+    """The same at half, with half the gm, and a ramp after sixteen clocks that reaches 314 mV
+    at code 20.5, so code 20 is the search's end."""
+    return ideal_parameters(ramp_half, gm=62.83e-6 / 2, integrate=integrate)
 
 
 def output(cases=CASES, failures=0, listed=None):
@@ -84,15 +94,18 @@ def logic_bench(tmp_path_factory):
     return folder, modelsim.build([*modelsim.MODEL, logic.BENCH], "bench", folder)
 
 
-def run_bench(logic_bench, text, name):
+def run_bench(logic_bench, text, name, text_half=None):
     folder, executable = logic_bench
     path = folder / f"{name}.txt"
     path.write_text(text)
-    return modelsim.run(executable, [f"+parameters={path}"], folder, name)
+    path_half = folder / f"{name}_half.txt"
+    path_half.write_text(parameters_half() if text_half is None else text_half)
+    return modelsim.run(executable, [f"+parameters={path}", f"+parameters_half={path_half}"], folder, name)
 
 
-def nominal_line(text):
-    return next(line for line in text.splitlines() if re.match(r"case \d+ \(factor 1\.0000\):", line))
+def nominal_line(text, prefix=""):
+    return next(line for line in text.splitlines()
+                if re.match(rf"case \d+ \({prefix}factor 1\.0000\):", line))
 
 
 def test_bench_passes_with_offset(logic_bench):
@@ -101,6 +114,23 @@ def test_bench_passes_with_offset(logic_bench):
     assert logic.counts(text) == (CASES, 0)
     assert nominal_line(text).startswith("case 36 (factor 1.0000): code 15, expected 15 to 15")
     assert "note:" not in text
+
+
+def test_bench_searches_range_one_on_its_own_tables(logic_bench):
+    # code 20 at range 1 only if the bench reads the half tables over sixteen clocks; over
+    # eight the ramp would stay below the threshold and the search would end on 31
+    text = run_bench(logic_bench, parameters(), "half")
+    assert logic.counts(text) == (CASES, 0)
+    assert nominal_line(text).endswith("code 16, expected 16 to 16, done at edge 68")
+    assert nominal_line(text, "range 1, ").endswith("code 20, expected 20 to 20, done at edge 123")
+
+
+def test_bench_catches_half_tables_for_the_wrong_window(logic_bench):
+    # half tables whose ramp reaches ramp_half after eight clocks reach twice it after sixteen,
+    # which crosses 314 mV at code 6.5
+    text = run_bench(logic_bench, parameters(), "window", parameters_half(integrate=2e-6))
+    assert logic.counts(text) == (CASES, 0)
+    assert nominal_line(text, "range 1, ").endswith("code 6, expected 6 to 6, done at edge 123")
 
 
 def test_bench_accepts_either_code_at_a_tie(logic_bench):
@@ -119,24 +149,65 @@ def test_bench_catches_code_following_trial_in_a_recal(tmp_path):
     executable = modelsim.build([tmp_path / "rtl/calibration.sv", *modelsim.MODEL[1:], logic.BENCH], "bench",
                                 tmp_path)
     (tmp_path / "p.txt").write_text(parameters())
-    text = modelsim.run(executable, ["+parameters=p.txt"], tmp_path, "fault")
+    (tmp_path / "h.txt").write_text(parameters_half())
+    text = modelsim.run(executable, ["+parameters=p.txt", "+parameters_half=h.txt"], tmp_path, "fault")
     cases, failures = logic.counts(text)
     assert cases == CASES and failures > 0
     assert re.search(r"^FAIL case \d+ \(recal from code 15 to 16, .*\): code is 16 at edge 77, expected 15",
                      text, re.M)
+    assert re.search(r"^FAIL case \d+ \(range 0 to 1 after edge 30 of a recal\): code is 16 at edge 77, "
+                     r"expected 9", text, re.M)
+
+
+def test_bench_catches_integrate_seven_clocks_at_both_ranges(tmp_path):
+    patch = logic.ROOT / "tests/faults/integrate_seven_clocks.patch"
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(modelsim.RTL[0], tmp_path / "rtl/calibration.sv")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
+    executable = modelsim.build([tmp_path / "rtl/calibration.sv", *modelsim.MODEL[1:], logic.BENCH], "bench",
+                                tmp_path)
+    (tmp_path / "p.txt").write_text(parameters())
+    (tmp_path / "h.txt").write_text(parameters_half())
+    text = modelsim.run(executable, ["+parameters=p.txt", "+parameters_half=h.txt"], tmp_path, "fault")
+    cases, failures = logic.counts(text)
+    assert cases == CASES and failures > 0
+    assert re.search(r"^FAIL case \d+ \(factor 1\.0000\): bit 4: integrate high from edge 8 for 7 clocks", text,
+                     re.M)
+    assert re.search(r"^FAIL case \d+ \(range 1, factor 1\.0000\): bit 4: integrate high from edge 11 for 15 "
+                     r"clocks", text, re.M)
 
 
 def test_bench_fails_on_garbled_parameters(logic_bench):
     with pytest.raises(modelsim.SimulationError):
         run_bench(logic_bench, parameters().replace("cr ", "cr ten "), "garbled")
+    with pytest.raises(modelsim.SimulationError):
+        run_bench(logic_bench, parameters(), "garbled_half", parameters_half().replace("gmr 3 ", "gmr 3 x"))
+
+
+def test_bench_fails_without_half_parameters(logic_bench):
+    folder, executable = logic_bench
+    (folder / "alone.txt").write_text(parameters())
+    with pytest.raises(modelsim.SimulationError):
+        modelsim.run(executable, [f"+parameters={folder / 'alone.txt'}"], folder, "alone")
 
 
 # COMMAND
 
 def test_main_refuses_missing_parameters(tmp_path, monkeypatch):
+    (tmp_path / "p.txt").write_text(parameters())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("LOGIC_PARAMETERS", str(tmp_path / "none.txt"))
-    with pytest.raises(logic.LogicError):
+    monkeypatch.setenv("LOGIC_PARAMETERS_HALF", str(tmp_path / "p.txt"))
+    with pytest.raises(logic.LogicError, match="none.txt"):
+        logic.main()
+
+
+def test_main_refuses_missing_half_parameters(tmp_path, monkeypatch):
+    (tmp_path / "p.txt").write_text(parameters())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("LOGIC_PARAMETERS", str(tmp_path / "p.txt"))
+    monkeypatch.setenv("LOGIC_PARAMETERS_HALF", str(tmp_path / "none.txt"))
+    with pytest.raises(logic.LogicError, match="none.txt"):
         logic.main()
 
 
@@ -144,8 +215,10 @@ def test_main_fails_on_build_error(tmp_path, monkeypatch):
     broken = tmp_path / "bench.sv"
     broken.write_text("module bench; initial begin $display(\"x\") end endmodule\n")
     (tmp_path / "p.txt").write_text(parameters())
+    (tmp_path / "h.txt").write_text(parameters_half())
     monkeypatch.setattr(logic, "BENCH", broken)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("LOGIC_PARAMETERS", str(tmp_path / "p.txt"))
+    monkeypatch.setenv("LOGIC_PARAMETERS_HALF", str(tmp_path / "h.txt"))
     with pytest.raises(modelsim.SimulationError):
         logic.main()
