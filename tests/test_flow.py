@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -104,3 +105,33 @@ def test_bench_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(FlowError, match="SIGNOFF_DIR"):
         flow.main()
+
+
+# CONSTRAINTS
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def sdc_ports(text, line_start):
+    """Ports named in braces on the one SDC line that begins with line_start."""
+    lines = [line for line in text.splitlines() if line.startswith(line_start)]
+    assert len(lines) == 1, line_start
+    return set(re.search(r"get_ports \{([^}]*)\}", lines[0]).group(1).split())
+
+
+def rtl_inputs(text):
+    return set(re.findall(r"^\s*input\s+logic\s+(?:\[[^]]*\]\s*)?(\w+)", text, re.M))
+
+
+def test_rtl_inputs_parse():
+    assert rtl_inputs("module m (\n  input  logic       clk,\n  input  logic [4:0] code,\n  output logic x\n);") \
+        == {"clk", "code"}
+
+
+def test_every_asynchronous_input_is_constrained():
+    # everything but the clock and decision goes through a synchroniser
+    inputs = rtl_inputs((ROOT / "rtl/calibration.sv").read_text())
+    assert {"clk", "decision", "rst_n", "recal", "range", "pd"} == inputs
+    sdc = (ROOT / "flow/calibration.sdc").read_text()
+    assert sdc_ports(sdc, "set async_inputs") == inputs - {"clk", "decision"}
+    assert sdc_ports(sdc, "set_driving_cell") == inputs - {"clk"}

@@ -6,7 +6,7 @@ import pytest
 import measure
 import model
 import modelsim
-from model_cases import ideal_parameters
+from model_cases import INTEGRATE_HALF, ideal_parameters
 
 
 def ramp(code):
@@ -16,6 +16,13 @@ def ramp(code):
 
 def parameters(**values):
     return ideal_parameters(ramp, **values)
+
+
+def parameters_half(**values):
+    """Half the gm of parameters(), so the biquad is a 0.5 MHz Butterworth at code 16, and a ramp
+    after sixteen clocks that crosses 314 mV between codes 20 and 21."""
+    values.setdefault("gm", 62.83e-6 / 2)
+    return ideal_parameters(lambda code: 0.314 * (8 + code) / 28.5, integrate=INTEGRATE_HALF, **values)
 
 
 def biquad_cutoff_hz(gm, c1, c2, fp, g):
@@ -76,10 +83,16 @@ def response_bench(tmp_path_factory):
     return folder, modelsim.build(modelsim.MODEL + [model.RESPONSE], "response", folder)
 
 
-def model_cutoffs(response_bench, text):
+def run_response(response_bench, text, arguments, text_half=None):
     folder, executable = response_bench
     (folder / "p.txt").write_text(text)
-    output = modelsim.run(executable, ["+parameters=p.txt", "+vdd=1.8"], folder, "response")
+    (folder / "h.txt").write_text(parameters_half() if text_half is None else text_half)
+    return modelsim.run(executable, ["+vdd=1.8", *arguments], folder, "response")
+
+
+def model_cutoffs(response_bench, text, range_level=0, text_half=None):
+    output = run_response(response_bench, text, ["+parameters=p.txt", "+parameters_half=h.txt",
+                                                 f"+range={range_level}"], text_half)
     sweeps, code, _ = model.read_response(output)
     return {tag: measure.cutoff_hz(*sweep) for tag, sweep in sweeps.items()}, code
 
@@ -115,3 +128,48 @@ def test_model_calibrates_to_the_ramp(response_bench):
 def test_model_refuses_bad_parameter_file(response_bench, edit):
     with pytest.raises(modelsim.SimulationError):
         model_cutoffs(response_bench, edit(parameters()))
+    with pytest.raises(modelsim.SimulationError):
+        model_cutoffs(response_bench, parameters(), text_half=edit(parameters_half()))
+
+
+# RANGE 1
+
+def test_model_at_range_one_uses_the_half_tables(response_bench):
+    # The range 0 tables would end on 16 at 1 MHz; the half tables end on 20 at about 0.5 MHz.
+    cutoffs, code = model_cutoffs(response_bench, parameters(), range_level=1)
+    assert cutoffs["precal"] == pytest.approx(0.5e6, rel=2e-3)
+    assert code == 20
+    assert cutoffs["calibrated"] == pytest.approx(0.5e6 * (12 + 20) / 28, rel=2e-3)
+
+
+def test_model_range_zero_ignores_the_half_tables(response_bench):
+    cutoffs, code = model_cutoffs(response_bench, parameters(), range_level=0,
+                                  text_half=parameters_half(gm=3 * 62.83e-6))
+    assert cutoffs["precal"] == pytest.approx(1e6, rel=2e-3)
+    assert code == 16
+
+
+def test_response_sweep_centred_on_the_range(response_bench):
+    for range_level, lowest in ((0, 0.4e6), (1, 0.2e6)):
+        output = run_response(response_bench, parameters(), ["+parameters=p.txt", "+parameters_half=h.txt",
+                                                             f"+range={range_level}"])
+        sweeps, _, done_us = model.read_response(output)
+        freq = sweeps["precal"][0]
+        assert freq[0] == pytest.approx(1e4)
+        assert freq[1] == pytest.approx(lowest) and freq[-1] == pytest.approx(lowest * 10 ** 0.8)
+        # 68 or 123 clocks from the release, which comes half a period after an edge
+        assert done_us == pytest.approx((68, 123)[range_level] * 0.25 - 0.125)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["+parameters=p.txt", "+parameters_half=h.txt"],
+    ["+parameters=p.txt", "+parameters_half=h.txt", "+range=2"],
+    ["+parameters=p.txt", "+parameters_half=h.txt", "+range=one"],
+    ["+parameters=p.txt", "+parameters_half=h.txt", "+range="],
+    ["+parameters=p.txt", "+range=1"],
+    ["+parameters_half=h.txt", "+range=0"],
+    ["+range=0"],
+])
+def test_response_refuses_missing_range_or_tables(response_bench, arguments):
+    with pytest.raises(modelsim.SimulationError):
+        run_response(response_bench, parameters(), arguments)

@@ -2,13 +2,13 @@ import pytest
 
 import reset
 
-POWERUP = ("sample powerup code xxxxx trial xxxxx sleep x autozero x reset x integrate x strobe x "
+POWERUP = ("sample powerup code xxxxx trial xxxxx half x sleep x autozero x reset x integrate x strobe x "
            "busy x done x")
-ASSERTED = ("sample asserted code 10000 trial 10000 sleep 0 autozero 0 reset 1 integrate 0 strobe 0 "
+ASSERTED = ("sample asserted code 10000 trial 10000 half 0 sleep 0 autozero 0 reset 1 integrate 0 strobe 0 "
             "busy 0 done 0")
-ASLEEP = ("sample asleep code 10000 trial 10000 sleep 1 autozero 0 reset 1 integrate 0 strobe 0 "
+ASLEEP = ("sample asleep code 10000 trial 10000 half 0 sleep 1 autozero 0 reset 1 integrate 0 strobe 0 "
           "busy 0 done 0")
-RELEASED = ("sample released code 01000 trial 01000 sleep 0 autozero 0 reset 0 integrate 1 strobe 0 "
+RELEASED = ("sample released code 01000 trial 01000 half 1 sleep 0 autozero 0 reset 0 integrate 1 strobe 0 "
             "busy 1 done 0")
 
 
@@ -21,9 +21,9 @@ def output(*lines):
 def test_known_count_in_every_sample():
     text = output(POWERUP,
                   ASSERTED.replace("code 10000", "code 1x00z").replace("strobe 0", "strobe z"),
-                  ASLEEP.replace("trial 10000", "trial 1000x").replace("busy 0", "busy x"),
-                  RELEASED.replace("autozero 0", "autozero x").replace("done 0", "done Z"))
-    assert reset.unknown_outputs(text) == 7
+                  ASLEEP.replace("trial 10000", "trial 1000x").replace("busy 0", "busy x").replace("half 0", "half z"),
+                  RELEASED.replace("autozero 0", "autozero x").replace("done 0", "done Z").replace("half 1", "half X"))
+    assert reset.unknown_outputs(text) == 9
 
 
 def test_clean_samples_count_zero():
@@ -32,6 +32,13 @@ def test_clean_samples_count_zero():
 
 def test_powerup_unknowns_are_not_counted():
     assert reset.unknown_outputs(output(RELEASED, ASLEEP, POWERUP, ASSERTED)) == 0
+
+
+def test_sleep_found_after_half():
+    # sleep's position comes from the list of outputs, so half before it must not be read as sleep
+    line = ASLEEP.replace("half 0 sleep 1", "half 1 sleep 0")
+    with pytest.raises(reset.ResetError, match="sleep"):
+        reset.unknown_outputs(output(POWERUP, ASSERTED, line, RELEASED))
 
 
 def test_unknown_sleep_in_pd_counts():
@@ -56,6 +63,8 @@ def test_missing_sample_fails(lines):
     RELEASED.replace("autozero 0", "autozero 2"),
     RELEASED.replace(" done 0", ""),
     RELEASED.replace(" busy 1", ""),
+    RELEASED.replace(" half 1", ""),
+    RELEASED.replace("half 1 sleep 0", "sleep 0 half 1"),
     RELEASED.replace("sleep 0 autozero 0", "autozero 0 sleep 0"),
     RELEASED.replace("released", "later"),
     "sample released",
@@ -85,6 +94,16 @@ def test_output_left_out_of_reset_counts(tmp_path):
     rtl, bench = reset.SOURCES
     text = rtl.read_text()
     line = "      strobe        <= 1'b0;\n"
+    assert text.count(line) == 1
+    copy = tmp_path / "calibration.sv"
+    copy.write_text(text.replace(line, ""))
+    assert reset.unknown_outputs(reset.simulate(tmp_path, [copy, bench])) == 2
+
+
+def test_half_left_out_of_reset_counts(tmp_path):
+    rtl, bench = reset.SOURCES
+    text = rtl.read_text()
+    line = "      half  <= 1'b0;\n"
     assert text.count(line) == 1
     copy = tmp_path / "calibration.sv"
     copy.write_text(text.replace(line, ""))
