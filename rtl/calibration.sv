@@ -63,8 +63,8 @@ module calibration (
   wire recal_rise = recal_sync[1] && !recal_sync[2];
 
   // RANGE SYNCHRONISER
-  // Not reset, so it carries a range set in reset by the time the power-up search starts,
-  // two edges after the reset synchroniser lets go.
+  // Not reset. It takes two edges like the reset synchroniser, so a range set before rst_n's
+  // release reaches half on the power-up search's first edge.
   logic [1:0] range_sync;
 
   always_ff @(posedge clk) range_sync <= {range_sync[0], range};
@@ -147,14 +147,15 @@ module calibration (
       end
     end
 
-    // The code kept through a search at a new range belongs to the old one, so a wake that
-    // cuts the search short must search again.
     if (start) begin
       busy_next  = 1'b1;
       half_next  = range_synced;
       bit_next   = 3'd4;
       phase_next = 5'd0;
       trial_next = ResetCode;
+
+      // The code kept through a search at a new range belongs to the old one, so a wake that
+      // cuts the search short must search again.
       if (range_changed) found_next = 1'b0;
     end
 
