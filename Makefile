@@ -149,9 +149,10 @@ model-mismatch: layout
 
 # The model's cut-off at tt from -40 to 85 C, held at the code found at -40, 27 or 85 C and after
 # a fresh search at each temperature, and after a search that follows a step of iref by -10 % and
-# +10 % at every corner and crossing.
+# +10 % at every corner and crossing, at each range.
 model-drift: layout
-	python3 benches/model_drift.py --jobs 2 --out $(MODEL_RECORDS)/drift
+	python3 benches/model_drift.py --range 0 --jobs 2 --out $(MODEL_RECORDS)/drift/range0
+	python3 benches/model_drift.py --range 1 --jobs 2 --out $(MODEL_RECORDS)/drift/range1
 
 # DATASHEET PLOTS
 # Read the run folder of the last `signoff run`; need matplotlib.

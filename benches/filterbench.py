@@ -32,6 +32,7 @@ class Range:
     autozero_clocks: int
     integrate_clocks: int
     wake_clocks: int  # sleep's fall to done with a kept code
+    filter_units: float  # the filter line's fixed units: every tail is I_u (filter_units + code)
 
     @property
     def strobe_phase(self):
@@ -42,7 +43,7 @@ class Range:
         return self.strobe_phase + 1
 
 
-RANGES = (Range(0, 1e6, 3, 8, 24), Range(1, 0.5e6, 6, 16, 56))
+RANGES = (Range(0, 1e6, 3, 8, 24, 12.0), Range(1, 0.5e6, 6, 16, 56, 12.5))
 
 
 def bench_range(text):

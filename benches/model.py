@@ -50,12 +50,12 @@ def response_arguments(parameters, vdd, range_number):
     return [f"+{tables}={parameters}", f"+vdd={vdd}", f"+range={range_number}"]
 
 
-def run_cutoffs(executable, folder, name, parameters, corner, vdd, temperature, netlist):
+def run_cutoffs(executable, folder, name, parameters, corner, vdd, temperature, netlist, range_number=0):
     """(code, cut-off before calibration, cut-off after it) of the built response bench on
-    `parameters`, which it reads from folder/NAME.txt."""
+    `parameters`, tables of one range, which it reads from folder/NAME.txt."""
     path = pathlib.Path(folder) / f"{name}.txt"
     model_parameters.write_parameters(path, parameters, corner, vdd, temperature, netlist)
-    output = modelsim.run(executable, response_arguments(path.name, vdd, 0), folder, name)
+    output = modelsim.run(executable, response_arguments(path.name, vdd, range_number), folder, name)
     sweeps, code, _ = read_response(output)
     return code, measure.cutoff_hz(*sweeps["precal"]), measure.cutoff_hz(*sweeps["calibrated"])
 

@@ -23,22 +23,22 @@ import sim_runs  # noqa: E402
 
 CONFIG = ROOT / "records/filter.toml"
 BENCH = "model_parameters"
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_low", "ss_cold_lowcap", "ff_cold_highcap", "ff_cold_low")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_low", "ss_cold_lowcap", "ff_cold_highcap", "ff_cold_low",
+           "ff_hot_high")
 TEMPERATURES = (-40, -30, -20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85)  # C, at tt
 CALIBRATED_AT = (-40, 27, 85)
 IREF_SCALES = (0.9, 1.1)
-UNITS = 12  # every tail is I_u (12 + code)
 CODES = len(model_parameters.CODES)
-TARGET_HZ = 1e6
 
 
 # ARITHMETIC
 
-def stepped_code(code, scale):
-    """The fractional code whose tail current is `scale` times that of `code`."""
+def stepped_code(code, scale, units=fb.RANGES[0].filter_units):
+    """The fractional code whose tail current is `scale` times that of `code`, for tails of
+    I_u (units + code)."""
     if not scale > 0:
         raise measure.MeasureError(f"iref scale {scale} is not positive")
-    return (UNITS + np.asarray(code, dtype=float)) * scale - UNITS
+    return (units + np.asarray(code, dtype=float)) * scale - units
 
 
 def table_at(values, codes):
@@ -55,10 +55,10 @@ def table_at(values, codes):
     return result
 
 
-def stepped_parameters(parameters, scale):
+def stepped_parameters(parameters, scale, units=fb.RANGES[0].filter_units):
     """The parameters after iref moves by `scale`: every table read at the stepped codes, the
     capacitors and the offset unchanged. Returns them and how many codes lie beyond 0 to 31."""
-    codes = stepped_code(np.arange(CODES), scale)
+    codes = stepped_code(np.arange(CODES), scale, units)
     stepped = {key: parameters[key] for key in model_parameters.SCALARS}
     for key in model_parameters.TABLES:
         stepped[key] = table_at(parameters[key], codes)
@@ -77,8 +77,8 @@ def pinned_parameters(parameters, code):
     return pinned
 
 
-def error_pct(cutoff_hz):
-    return (cutoff_hz / TARGET_HZ - 1) * 100
+def error_pct(cutoff_hz, target_hz=fb.RANGES[0].cutoff_hz):
+    return (cutoff_hz / target_hz - 1) * 100
 
 
 def worst(errors):
@@ -91,12 +91,13 @@ def worst(errors):
 
 # RUNS
 
-Block = collections.namedtuple("Block", "parameters corner vdd temperature")
+Block = collections.namedtuple("Block", "parameters corner vdd temperature range")
 HEADER = re.compile(r"^# corner (\S+), vdd (\S+) V, temperature (\S+) C$", re.M)
+RANGE_LINE = re.compile(r"^# range ([01]), cut-off \S+ MHz$", re.M)
 
 
 def conditions(path):
-    """(corner, vdd, temperature) from the header that model_parameters writes."""
+    """(corner, vdd, temperature, range) from the header that model_parameters writes."""
     try:
         text = pathlib.Path(path).read_text(encoding="ascii")
     except (OSError, UnicodeDecodeError) as error:
@@ -104,9 +105,12 @@ def conditions(path):
     found = HEADER.findall(text)
     if len(found) != 1:
         raise measure.MeasureError(f"{path}: no single line '# corner C, vdd V V, temperature T C'")
+    ranges = RANGE_LINE.findall(text)
+    if len(ranges) != 1:
+        raise measure.MeasureError(f"{path}: no single line '# range R, cut-off F MHz'")
     corner, vdd, temperature = found[0]
     try:
-        return corner, float(vdd), float(temperature)
+        return corner, float(vdd), float(temperature), int(ranges[0])
     except ValueError:
         raise measure.MeasureError(f"{path}: garbled vdd {vdd!r} or temperature {temperature!r}") from None
 
@@ -130,13 +134,24 @@ def parameter_files(out, corners, at=(), simulate=True, jobs=2):
     return blocks
 
 
+def pick(blocks, **wanted):
+    """The one block whose conditions are `wanted`, such as corner="tt", temperature=-40."""
+    found = [block for block in blocks.values()
+             if all(getattr(block, key) == value for key, value in wanted.items())]
+    if len(found) != 1:
+        where = ", ".join(f"{key} {value}" for key, value in wanted.items())
+        raise measure.MeasureError(f"{len(found)} block runs at {where}")
+    return found[0]
+
+
 class Model:
     """The model's response bench, built once and run on parameter sets."""
 
-    def __init__(self, folder, jobs):
+    def __init__(self, folder, jobs, range_number=0):
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.jobs = jobs
+        self.range = range_number
         self.executable = modelsim.build(modelsim.MODEL + [model.RESPONSE], "response", self.folder)
 
     def run(self, tag, block, parameters=None):
@@ -144,7 +159,7 @@ class Model:
         `parameters` at the block's corner."""
         parameters = block.parameters if parameters is None else parameters
         return model.run_cutoffs(self.executable, self.folder, tag, parameters, block.corner, block.vdd,
-                                 block.temperature, f"model drift case {tag}")
+                                 block.temperature, f"model drift case {tag}", self.range)
 
     def run_all(self, cases):
         """{tag: run(...)} for cases of (tag, block[, parameters])."""
@@ -170,14 +185,14 @@ def temperature_drift(model_runs, tables):
     return codes, rows
 
 
-def iref_steps(model_runs, corners):
+def iref_steps(model_runs, corners, units=fb.RANGES[0].filter_units):
     """Code and cut-off after a fresh search at each corner, at the corner's parameters and after
     each iref step, with the codes that the steps push beyond the tables."""
     cases, outside = [], {}
     for corner, block in corners.items():
         cases.append((f"{corner}_iref1", block))
         for scale in IREF_SCALES:
-            stepped, outside[corner, scale] = stepped_parameters(block.parameters, scale)
+            stepped, outside[corner, scale] = stepped_parameters(block.parameters, scale, units)
             cases.append((f"{corner}_iref{scale:g}", block, stepped))
     results = model_runs.run_all(cases)
     rows = {}
@@ -188,7 +203,7 @@ def iref_steps(model_runs, corners):
 
 # REPORT
 
-def print_temperature(codes, rows):
+def print_temperature(codes, rows, target_hz):
     print("Cut-off at tt against temperature (MHz), one calibration and a fresh search at each")
     held = "  ".join(f"code {codes[c]} from {c:g} C" for c in CALIBRATED_AT)
     print(f"temp C  code  recal    {held}")
@@ -196,14 +211,14 @@ def print_temperature(codes, rows):
         columns = "  ".join(f"{row[c] / 1e6:>{len(f'code {codes[c]} from {c:g} C')}.4f}" for c in CALIBRATED_AT)
         print(f"{t:6g}  {row['code']:4d}  {row['recal'] / 1e6:.4f}   {columns}")
     for name in ("recal",) + CALIBRATED_AT:
-        errors = {t: error_pct(row[name]) for t, row in rows.items()}
+        errors = {t: error_pct(row[name], target_hz) for t, row in rows.items()}
         where, value = worst(errors)
         label = "recal" if name == "recal" else f"held_{name:g}C".replace("-", "m")
         measure.print_figure(f"drift_{label}_worst_pct", value)
         measure.print_figure(f"drift_{label}_worst_at_c", where)
 
 
-def print_iref(rows, outside):
+def print_iref(rows, outside, target_hz):
     print("Cut-off after a fresh search, at the corner and after a step of iref (MHz)")
     print("corner             code  cut-off  | -10%: code  cut-off  | +10%: code  cut-off")
     errors = {}
@@ -213,7 +228,7 @@ def print_iref(rows, outside):
             code, _, cutoff = row[scale]
             cells.append(f"{code:4d}  {cutoff / 1e6:.4f}")
             if scale != 1:
-                errors[corner, scale] = error_pct(cutoff)
+                errors[corner, scale] = error_pct(cutoff, target_hz)
         print(f"{corner:16s}  {cells[0]}   |  {cells[1]}   |  {cells[2]}")
     for scale in IREF_SCALES:
         codes = {corner: outside[corner, scale] for corner in rows}
@@ -228,24 +243,22 @@ def main():
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build/records/model/drift")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--no-sim", action="store_true", help="read the block runs already in --out")
+    parser.add_argument("--range", type=int, choices=(0, 1), default=0, help="the cut-off range, 1 for 0.5 MHz")
     args = parser.parse_args()
+    bench_range = fb.RANGES[args.range]
+    at = f"range={args.range}"
 
     temperatures = ",".join(f"{t:g}" for t in TEMPERATURES)
-    runs = parameter_files(args.out / "temperature", ["tt"], [f"temp={temperatures}"], not args.no_sim, args.jobs)
-    try:
-        tables = {t: runs[sim_runs.run_name(runs, "tt", f"temp={t:g}")] for t in TEMPERATURES}
-    except sim_runs.RunError as error:
-        raise measure.MeasureError(str(error)) from error
-    for t, block in tables.items():
-        if block.corner != "tt" or block.temperature != t:
-            raise measure.MeasureError(f"the run for {t:g} C wrote {block.corner} at {block.temperature:g} C")
-    corners = parameter_files(args.out / "corners", CORNERS, simulate=not args.no_sim, jobs=args.jobs)
-    if sorted(corners) != sorted(CORNERS):
-        raise measure.MeasureError(f"parameters at {sorted(corners)}, not at every corner")
+    runs = parameter_files(args.out / "temperature", ["tt"], [f"temp={temperatures}", at], not args.no_sim,
+                           args.jobs)
+    tables = {t: pick(runs, corner="tt", temperature=t, range=args.range) for t in TEMPERATURES}
+    blocks = parameter_files(args.out / "corners", CORNERS, [at], simulate=not args.no_sim, jobs=args.jobs)
+    corners = {corner: pick(blocks, corner=corner, range=args.range) for corner in CORNERS}
 
-    model_runs = Model(args.out / "model", args.jobs)
-    print_temperature(*temperature_drift(model_runs, tables))
-    print_iref(*iref_steps(model_runs, {corner: corners[corner] for corner in CORNERS}))
+    model_runs = Model(args.out / "model", args.jobs, args.range)
+    print(f"Range {args.range}, cut-off {bench_range.cutoff_hz / 1e6:g} MHz")
+    print_temperature(*temperature_drift(model_runs, tables), bench_range.cutoff_hz)
+    print_iref(*iref_steps(model_runs, corners, bench_range.filter_units), bench_range.cutoff_hz)
 
 
 if __name__ == "__main__":

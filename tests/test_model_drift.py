@@ -94,7 +94,7 @@ def test_conditions_from_the_header(tmp_path):
     path = tmp_path / "parameters.txt"
     text = model_parameters.format_parameters(linear_parameters(), "ss_hot", 1.7, -27.5, "case")
     path.write_text(text)
-    assert model_drift.conditions(path) == ("ss_hot", 1.7, -27.5)
+    assert model_drift.conditions(path) == ("ss_hot", 1.7, -27.5, 0)
     path.write_text(text.replace("vdd 1.7 V", "vdd x V"))
     with pytest.raises(measure.MeasureError, match="garbled"):
         model_drift.conditions(path)
@@ -111,8 +111,38 @@ def test_block_runs_are_read_with_their_conditions(tmp_path):
     blocks = model_drift.parameter_files(tmp_path, ["tt"], simulate=False)
     assert list(blocks) == ["tt_temp_-40.0"]
     block = blocks["tt_temp_-40.0"]
-    assert (block.corner, block.vdd, block.temperature) == ("tt", 1.8, -40.0)
+    assert (block.corner, block.vdd, block.temperature, block.range) == ("tt", 1.8, -40.0, 0)
     assert block.parameters["gm2"] == pytest.approx(parameters["gm2"])
+
+
+def test_pick_finds_the_one_block_of_its_conditions(tmp_path):
+    spec = tmp_path / "spec" / "model_parameters"
+    for name, temperature in (("tt_temp_27.0", 27), ("tt_temp_85.0", 85)):
+        (spec / name).mkdir(parents=True)
+        model_parameters.write_parameters(spec / name / "parameters.txt", linear_parameters(), "tt", 1.8,
+                                          temperature, "case")
+    blocks = model_drift.parameter_files(tmp_path, ["tt"], simulate=False)
+    assert model_drift.pick(blocks, corner="tt", temperature=85).temperature == 85
+    assert model_drift.pick(blocks, temperature=27, range=0).temperature == 27
+    with pytest.raises(measure.MeasureError, match="2 block runs"):
+        model_drift.pick(blocks, corner="tt")
+    with pytest.raises(measure.MeasureError, match="0 block runs"):
+        model_drift.pick(blocks, corner="tt", temperature=27, range=1)
+
+
+def test_conditions_need_the_range_line(tmp_path):
+    path = tmp_path / "parameters.txt"
+    text = model_parameters.format_parameters(linear_parameters(), "tt", 1.8, 27, "case")
+    path.write_text(text.replace("# range 0,", "# range 2,"))
+    with pytest.raises(measure.MeasureError, match="range"):
+        model_drift.conditions(path)
+
+
+def test_range_one_steps_tails_of_twelve_and_a_half_units():
+    assert model_drift.stepped_code(0, 1.1, 12.5) == pytest.approx(1.25)
+    assert model_drift.stepped_code(10, 0.9, 12.5) == pytest.approx(7.75)
+    assert model_drift.error_pct(0.49e6, 0.5e6) == pytest.approx(-2.0)
+    assert model_drift.error_pct(1.02e6) == pytest.approx(2.0)
 
 
 def test_missing_block_runs_fail(tmp_path):

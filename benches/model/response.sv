@@ -81,9 +81,12 @@ module response;
 
     // CALIBRATION
     #(ReleaseNs + 250.0 * $ceil($realtime / 250.0) - $realtime);
-    release dut.logic_core.half;
     rst_n = 1'b1;
     release_ns = $realtime;
+
+    // The search loads half from range on the edge that raises busy, so the force ends there.
+    wait (busy);
+    release dut.logic_core.half;
     wait (done);
     $display("code = %0d", dut.code);
     $display("done_us = %.4f", ($realtime - release_ns) / 1000.0);

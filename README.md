@@ -1,8 +1,8 @@
 # foretunefilter
 
 foretunefilter is the baseband channel filter of a low-IF receiver on SKY130: a single-ended,
-second-order Butterworth gm-C low-pass with a 1 MHz cut-off that tunes itself at power-up
-against the receiver's 4 MHz clock. It runs from 1.7 to 1.9 V over −40 to 85 °C and uses only
+second-order Butterworth gm-C low-pass with a cut-off of 1 MHz, or 0.5 MHz for a narrower
+channel, that tunes itself at power-up against the receiver's 4 MHz clock. It runs from 1.7 to 1.9 V over −40 to 85 °C and uses only
 nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 
 Four identical current-mirror OTAs (K = 1, NMOS pair) and two MiM capacitors form a Tow-Thomas
@@ -13,11 +13,18 @@ whether the ramp passed vthr = vcm + 314 mV, which the core samples onto Cv befo
 The calibration logic runs a successive approximation over the code, one bit every 13 clocks,
 and is done after 68 clocks (17 µs).
 
+range selects the 0.5 MHz cut-off. The DAC's copy of iref then passes 2/5 of it, so every current
+scales together and the codes stay near those of the 1 MHz range, and the filter line gets half a
+unit more than at range 0 (I_u·(12.5 + code)). The replica auto-zeroes for 6 clocks and
+integrates for 16, so the same 25 mV step and 314 mV threshold measure half the Gm/C: 24 clocks
+a bit and 123 clocks (30.75 µs) in all. A change of range starts a new search on the replica
+while the filter keeps its code, as a recal does.
+
 The replica has a DAC line of its own (trial), so the receiver can ask for a new search with
 recal while the filter keeps its code, and the filter takes the result in one step when the
 search ends. Each DAC bit steers its current between its line and a dummy diode, so a code
 change moves out by at most 0.36 mV at the four corners. pd turns every current off and keeps
-the code, and its fall wakes the filter with that code after 24 clocks.
+the code, and its fall wakes the filter with that code after 24 clocks (56 at range 1).
 
 The biquad, the replica and the threshold sample with Cv are drawn as one matched core by
 `layout/core.py` (klayout.db): the five OTAs in one row, and C1, C2, Cr, Cv and Ch in one array
@@ -40,9 +47,9 @@ at each corner. doc/datasheet.rst is the datasheet.
   +--------------------------------|------------------|-------------------+
   iref --> DAC --> nbias, ncas, pcas, nbias_replica   |                   |
                                    ramp --> StrongARM <-- vthr_held
-  clk, rst_n, recal, pd --> calibration logic <-- decision
-      calibration logic --> code[4:0], trial[4:0], sleep, autozero, reset, integrate, strobe,
-                            busy, done
+  clk, rst_n, recal, range, pd --> calibration logic <-- decision
+      calibration logic --> code[4:0], trial[4:0], half, sleep, autozero, reset, integrate,
+                            strobe, busy, done
 ```
 
 ## Interface
@@ -57,6 +64,7 @@ at each corner. doc/datasheet.rst is the datasheet.
 | clk | input | digital | 4 MHz reference clock |
 | rst_n | input | digital | active low; calibration restarts on every release |
 | recal | input | digital | a rise while done is high starts a search on the replica alone |
+| range | input | digital | 0 for 1 MHz, 1 for 0.5 MHz; synchronised, and a change starts a new search |
 | pd | input | digital | 1 turns every current off and keeps the code; its fall wakes the filter |
 | done | output | digital | calibration finished and the filter awake |
 | busy | output | digital | a search is running |
