@@ -60,9 +60,10 @@ def calibrated_cutoff_hz(fixed_hz, lower_hz, trip_mv, swing_mv):
     """The cut-off that this sample's loop would settle on, without quantisation.
 
     The search moves the replica until its ramp swing is the one at which the comparator trips,
-    swing - trip, and the cut-off follows gm, so in proportion. The replica's tail is half a
-    code below the filter's, so the filter then sits half a code below the replica's balance:
-    the geometric mean of the cut-offs at the code and the code below takes that out.
+    swing - trip, and the cut-off follows gm, so in proportion. The search keeps the last trial
+    whose ramp stays below the threshold, so on average the filter's code sits half a code below
+    the replica's balance: the geometric mean of the cut-offs at the code and the code below takes
+    that out.
     """
     fixed_hz = measure._positive(fixed_hz, "fixed_hz")
     lower_hz = measure._positive(lower_hz, "lower_hz")
