@@ -145,12 +145,14 @@ vcm, and vthr_held moves by 0.05 to 0.09 mV while the replica integrates.
   3.7, 12.4 MHz at code 10.5), so the lag lifts the cut-off less at the high codes, and the
   replica trips earlier there. The same lag costs the replica's ramp only 0.7 to 0.8 %.
 * The replica's gm at 25 mV reads 1 % lower at ff_cold than at ff_cold_highcap at the same
-  currents. The two differ only in the MiM corner, so the part of the ramp's load and of the
-  hold node's movement that does not scale with the tiles weighs more on the smaller Cr.
+  currents. The two differ only in the MiM corner. We have not split this further, and take it
+  to be the part of the ramp's load and of the hold node's movement that does not scale with the
+  tiles, which weighs more on the smaller Cr.
 
 A recal adds one term that the power-up search does not have. The cascode biases pcas and ncas
-come from the filter's line and are the only path from the filter's code to the replica, so while the filter holds its code the replica's output stage is
-biased for that code rather than for the trial. At ff_cold_highcap after the step to +10 % the
+come from the filter's line and are the only path from the filter's code to the replica. While
+the filter holds its code, the replica's output stage is biased for that code rather than for
+the trial. At ff_cold_highcap after the step to +10 % the
 filter holds code 12 while the search tries 7 to 9: t* falls from 8.219 (code following the
 trial) to 7.950, and c* at 11 µA is 8.45. e is −1.00 and the search ends on code 7. At ff_cold
 after the step to −10 % the filter holds code 4 under trials 6 and 7, and t* rises from 6.083 to
@@ -231,7 +233,19 @@ Attempt 1: replica line I_u·(11.25 + trial)
    tt,ss_cold,ss_hot,ff_cold``). The power-down rows are met as well (``signoff sim
    signoff/foretunefilter.toml power_down --corner tt,ss_cold,ss_hot,ff_cold -j 2``): 0.05 to
    0.08 µA in pd, done at 6.38 µs after the wake with the kept code, out within 0.09 mV, and the
-   rerun search ends on the power-up codes with 0.986 to 1.015 MHz. Verdict: adopted.
+   rerun search ends on the power-up codes with 0.986 to 1.015 MHz.
+
+   At the other three crossings the recals end on the same codes as before the change
+   (``signoff sim records/filter.toml recal --corner ff_cold_low,ss_cold_lowcap,ff_hot_low
+   -j 2``): 5, 7 and 3 with 1.033 and 1.003 MHz at ff_cold_low, 6, 8 and 4 with 1.031 and
+   1.011 MHz at ss_cold_lowcap, and 10, 13 and 8 with 1.025 and 1.006 MHz at ff_hot_low.
+
+   The mismatch row reads the replica's swing at each sample's code, so it follows the quarter
+   unit. Its 30 samples at tt now give −4.41 % (sample 17) to +2.81 % with σ = 1.82 %, against
+   −4.98 to +1.83 % before, inside ±8 % (``signoff sim signoff/foretunefilter.toml mismatch
+   --corner tt --samples 30 -j 2``).
+
+   Verdict: adopted.
 
 What the change leaves open
 ---------------------------
@@ -239,9 +253,5 @@ What the change leaves open
 * The spread of e over the corners, 1.6 codes, stays. A quarter unit only centres it.
 * ff_cold keeps the least room. Its centre now sits 0.40 of a code high, so when c* lies just
   above a whole code the search there ends up to 0.9 of a code high, 4.7 % of cut-off.
-* The mismatch row was not run again. Its estimate scales the filter's cut-off by the replica's
-  measured swing at the sample's code and then takes half a code off for the search's rounding,
-  so it follows the quarter unit. We expect its errors to move up by about a quarter code,
-  0.8 % at tt, from −4.98 to +1.83 % before the change.
 * The held-code term of a recal comes from the shared cascode biases, 0.27 of a code in both
   cases measured. It is why this case missed, and it stays.
