@@ -44,6 +44,7 @@ class Range:
 
 
 RANGES = (Range(0, 1e6, 3, 8, 24, 12.0), Range(1, 0.5e6, 6, 16, 56, 12.25))
+REPLICA_UNITS = 11.25  # the replica line's fixed units: its tail is I_u (REPLICA_UNITS + trial)
 
 
 def bench_range(text):

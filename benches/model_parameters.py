@@ -442,9 +442,10 @@ def replica_ramps(folder, codes):
 
 
 def replica_tables(tables, cr, ramps):
-    """gmr, fpr, gr and the gmr / gm ratio at every code. The replica runs half a code below the
-    filter's OTAs, so its pole and its small-signal gm are the filter's at code - 0.5."""
-    shifted = np.array(CODES) - 0.5
+    """gmr, fpr, gr and the gmr / gm ratio at every code. The replica's line runs below the
+    filter's by the difference of their fixed units (0.75 of a code at range 0, 1 at range 1), so
+    its pole and its small-signal gm are the filter's that much lower."""
+    shifted = np.array(CODES) - (fb.RANGE.filter_units - fb.REPLICA_UNITS)
     fpr = interpolate(CODES, filter_pole(tables), shifted)
     gm = interpolate(CODES, filter_gm(tables), shifted)
     gr = tables["g1"] / 2

@@ -356,7 +356,7 @@ def test_ideal_filter_ramp(ideal_extraction):
     values, extras = ideal_extraction
     codes = np.arange(32)
     assert values["fpr"] == pytest.approx(np.full(32, 10e6), rel=5e-3)
-    assert values["gmr"] == pytest.approx(IDEAL_RATIO * ideal_gm(codes - 0.5), rel=5e-3)
+    assert values["gmr"] == pytest.approx(IDEAL_RATIO * ideal_gm(codes - 0.75), rel=5e-3)
     assert extras["ratio"] == pytest.approx(np.full(32, IDEAL_RATIO), rel=5e-3)
     swing, step = extras["ramps"][mp.RAMP_CODES[-1]]
     assert step == pytest.approx(0.025, rel=1e-3)

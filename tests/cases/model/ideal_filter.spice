@@ -1,7 +1,7 @@
 * Ideal filter with known parameters, in the extracted core's node names
 * gm = 40u*(1 + code/16) S at every OTA, poles 10, 8, 12 and 12 MHz, C1 = 17.5 pF,
 * C2 = 7.5 pF plus the bench's load, Cr = 10 pF, 20 nS at v1 and out, the replica at
-* 0.97 times the OTAs' gm at code - 0.5 with their mean pole, 10 MHz
+* 0.97 times the OTAs' gm at code - 0.75 with their mean pole, 10 MHz
 
 .subckt sky130_fd_pr__cap_mim_m3_1 top bottom w=1 l=1
 c0 top bottom {2e-15*w*l}
@@ -32,7 +32,7 @@ r2 out vcm 50meg
 
 * REPLICA
 bdrive drive vss v = (v(step) - v(vcm))*v(integrate)/v(vdd)
-bcode_replica code_replica vss v = v(code) - 0.5
+bcode_replica code_replica vss v = v(code) - 0.75
 xreplica drive vss ramp code_replica vss ota_replica
 cr ramp vss 10p
 breset ramp vcm i = 1m*(v(ramp) - v(vcm))*v(reset)/v(vdd)
