@@ -8,7 +8,7 @@ empty :=
 space := $(empty) $(empty)
 commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all calibration test unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings modes-crossings drift-fixed-code model-parameters model-corners model-temperature model-mismatch model-drift
+.PHONY: all calibration test checks unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings modes-crossings drift-fixed-code model-parameters model-corners model-temperature model-mismatch model-drift
 
 all: cosim dac-netlist calibration
 
@@ -22,8 +22,12 @@ calibration: cosim layout
 	signoff sim $(CONFIG) calibration --corner tt --out build/calibration_tt
 
 # TESTS
-# signoff run repeats the calibration at tt, so the tests need only what it builds on.
-test: cosim dac-netlist layout unit logic-smoke comparator-step signoff
+# signoff run repeats the calibration at tt, so the tests need only what it builds on. The unit
+# tests and smoke tests run beside the sign-off, whose own runs keep the other cores busy.
+test: cosim dac-netlist layout
+	$(MAKE) -j 2 --output-sync=target checks signoff
+
+checks: unit logic-smoke comparator-step
 
 unit:
 	python3 -m pytest -p no:cacheprovider -q tests
