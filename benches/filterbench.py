@@ -43,7 +43,7 @@ class Range:
         return self.strobe_phase + 1
 
 
-RANGES = (Range(0, 1e6, 3, 8, 24, 12.0), Range(1, 0.5e6, 6, 16, 56, 12.25))
+RANGES = (Range(0, 1e6, 3, 8, 24, 12.0), Range(1, 0.5e6, 6, 16, 56, 12.5))
 REPLICA_UNITS = 11.25  # the replica line's fixed units: its tail is I_u (REPLICA_UNITS + trial)
 
 

@@ -138,9 +138,9 @@ def test_conditions_need_the_range_line(tmp_path):
         model_drift.conditions(path)
 
 
-def test_range_one_steps_tails_of_twelve_and_a_quarter_units():
-    assert model_drift.stepped_code(0, 1.1, 12.25) == pytest.approx(1.225)
-    assert model_drift.stepped_code(10, 0.9, 12.25) == pytest.approx(7.775)
+def test_range_one_steps_tails_of_twelve_and_a_half_units():
+    assert model_drift.stepped_code(0, 1.1, 12.5) == pytest.approx(1.25)
+    assert model_drift.stepped_code(10, 0.9, 12.5) == pytest.approx(7.75)
     assert model_drift.error_pct(0.49e6, 0.5e6) == pytest.approx(-2.0)
     assert model_drift.error_pct(1.02e6) == pytest.approx(2.0)
 
