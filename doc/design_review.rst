@@ -221,16 +221,21 @@ replaced tracking with recalibration on request.
        pull-up.
      - serious
      - A series nfet driven by sleep opens the copy's drain, so iref flows only in its own
-       diode.
-     - power_down_current at every corner, the bench's iref on its own source
+       diode. The same copy, in five units with three behind a switch, sets the 0.5 MHz
+       range.
+     - power_down_current and range1_power_down_current at every corner, the bench's iref on
+       its own source; the leakage crossing (ff, 1.9 V, 85 °C) in ``make modes-crossings``
    * - 22
      - Waking from v1 and out 50 mV below vdd took 4.07 µs at tt, 5.03 µs at ff_cold and
        9.56 µs at the planned second range. A done after 16 clocks rose while out still moved,
        and a bench that holds pd for a few µs starts from a state that passes.
      - serious
-     - The wake bench clamps v1 and out to vdd for the last 2 µs of pd. The logic waits a
-       fixed count after pd falls, set from those runs.
-     - wake_time and wake_settled at every corner
+     - The wake bench clamps v1 and out to a rail for the last 2 µs of pd. The logic waits a
+       fixed count after pd falls, set from those runs: 24 clocks at range 0 and 56 at
+       range 1, which leaves room for the differential filter's slower wake from vss.
+     - wake_time and wake_settled at every corner, and range1_wake_time and
+       range1_wake_settled at range 1, from vdd; the same bench from vss
+       (SIGNOFF_RAIL = 0) at the four corners and both ranges, quoted in the design notes
    * - 23
      - A code change moved out by about 3 mV (15 → 16: +3.17 / −2.21 mV at tt) because an off
        unit's drain rests at a rail and switching it on dumps that charge into the line.
@@ -253,4 +258,13 @@ replaced tracking with recalibration on request.
      - serious
      - On transistors, one transient with a recal after each iref step. The ±10 % records at
        every corner and crossing and the temperature ramp run on the model.
-     - recal rows at every corner; ``make model-drift``
+     - recal rows at every corner; ``make model-drift`` at both ranges
+
+Two minor notes of that review are covered too. The logic's clock may stop in pd, and the pd
+rows exclude the logic's supply, as the logic bench's stopped-clock cases show. One cell's HD3
+at ±30 mV was expected to rise to about −40 dBc at ff_cold at range 1: range1_hd3 holds it at
+every corner against −38 dBc.
+
+Each "Covered by" entry names rows of ``signoff run signoff/foretunefilter.toml``, which
+``.ci/run`` runs whole on every landing, or a make target outside CI whose figures the design
+notes quote.

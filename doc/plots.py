@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots from a signoff run of the models configuration: python3 doc/plots.py RUN_FOLDER.
-Writes response.png, precal.png, noise.png, sequence.png and modes.png beside this script."""
+Writes response.png, precal.png, noise.png, sequence.png and modes.png beside this script, and
+response_range1.png, precal_range1.png and noise_range1.png for the 0.5 MHz range."""
 
 import pathlib
 import sys
@@ -19,9 +20,13 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 PRECAL_CODE = 16
 
 
-def butterworth(axis, freq):
-    ideal = 1 / np.sqrt(1 + (freq / 1e6) ** 4)
-    axis.semilogx(freq, 20 * np.log10(ideal), "k--", linewidth=1, label="Butterworth, 1 MHz")
+# Run folders of range 1 carry this suffix.
+RANGE1 = "_range_1"
+
+
+def butterworth(axis, freq, cutoff_hz):
+    ideal = 1 / np.sqrt(1 + (freq / cutoff_hz) ** 4)
+    axis.semilogx(freq, 20 * np.log10(ideal), "k--", linewidth=1, label=f"Butterworth, {cutoff_hz / 1e6:g} MHz")
 
 
 def finish(figure, axis, name, title):
@@ -33,13 +38,13 @@ def finish(figure, axis, name, title):
     plt.close(figure)
 
 
-def gain_plot(run, name, title, path_of):
+def gain_plot(run, name, title, path_of, cutoff_hz=1e6):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
         data = measure.read_wrdata(path_of(run, corner))
         freq, response = data["frequency"], data["response"]
         axis.semilogx(freq, 20 * np.log10(np.abs(response)), label=corner)
-    butterworth(axis, freq)
+    butterworth(axis, freq, cutoff_hz)
     axis.set_xlim(1e4, 1e7)
     axis.set_ylim(-40, 3)
     axis.set_xlabel("frequency (Hz)")
@@ -47,14 +52,14 @@ def gain_plot(run, name, title, path_of):
     finish(figure, axis, name, title)
 
 
-def noise_plot(run):
+def noise_plot(run, name, title, suffix=""):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for temp in (27, 85):
-        data = measure.read_wrdata(run / "spec/noise" / f"tt_temp_{temp}" / "density.txt")
+        data = measure.read_wrdata(run / "spec/noise" / f"tt{suffix}_temp_{temp}" / "density.txt")
         axis.loglog(data["frequency"], data["density"] * 1e9, label=f"tt, {temp} C")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/sqrt(Hz))")
-    finish(figure, axis, "noise.png", "Output noise density, extracted core, code frozen")
+    finish(figure, axis, name, title)
 
 
 def sequence_plot(run):
@@ -109,9 +114,17 @@ def main():
               lambda run, corner: run / "spec/calibration" / corner / "response.txt")
     gain_plot(run, "precal.png", f"Response before calibration (code {PRECAL_CODE}), extracted core",
               lambda run, corner: run / "spec/model" / corner / f"response_code{PRECAL_CODE}.txt")
-    noise_plot(run)
+    noise_plot(run, "noise.png", "Output noise density, extracted core, code frozen")
     sequence_plot(run)
     modes_plot(run)
+
+    gain_plot(run, "response_range1.png", "Calibrated response at range 1, extracted core",
+              lambda run, corner: run / "spec/calibration" / f"{corner}{RANGE1}" / "response.txt", 0.5e6)
+    gain_plot(run, "precal_range1.png", f"Response at range 1 before calibration (code {PRECAL_CODE})",
+              lambda run, corner: run / "spec/model" / f"{corner}{RANGE1}" / f"response_code{PRECAL_CODE}.txt",
+              0.5e6)
+    noise_plot(run, "noise_range1.png", "Output noise density at range 1, extracted core, code frozen",
+               RANGE1)
 
 
 if __name__ == "__main__":
