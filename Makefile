@@ -32,9 +32,10 @@ checks: unit logic-smoke comparator-step
 unit:
 	python3 -m pytest -p no:cacheprovider -q tests
 
+# The sign-off's own make calls (the flow) must not join this make's job server.
 signoff: cosim layout
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	env -u MAKEFLAGS -u MFLAGS signoff run $(CONFIG)
+	env -u MAKEFLAGS -u MFLAGS signoff run signoff/core.toml
 
 # BLOCK BENCHES
 # For sizing, outside CI, on the schematic blocks of records/blocks.toml. Each prints its figures

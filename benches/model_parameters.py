@@ -445,9 +445,10 @@ def replica_tables(tables, cr, ramps):
     """gmr, fpr, gr and the gmr / gm ratio at every code. The replica's line runs below the
     filter's by the difference of their fixed units (0.75 of a code at range 0, 1 at range 1), so
     its pole and its small-signal gm are the filter's that much lower."""
-    shifted = np.array(CODES) - (fb.RANGE.filter_units - fb.REPLICA_UNITS)
-    fpr = interpolate(CODES, filter_pole(tables), shifted)
-    gm = interpolate(CODES, filter_gm(tables), shifted)
+    below = fb.RANGE.filter_units - fb.REPLICA_UNITS
+    shifted = np.array(CODES) - below
+    fpr = interpolate(CODES, filter_pole(tables), shifted, reach=below)
+    gm = interpolate(CODES, filter_gm(tables), shifted, reach=below)
     gr = tables["g1"] / 2
     measured = sorted(ramps)
     if measured[0] != CODES[0] or measured[-1] != CODES[-1]:

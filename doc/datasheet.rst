@@ -1,8 +1,8 @@
 foretunefilter datasheet
 ========================
 
-foretunefilter is a single-ended, second-order Butterworth gm-C low-pass with a 1 MHz cut-off
-for the baseband of a low-IF receiver on SKY130. It tunes itself at power-up against the
+foretunefilter is a single-ended, second-order Butterworth gm-C low-pass with a 1 MHz cut-off,
+or 0.5 MHz for a narrower channel, for the baseband of a low-IF receiver on SKY130. It tunes itself at power-up against the
 receiver's 4 MHz clock: a replica of the filter's transconductor integrates a known step onto a
 matched capacitor, and a 5-bit successive-approximation search sets the current of every
 transconductor until the replica's ramp meets a threshold. The receiver can ask for a new search
@@ -27,9 +27,10 @@ Block diagram
 
   vstep --> replica OTA, auto-zeroed on Ch --> ramp (Cr) --+
   vthr ---> sample switch --> vthr_held (Cv) --------------+--> StrongARM --> decision
-  iref ---> 5-bit DAC --> tail currents I_u (12 + code); replica I_u (11.5 + trial)
-  clk, rst_n, recal, pd, decision --> calibration logic --> code[4:0], trial[4:0], sleep,
-                                      autozero, reset, integrate, strobe, busy, done
+  iref ---> 5-bit DAC --> tail currents I_u (12 + code); replica I_u (11.25 + trial)
+            half: I_u at 2/5, tails I_u (12.5 + code)
+  clk, rst_n, recal, range, pd, decision --> calibration logic --> code[4:0], trial[4:0], half,
+                                    sleep, autozero, reset, integrate, strobe, busy, done
 
 The four OTAs are one current-mirror cell (K = 1, NMOS input pair, cascoded output). C1, C2, Cr,
 Cv and Ch are 29, 12, 17, 17 and 8 tiles of 17 × 17 µm MiM in one common-centroid array.
@@ -70,6 +71,9 @@ Ports
    * - recal
      - digital input
      - a rise while done is high starts a search on the replica alone; synchronised inside
+   * - range
+     - digital input
+     - 0 for 1 MHz, 1 for 0.5 MHz; synchronised inside, and a change starts a new search
    * - pd
      - digital input
      - 1 turns every current off and keeps the code; its fall wakes the filter
@@ -296,8 +300,16 @@ After rst_n rises the logic synchronises it for 2 clocks, then takes 13 clocks f
 5 bits: 3 clocks of auto-zero, 1 break clock, 8 clocks in which the replica integrates the
 25 mV step onto Cr, and 1 strobe. The bit is cleared if the ramp passed the threshold. done
 rises on the 68th rising clock edge after the release, 16.88 µs from it at every corner. The
-replica's tail carries half a DAC unit less than the filter's, so the search ends on the code
-whose ramp is nearest the threshold.
+replica's tail carries three quarters of a DAC unit less than the filter's. Half a unit would
+make the search end on the code whose ramp is nearest the threshold if the replica and the
+biquad tracked exactly. The replica trips early at most corners (design notes, "Centre of the
+search"), and the extra quarter centres the calibrated cut-off over them.
+
+At range 1 every bit takes 24 clocks: 6 clocks of auto-zero, 1 break clock, 16 clocks of
+integration and 1 strobe. The replica then measures half the Gm/C with the same step and
+threshold. done rises on the 123rd rising clock edge after the release, 30.63 µs from it. range
+is read at the search's start. A change of range while done is high starts a search on the
+replica, as a recal does, and a change during a search restarts it at the new range.
 
 .. image:: sequence.png
 
@@ -354,10 +366,12 @@ new search when the temperature or the supply has moved.
 
 A rise of recal while done is high starts a search on the replica's own DAC line (trial). It is
 synchronised in two clocks, and the search then runs exactly as at power-up, 65 clocks
-(16.25 µs). The filter keeps its code throughout and takes the result on the clock edge after
+(16.25 µs), or 120 clocks (30 µs) at range 1. The filter keeps its code throughout and takes the result on the clock edge after
 the last strobe, in one step. done stays high and busy is high during the search. A rise of
 recal during a search, while pd is high or while the filter wakes is ignored. rst_n during a
-recal restarts the whole calibration, and pd stops the search and keeps the old code.
+recal restarts the whole calibration, and pd stops the search and keeps the old code. A search
+that a change of range started is the exception: its code belongs to the old range, so pd
+during it clears the code found, and the wake runs a power-up search at the new range.
 
 Each bit of the DAC steers its current between its line and a dummy diode held near the line's
 voltage, so a code change moves out by 0.18 to 0.36 mV at the carries 7 → 8, 15 → 16 and

@@ -7,17 +7,20 @@ says whether it comes from the schematic or from the extracted core. Block bench
 run through ``signoff sim`` on two configurations outside CI. ``records/blocks.toml`` holds the
 schematic blocks with their decks, and ``records/filter.toml`` the cells of the signed-off
 configuration, the extracted core included, with the command benches of the whole filter. Both
-carry the four locked corners and the four crossings, and the blocks' configuration also tt at
-85 °C.
+carry the four locked corners, the four crossings and the leakage crossing ff_hot_high (ff,
+1.9 V, 85 °C), and the blocks' configuration also tt at 85 °C. A figure at range 1 says so.
 
 Operating point
 ---------------
 
 * Each OTA runs at I_u·(12 + code) of tail current, with I_u near 0.40 µA from iref/23. On the
-  extracted core the search lands on code 11 at tt, 12 at ss_cold, 21 at ss_hot and 4 at
-  ff_cold (``signoff sim signoff/foretunefilter.toml calibration``).
-* The DAC's filter line gives 11.93 units at code 0 and 42.78 at code 31 at tt, and the replica
-  line sits 0.50 to 0.52 of a unit below it at tt and ss_cold (``make dac-steps``).
+  extracted core the search lands on code 11 at tt, 13 at ss_cold, 21 at ss_hot and 4 at
+  ff_cold (``signoff run signoff/foretunefilter.toml``, the calibration bench).
+* The DAC's filter line gives 11.93 units at code 0 and 42.78 at code 31 at tt (``make
+  dac-steps``). The replica line is I_u·(11.25 + trial): it sat 0.50 to 0.52 of a unit below
+  the filter line with the earlier half unit, and sits 0.75 to 0.77 below it with the quarter
+  unit (``signoff sim records/blocks.toml dac_steps --corner tt,ff_cold_highcap --at
+  code=15,16``, under "Centre of the search").
 * The NMOS mirror (xm7, xm8) is W = 1.5 µm, L = 7 µm, which puts the OTA's mirror pole near
   20.2 MHz at tt and code 10 (``make ota-gm``).
 * C1, C2, Cr and Cv are 29, 12, 17 and 17 tiles, and Ch is 8. Fitted to a second-order low-pass
