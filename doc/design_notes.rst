@@ -587,8 +587,8 @@ Modes
 Recalibration and power-down act through the DAC and the logic. The drawn core did not change.
 
 * The DAC's replica line follows its own code, trial, and the filter line follows code. At
-  code 16 and trial 15 the lines give 27.87 and 26.36 units, at code 0 and trial 31 11.93 and
-  42.26 units, at tt (``make dac-steps``, schematic).
+  code 16 and trial 15 the lines gave 27.87 and 26.36 units, at code 0 and trial 31 11.93 and
+  42.26 units, at tt, with the replica's earlier half unit (``make dac-steps``, schematic).
 * Each bit steers its units between its line and a dummy diode of two tail units, half the
   line's diode, through two 0.5/0.15 nfets whose gates come from two inverters on the bit. The
   dummy sits 3.4 mV from the line at code 16 and about 47 mV from it at codes 7, 8, 23 and 24
@@ -603,10 +603,18 @@ Recalibration and power-down act through the DAC and the logic. The drawn core d
   the four corners, with iref on its own source (power_down bench).
 * The logic waits 24 clocks after sleep falls before done, or before the search when no code was
   found. From v1 and out at vdd, out is back within 1 mV of its value before pd 4.3 to 5.8 µs
-  after pd's fall, and done rises at 6.38 µs at every corner.
+  after pd's fall, and done rises at 6.38 µs at every corner. Range 1 waits 56 clocks (under
+  Range).
 * Recal after iref steps by −10 % and then to +10 % moves the code by 2 to 5 and brings the
-  cut-off back to 0.968 to 1.026 MHz, where the power-up code would give 0.899 to 1.091 MHz.
+  cut-off back to 0.970 to 1.028 MHz, where the power-up code would give 0.913 to 1.093 MHz.
   During a recal out moves by 0.6 to 3.4 mV (ff_cold), from the resets of Cr onto vcm.
+* At the end of a recal the filter takes the new code in one step. out's dc moves by about
+  −0.02 mV a code at tt and ss_cold, −0.06 mV at ff_cold and +0.10 to +0.22 mV at ss_hot,
+  where the −10 % recal moves 5 codes (+0.51 mV) and the +10 % recal 8 codes (−1.77 mV).
+  Measured from out's dc before the recal, its largest excursion after the code change is 0.9
+  to 3.2 mV, most of it from the search's last reset of Cr, which the recal bench's window
+  over the search leaves out (the recal bench's out_step and out_end_excursion figures, at
+  every corner).
 * At tt the code found at 27 °C gives 1.119 MHz at −40 °C and 0.903 MHz at 85 °C on the
   extracted core (``make drift-fixed-code``), so the cut-off leaves ±5 % without a recal. The
   model's ramp (under Model) gives +11.6 % and −9.8 % there, and 0.974 to 1.008 MHz with a
@@ -678,6 +686,49 @@ The reset test could miss a dropped reset
    Sampled after four clock edges, X handling had made some outputs known, so deleting strobe's
    reset went unseen. Fix: the test samples before the first clock edge, and has a case for a
    sleep that waits for the clock.
+
+Range
+-----
+
+The 0.5 MHz range acts through the DAC and the logic. The drawn core did not change. Unless a
+figure names another command, it is from ``signoff run signoff/foretunefilter.toml`` (the rows
+at range 1, extracted core with the DAC and the comparator as schematics).
+
+* The DAC's copy of iref is five units of the reference diode's size, three of them behind an
+  nfet that half opens, so pref carries 2/5 of iref at range 1. Every tail, both cascode biases
+  and the replica line scale together. gm/ID rises at the lower current, so 2/5 of the current
+  gives about half the gm, and the search lands on codes 11, 12, 19 and 5 at tt, ss_cold,
+  ss_hot and ff_cold, against 11, 13, 21 and 4 at range 0.
+* The logic auto-zeroes for 6 clocks and integrates for 16 at range 1. 16 clocks at half the
+  Gm/C reach the same 314 mV from the same 25 mV step, and τ = Ch/gm of the auto-zero loop
+  doubles. A bit takes 24 clocks and done rises 30.63 µs after rst_n's release at every corner.
+* The calibrated cut-off is 0.492, 0.483, 0.483 and 0.513 MHz at tt, ss_cold, ss_hot and
+  ff_cold (−3.4 to +2.5 %), with 0.13 to 0.28 dB of error against a 0.5 MHz Butterworth up to
+  the cut-off. The supply at tt is 0.071 mA against the plan's 0.1 mA.
+* Noise from 10 kHz to 500 kHz is 80.5 µV rms at 27 °C and 88.3 µV rms at 85 °C. It is kT/C
+  noise and hardly moves with the range, since the capacitors did not change.
+* HD3 for 60 mVpp at 100 kHz is −40.3 dBc at ff_cold and −41.2 to −47.3 dBc at the other
+  corners, where the review of the modes plan expected about −40 dBc: at 2/5 of the current
+  the pair runs at a higher gm/ID.
+* The wake count is 56 clocks at range 1, and done rises 14.38 µs after pd's fall. From v1
+  and out at vdd, out is back within 1 mV of its value before pd 8.9 to 12.4 µs after pd's
+  fall. The count leaves room for the differential filter that shares this logic, whose wake
+  from vss took up to 12.6 µs at iref = 4 µA in the review of its plan.
+
+Failures met:
+
+The cut-off sat 3 to 5 % low at range 1
+   With the filter line at I_u·(12 + code) at both ranges, the first range-1 calibration gave
+   0.483, 0.475, 0.477 and 0.500 MHz at tt, ss_cold, ss_hot and ff_cold (``signoff sim
+   signoff/foretunefilter.toml calibration --at range=1``, replica at I_u·(11.5 + trial)), with
+   up to 0.40 dB of error against Butterworth, where range 0 gives 0.04 to 0.24 dB. Cause: Q
+   is set below 0.707 so that the OTAs' lag lifts it back at range 0. At range 1 the OTAs'
+   poles fall less than ω0 (4.3 to 9.3 MHz at tt against 7.5 to 14.7 MHz at range 0, ``signoff
+   sim records/filter.toml model_parameters --corner tt --at range=1``), so the lag lifts Q less and the
+   −3 dB point sits lower. The core keeps its capacitor ratio. Fix: half steers half a unit
+   more into the filter line, which runs at I_u·(12.5 + code) at range 1. A quarter unit, with
+   the replica's quarter unit of "Centre of the search", gave 0.488, 0.496, 0.480 and
+   0.506 MHz, and half a unit the figures above, whose worst error is smaller.
 
 Centre of the search
 --------------------

@@ -82,47 +82,58 @@ which only the schematic has, so it runs on the schematic OTAs.
 
 | Row | Limit | Worst (where) | Range over the run | Netlist | Status |
 |---|---|---|---|---|---|
-| Cut-off after calibration, typical | 0.95 to 1.05 MHz | 0.996 MHz (tt) | | extracted core | met |
-| Cut-off after calibration, every corner | 0.95 to 1.05 MHz | 0.968 MHz (ss_cold) | 0.968 to 1.015 | extracted core | met |
+| Cut-off after calibration, typical | 0.95 to 1.05 MHz | 0.998 MHz (tt) | | extracted core | met |
+| Cut-off after calibration, every corner | 0.95 to 1.05 MHz | 0.971 MHz (ss_hot) | 0.971 to 1.017 | extracted core | met |
 | Calibration time after rst_n release | ≤ 20 µs | 16.88 µs | | extracted core | met |
 | Supply current after calibration, tt | ≤ 0.3 mA | 0.158 mA | | extracted core | met |
-| Cut-off error from mismatch, 30 samples at tt | ±8 % | −4.98 % (sample 17) | −4.98 to +1.83 % | extracted core | met |
-| Output noise, 10 kHz to 1 MHz, tt | ≤ 150 µV rms | 91.2 µV (85 °C) | 82.9 (27 °C) to 91.2 | extracted core | met |
-| Output noise, stretch goal | ≤ 90 µV rms | 91.2 µV (85 °C) | | extracted core | missed (stretch) |
-| HD3, 60 mVpp at 200 kHz | ≤ −38 dBc | −43.7 dBc (ff_cold) | −51.3 to −43.7 | extracted core | met |
-| Error against Butterworth, stretch goal | ≤ 0.5 dB | 0.28 dB (ss_cold) | 0.04 to 0.28 | extracted core | met (stretch) |
+| Cut-off error from mismatch, 30 samples at tt | ±8 % | −4.24 % (sample 1) | −4.24 to +3.04 % | extracted core | met |
+| Output noise, 10 kHz to 1 MHz, tt | ≤ 150 µV rms | 91.1 µV (85 °C) | 82.8 (27 °C) to 91.1 | extracted core | met |
+| Output noise, stretch goal | ≤ 90 µV rms | 91.1 µV (85 °C) | | extracted core | missed (stretch) |
+| HD3, 60 mVpp at 200 kHz | ≤ −38 dBc | −43.8 dBc (ff_cold) | −51.3 to −43.8 | extracted core | met |
+| Error against Butterworth, stretch goal | ≤ 0.5 dB | 0.24 dB (ss_hot) | 0.04 to 0.24 | extracted core | met (stretch) |
 | Phase margin, three loops, codes 0 and 31 | ≥ 55° | 63.9° (ff_cold, code 31) | 63.9 to 65.9 | schematic OTAs | met |
 | Calibrated code | 2 to 29 | 4 (ff_cold) | 4 (ff_cold) to 21 (ss_hot) | extracted core | met |
 | Core: DRC (KLayout deck, Magic's full rules), LVS (netgen) | clean | clean | | layout | met |
-| Core: output noise (analog configuration) | ≤ 150 µV rms | 91.2 µV (85 °C) | 82.9 to 91.2 | layout | met |
+| Core: output noise (analog configuration) | ≤ 150 µV rms | 91.1 µV (85 °C) | 82.8 to 91.1 | layout | met |
 | Area of the drawn core | reported | 119 120 µm² | | layout | |
 | Model's cut-off against the transistors' at the same code | ±3 % | −0.23 % (ff_cold) | −0.23 to −0.03 | model, extracted core | met |
-| Tuning monotonic: smallest step of the loop's gm between codes | ≥ 0 % | 0.79 % (ss_hot) | 0.79 to 1.43 | extracted core | met |
-| Logic bench around the model: failures | 0 | 0 (158 cases) | | RTL and model | met |
+| Tuning monotonic: smallest step of the loop's gm between codes | ≥ 0 % | 0.78 % (ss_hot) | 0.78 to 1.43 | extracted core | met |
+| Logic bench around the model: failures | 0 | 0 (249 cases) | | RTL and model | met |
 | Reset test in Icarus: unknown outputs | 0 | 0 | | RTL | met |
 | Flow on sky130hd: routing and antenna violations | 0 | 0 | | routed logic | met |
-| Flow: worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 6.49 ns | | routed logic | met |
-| Flow: worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.126 ns | | routed logic | met |
-| Cut-off after a recal that follows a −10 % step of iref | 0.95 to 1.05 MHz | 1.026 MHz (ff_cold) | 0.991 to 1.026 | extracted core | met |
-| Cut-off after a recal that follows a +10 % step of iref | 0.95 to 1.05 MHz | 0.968 MHz (ss_hot) | 0.968 to 0.998 | extracted core | met |
+| Flow: worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 6.45 ns | | routed logic | met |
+| Flow: worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.127 ns | | routed logic | met |
+| Cut-off after a recal that follows a −10 % step of iref | 0.95 to 1.05 MHz | 1.028 MHz (ff_cold) | 0.992 to 1.028 | extracted core | met |
+| Cut-off after a recal that follows a +10 % step of iref | 0.95 to 1.05 MHz | 0.970 MHz (ss_hot) | 0.970 to 1.000 | extracted core | met |
 | Smallest move of the code over the two recals | ≥ 1 | 2 (ff_cold) | 2 to 5 | extracted core | met |
 | Changes of the filter's code before a recal's search ends | 0 | 0 | | extracted core | met |
-| Step of out at a code change (7 → 8, 15 → 16, 23 → 24), in at vcm | ≤ 1 mV | 0.359 mV (ss_hot) | 0.240 to 0.359 | extracted core | met |
+| Step of out at a code change (7 → 8, 15 → 16, 23 → 24), in at vcm | ≤ 1 mV | 0.360 mV (ss_hot) | 0.240 to 0.360 | extracted core | met |
 | vdd current with pd high, iref on its own source, logic apart | ≤ 1 µA | 0.080 µA (ss_hot) | 0.051 to 0.080 | extracted core | met |
 | Wake, pd's fall to done, v1 and out starting at vdd | ≤ 8 µs | 6.38 µs | 6.38 at every corner | extracted core | met |
-| Distance of out from its value before pd, after the wake | ≤ 1 mV | 0.085 mV (ff_cold) | | extracted core | met |
+| Distance of out from its value before pd, after the wake | ≤ 1 mV | 0.087 mV (ff_cold) | | extracted core | met |
 | Code after the wake less the code before pd | 0 | 0 | | extracted core | met |
-| Cut-off after pd in the power-up search and the search it reruns | 0.95 to 1.05 MHz | 0.968 MHz (ss_cold) | 0.968 to 1.015 | extracted core | met |
+| Cut-off after pd in the power-up search and the search it reruns | 0.95 to 1.05 MHz | 0.971 MHz (ss_hot) | 0.971 to 1.017 | extracted core | met |
+| Range 1: cut-off after calibration | 0.475 to 0.525 MHz | 0.483 MHz (ss_hot) | 0.483 to 0.513 | extracted core | met |
+| Range 1: calibration time after rst_n release | ≤ 35 µs | 30.63 µs | | extracted core | met |
+| Range 1: calibrated code | 2 to 29 | 5 (ff_cold) | 5 to 19 (ss_hot) | extracted core | met |
+| Range 1: supply current after calibration, tt | ≤ 0.1 mA | 0.071 mA | | extracted core | met |
+| Range 1: output noise, 10 kHz to 500 kHz, tt | ≤ 150 µV rms | 88.3 µV (85 °C) | 80.5 (27 °C) to 88.3 | extracted core | met |
+| Range 1: HD3, 60 mVpp at 100 kHz | ≤ −38 dBc | −40.3 dBc (ff_cold) | −47.3 to −40.3 | extracted core | met |
+| Range 1: wake, pd's fall to done, v1 and out starting at vdd | ≤ 16 µs | 14.38 µs | 14.38 at every corner | extracted core | met |
+| Range 1: distance of out from its value before pd, after the wake | ≤ 1 mV | 0.006 mV (ff_cold) | | extracted core | met |
+| Range 1: code after the wake less the code before pd | 0 | 0 | | extracted core | met |
+| Range 1: vdd current with pd high | ≤ 1 µA | 0.081 µA (ss_hot) | 0.051 to 0.081 | extracted core | met |
+| Range 1: model's cut-off against the transistors' at the same code | ±3 % | RANGE1_MODEL | | model, extracted core | met |
 
-The last ten rows, from the recal after a −10 % step of iref on, are the project's own, for the
-modes: their limits are the budgets of the architecture plan, section "Modes". Every other row
-is the specification's.
+The rows from the recal after a −10 % step of iref on are the project's own, for the modes and
+the 0.5 MHz range: their limits are the budgets of the architecture plan, section "Modes".
+Every other row is the specification's.
 
 All five planted faults are caught: the comparator's swapped inputs fail cutoff_typical, the
 DAC's two top code bits swapped at the analog top fail tuning_monotonic, a replica that
-integrates for seven clocks instead of eight fails the logic bench (750 failures), a filter
-code that follows trial during a recal fails it too (29 failures), and the crossed drains of
-the input pair in the layout fail LVS.
+integrates for one clock less (seven instead of eight, fifteen instead of sixteen at range 1)
+fails the logic bench (1204 failures), a filter code that follows trial during a recal fails it
+too (50 failures), and the crossed drains of the input pair in the layout fail LVS.
 
 ![Calibrated response at the four corners, extracted core](doc/response.png)
 
