@@ -11,7 +11,7 @@ It runs from 1.7 to 1.9 V over −40 to 85 °C and is built from nfet_01v8, pfet
 cap_mim_m3_1 alone.
 
 Every figure below was printed by ``signoff run signoff/foretunefilter.toml`` and
-``signoff run signoff/core.toml`` (signoff 1.6c) on 2026-12-25, unless it names a make target.
+``signoff run signoff/core.toml`` (signoff 1.6c) on 2026-12-26, unless it names a make target.
 "Extracted core" means Magic's extraction of the drawn biquad, replica and threshold sample,
 with the DAC and the comparator as schematics.
 
@@ -122,38 +122,38 @@ Worst and range are over the four corners unless the row says otherwise.
      - From
    * - Cut-off after calibration
      - 0.95 to 1.05 MHz
-     - 0.968 MHz (ss_cold)
-     - 0.968 to 1.015 MHz
+     - 0.971 MHz (ss_hot)
+     - 0.971 to 1.017 MHz
      - extracted core with the logic
    * - Cut-off after calibration, typical
      - 0.95 to 1.05 MHz
-     - 0.996 MHz (tt)
+     - 0.998 MHz (tt)
      -
      - extracted core with the logic
    * - Cut-off error from mismatch, 30 samples at tt
      - ±8 %
-     - −4.98 % (sample 17)
-     - −4.98 to +1.83 %
+     - −4.24 % (sample 1)
+     - −4.24 to +3.04 %
      - extracted core, replica ramp and biquad at code 11
    * - Output noise, 10 kHz to 1 MHz, code frozen
      - 150 µV rms
-     - 91.2 µV rms (85 °C)
-     - 82.9 (27 °C) to 91.2
+     - 91.1 µV rms (85 °C)
+     - 82.8 (27 °C) to 91.1
      - extracted core, .noise at tt
    * - Output noise, stretch goal
      - 90 µV rms
-     - 91.2 µV rms (85 °C), missed
+     - 91.1 µV rms (85 °C), missed
      -
      - extracted core, .noise at tt
    * - HD3, 60 mVpp at 200 kHz
      - −38 dBc
-     - −43.7 dBc (ff_cold)
-     - −51.3 to −43.7 dBc
+     - −43.8 dBc (ff_cold)
+     - −51.3 to −43.8 dBc
      - extracted core
    * - Error against Butterworth, 10 kHz to 1 MHz (stretch goal)
      - 0.5 dB
-     - 0.28 dB (ss_cold)
-     - 0.04 to 0.28 dB
+     - 0.24 dB (ss_hot)
+     - 0.04 to 0.24 dB
      - extracted core
    * - Calibration time after rst_n rises
      - 20 µs
@@ -182,8 +182,8 @@ Worst and range are over the four corners unless the row says otherwise.
      - extracted core with the logic
    * - Cut-off after a recal that follows a −10 % or +10 % step of iref
      - 0.95 to 1.05 MHz
-     - 0.968 MHz (ss_hot, +10 %)
-     - 0.968 to 1.026 MHz
+     - 0.970 MHz (ss_hot, +10 %)
+     - 0.970 to 1.028 MHz
      - extracted core with the logic
    * - Changes of the filter's code before a recal's search ends
      - 0
@@ -197,8 +197,8 @@ Worst and range are over the four corners unless the row says otherwise.
      - extracted core with the logic
    * - Step of out at a code change (7 → 8, 15 → 16, 23 → 24), in at vcm
      - 1 mV
-     - 0.359 mV (ss_hot)
-     - 0.176 to 0.359 mV
+     - 0.360 mV (ss_hot)
+     - 0.240 to 0.360 mV
      - extracted core
    * - vdd current with pd high, iref on its own source, logic apart
      - 1 µA
@@ -212,7 +212,7 @@ Worst and range are over the four corners unless the row says otherwise.
      - extracted core with the logic
    * - Distance of out from its value before pd, 1 µs from done's rise
      - 1 mV
-     - 0.085 mV (ff_cold)
+     - 0.087 mV (ff_cold)
      -
      - extracted core with the logic
    * - Code after the wake less the code before pd
@@ -222,16 +222,72 @@ Worst and range are over the four corners unless the row says otherwise.
      - extracted core with the logic
    * - Cut-off after pd in the power-up search and the search it reruns
      - 0.95 to 1.05 MHz
-     - 0.968 MHz (ss_cold)
-     - 0.968 to 1.015 MHz
+     - 0.971 MHz (ss_hot)
+     - 0.971 to 1.017 MHz
      - extracted core with the logic
    * - Area of the drawn core
      - reported
      - 119 120 µm²
      -
      - layout
+   * - Range 1: cut-off after calibration
+     - 0.475 to 0.525 MHz
+     - 0.483 MHz (ss_hot)
+     - 0.483 to 0.513 MHz
+     - extracted core with the logic
+   * - Range 1: calibration time after rst_n rises
+     - 35 µs
+     - 30.63 µs
+     - 30.63 µs at every corner
+     - extracted core with the logic
+   * - Range 1: calibrated code
+     - 2 to 29
+     - 5 (ff_cold)
+     - 5 to 19
+     - extracted core with the logic
+   * - Range 1: supply current after calibration, tt
+     - 0.1 mA
+     - 0.071 mA
+     -
+     - extracted core
+   * - Range 1: output noise, 10 kHz to 500 kHz, code frozen
+     - 150 µV rms
+     - 88.3 µV rms (85 °C)
+     - 80.5 (27 °C) to 88.3
+     - extracted core, .noise at tt
+   * - Range 1: HD3, 60 mVpp at 100 kHz
+     - −38 dBc
+     - −40.3 dBc (ff_cold)
+     - −47.3 to −40.3 dBc
+     - extracted core
+   * - Range 1: wake, pd's fall to done, v1 and out starting at vdd
+     - 16 µs
+     - 14.38 µs
+     - 14.38 µs at every corner
+     - extracted core with the logic
+   * - Range 1: distance of out from its value before pd, 1 µs from done's rise
+     - 1 mV
+     - 0.006 mV (ff_cold)
+     -
+     - extracted core with the logic
+   * - Range 1: code after the wake less the code before pd
+     - 0
+     - 0
+     -
+     - extracted core with the logic
+   * - Range 1: vdd current with pd high
+     - 1 µA
+     - 0.081 µA (ss_hot)
+     - 0.051 to 0.081 µA
+     - extracted core with the logic
+   * - Range 1: model cut-off against the transistors at the same code
+     - ±3 %
+     - −0.07 % (ss_cold)
+     - −0.07 to +0.00 %
+     - model and extracted core
 
-The modes' rows are the project's own, with the budgets of the plan as limits. The supply
+The modes' rows and those of range 1 are the project's own, with the budgets of the plan as
+limits. The supply
 current leaves out the logic, which is not simulated in ngspice. The flow's power
 report gives 6.0 and 9.2 µW for it at its two corners, a few µA at 4 MHz.
 
@@ -251,25 +307,58 @@ extracted core. The model column is the real-number model's own search and respo
      - After (MHz)
      - Model: code, cut-off (MHz)
    * - tt
-     - 1.144
+     - 1.146
      - 11
-     - 0.996
-     - 11, 0.994
+     - 0.998
+     - 11, 0.996
    * - ss_cold
-     - 1.076
-     - 12
-     - 0.968
-     - 12, 0.967
+     - 1.075
+     - 13
+     - 0.996
+     - 13, 0.994
    * - ss_hot
-     - 0.876
+     - 0.878
      - 21
-     - 0.970
-     - 21, 0.969
+     - 0.971
+     - 21, 0.971
    * - ff_cold
-     - 1.538
+     - 1.541
      - 4
-     - 1.015
-     - 4, 1.012
+     - 1.017
+     - 4, 1.014
+
+At range 1 the code is 16 while rst_n is low as well, but half is 0 until the search starts, so
+the filter passes signal at the 1 MHz range's code 16 in reset. The column before calibration is
+the transistors' response at code 16 with half high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range 1
+     - Before, code 16 (MHz)
+     - Code found
+     - After (MHz)
+     - Model: code, cut-off (MHz)
+   * - tt
+     - 0.579
+     - 11
+     - 0.492
+     - 11, 0.492
+   * - ss_cold
+     - 0.548
+     - 12
+     - 0.483
+     - 13, 0.500
+   * - ss_hot
+     - 0.445
+     - 19
+     - 0.483
+     - 19, 0.483
+   * - ff_cold
+     - 0.776
+     - 5
+     - 0.513
+     - 5, 0.512
 
 Beyond the four corners the model bench gives, on the extracted core (``make model-corners``),
 0.983 to 1.027 MHz after the model's calibration at the crossings ff_hot_low, ss_cold_lowcap,
@@ -283,6 +372,10 @@ cut-off after calibration is 0.988 MHz on average with σ = 2.1 %, 12 draws fall
 
 .. image:: response.png
 
+.. image:: precal_range1.png
+
+.. image:: response_range1.png
+
 Noise
 -----
 
@@ -292,6 +385,8 @@ sampled threshold and the switches would add while the filter runs. The calibrat
 before the filter is used, so they are idle then.
 
 .. image:: noise.png
+
+.. image:: noise_range1.png
 
 Calibration sequence
 --------------------
@@ -387,11 +482,12 @@ conducts. The logic's outputs take autozero = 0, reset = 1, integrate = strobe =
 busy = done = 0 at once, the code and whether one was found are kept, and out floats. The clock
 may stop while pd is high.
 
-sleep falls on the second clock edge after pd falls. The logic then counts 24 clocks and raises
-done with the kept code, 6.38 µs after pd's fall. With no code found yet (pd during the
-power-up search) it runs the whole search after the same count. The wake bench starts v1 and
-out at vdd, where a long power-down leaves them, and out is back within 1 mV of its value
-before pd 4.3 to 5.8 µs after pd's fall.
+sleep falls on the second clock edge after pd falls. The logic then counts 24 clocks (56 at
+range 1) and raises done with the kept code, 6.38 µs after pd's fall (14.38 µs at range 1).
+With no code found yet (pd during the power-up search) it runs the whole search after the same
+count. The wake bench starts v1 and out at vdd, where a long power-down leaves them, and out is
+back within 1 mV of its value before pd 4.3 to 5.8 µs after pd's fall, and 8.9 to 12.4 µs
+after it at range 1.
 
 Modes at the four corners
 -------------------------
@@ -414,32 +510,32 @@ bench iref steps from 10 to 9 µA after the power-up search, a recal follows, th
      - Wake (µs)
    * - tt
      - 11, 14, 9
-     - 1.010 / 0.998
-     - 0.923 / 1.065
+     - 1.012 / 1.000
+     - 0.925 / 1.067
      - 1.84
-     - 0.32
-     - 0.063
+     - 0.33
+     - 0.064
      - 6.38
    * - ss_cold
-     - 12, 16, 10
-     - 1.003 / 0.972
-     - 0.899 / 1.033
+     - 13, 16, 10
+     - 1.002 / 0.972
+     - 0.925 / 1.062
      - 0.58
      - 0.24
      - 0.051
      - 6.38
    * - ss_hot
      - 21, 26, 18
-     - 0.991 / 0.968
-     - 0.911 / 1.020
-     - 1.19
+     - 0.992 / 0.970
+     - 0.913 / 1.022
+     - 1.20
      - 0.36
      - 0.080
      - 6.38
    * - ff_cold
      - 4, 6, 2
-     - 1.026 / 0.983
-     - 0.935 / 1.091
+     - 1.028 / 0.985
+     - 0.937 / 1.093
      - 3.44
      - 0.28
      - 0.051
@@ -457,7 +553,7 @@ Layout
 The core (biquad, replica and threshold sample with Cv) is drawn by layout/core.py and is clean
 in DRC and LVS (``signoff run signoff/core.toml``). The DAC, the comparator and the logic are not
 drawn. The logic goes through the stock OpenROAD flow on sky130hd in a 70 × 70 µm die with no
-routing violation, 6.49 ns of setup slack and 0.126 ns of hold slack at the slow and fast
+routing violation, 6.45 ns of setup slack and 0.127 ns of hold slack at the slow and fast
 corners with a 5 % derate.
 
 .. image:: core_layout.png
@@ -478,13 +574,21 @@ Integration notes
   during the calibration, and at its calibrated code once done is high.
 * Ask for a recal between packets. Every bit of its search resets Cr, about 10 pF at
   vcm + 314 mV, onto vcm, which moves out by up to 1.8 mV at tt and 3.4 mV at ff_cold through
-  vcm's 1 kΩ source. The code step at the end moves out by at most 0.36 mV.
+  vcm's 1 kΩ source. A code step at a carry moves out by at most 0.36 mV with in at vcm.
+* The new code that a recal sets also moves out's dc. The recal bench gives about −0.02 mV a
+  code at tt and ss_cold, −0.06 mV a code at ff_cold and +0.10 to +0.22 mV a code at ss_hot,
+  where a recal that moves the code by 8 moved out's dc by 1.8 mV.
+* range selects the cut-off. It is synchronised inside and read at the start of each search. A
+  change while done is high starts a search that takes 65 clocks, or 120 at range 1, with
+  the filter at the new range and its old code until the search ends. While rst_n is low the
+  filter runs at range 0.
 * recal and pd are synchronised inside and need no relation to clk. A recal needs clk for its
-  16.75 µs. While pd is high, out floats toward a rail, and done is low until the wake ends.
+  16.75 µs, or 30.5 µs at range 1. While pd is high, out floats toward a rail, and done is low until the wake ends.
 * For the chip's simulations, model/foretunefilter.sv is a real-number SystemVerilog model of
-  the filter and the calibration logic, with the same clk, rst_n, recal, pd, in, vcm, vstep,
-  vthr, out, busy and done. Its parameters are read at start-up from the file named by ``+parameters=FILE``.
-  model/parameters/tt.txt holds those of tt, written by the model bench
+  the filter and the calibration logic, with the same clk, rst_n, recal, range, pd, in, vcm,
+  vstep, vthr, out, busy and done. Its parameters are read at start-up from the files named by
+  ``+parameters=FILE`` (range 0) and ``+parameters_half=FILE`` (range 1).
+  model/parameters/tt.txt and tt_half.txt hold those of tt, written by the model bench
   (``make model-parameters``), which writes them at any corner. The model takes no supply, iref
   or noise, and has none of the replica's auto-zero dynamics beyond what the ramp's block runs
   hold.

@@ -550,15 +550,29 @@ The replica's ramp leaked through gr
 Logic and flow
 --------------
 
-The logic bench (``benches/logic/bench.sv``, 158 cases) and the Icarus reset test pass on the
+The logic bench (``benches/logic/bench.sv``, 249 cases) and the Icarus reset test pass on the
 RTL. The 105 cases of the modes compare all 17 outputs at every clock edge with a sequence built
 from the timing alone: recal at every edge of a power-up search, during a recal, while pd is
 high and during a wake, recals to new codes, rst_n and pd during a recal, wakes with and without
 a code, pd at seven points of the power-up search, and six cases with the clock stopped in pd.
 Nine mutations of the RTL, tried on copies while the first 53 cases were written, each gave
-between 7 and 1108 failures. The planted faults give 750 failures (seven integrate clocks) and
-29 (the filter's code following trial during a recal). The flow places and routes the logic in
-a 70 × 70 µm die.
+between 7 and 1108 failures. The 91 cases of the range run searches at range 1 from reset
+(every code, the DAC's limits, rst_n restarts) and change range at 13 points of a range-0 search
+and 8 of a range-1 search, the first and last bit and both sides of the edge where done rises
+among them, inside a recal, while pd is high, during a wake and in reset. Each range's tables
+end the search on a different code, so a search at the wrong range fails. Six mutations of the
+range logic on copies (no restart, the range-0 wake count at range 1, a one-flop synchroniser,
+a synchroniser reset by rst_n and two more) were each caught. The planted faults give 1204
+failures (one integrate clock less at both ranges) and 50 (the filter's code following trial
+during a recal), in the clean-clone run. The flow places and routes the logic, range and half
+included, in a 70 × 70 µm die.
+
+The range synchroniser has no reset and takes two edges, like rst_n's, so a range set before
+rst_n's release is the range of the power-up search and needs no restart. half is 0 while
+rst_n is low and takes the synchronised range at each search start. A change during a search
+restarts it at the new range, keeping its kind. pd during a search that a change of range
+started clears the code found, because the kept code belongs to the old range, so the wake runs
+a power-up search.
 
 Failures met:
 

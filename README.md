@@ -73,7 +73,7 @@ at each corner. doc/datasheet.rst is the datasheet.
 ## Results
 
 Every figure below was printed by `signoff run` on both configurations under `.ci/run` on a
-clean clone, on 2026-12-25, with signoff 1.6c. The corners are tt (1.8 V, 27 °C), ss_cold
+clean clone, on 2026-12-26, with signoff 1.6c. The corners are tt (1.8 V, 27 °C), ss_cold
 (1.7 V, −40 °C, high MiM), ss_hot (1.7 V, 85 °C, high MiM) and ff_cold (1.9 V, −40 °C, low MiM).
 In every analog row but stability the core is Magic's extraction of the drawn layout and the DAC and
 comparator are schematics; signoff's table marks such mixed rows "schematic", and the run folders'
@@ -123,7 +123,7 @@ which only the schematic has, so it runs on the schematic OTAs.
 | Range 1: distance of out from its value before pd, after the wake | ≤ 1 mV | 0.006 mV (ff_cold) | | extracted core | met |
 | Range 1: code after the wake less the code before pd | 0 | 0 | | extracted core | met |
 | Range 1: vdd current with pd high | ≤ 1 µA | 0.081 µA (ss_hot) | 0.051 to 0.081 | extracted core | met |
-| Range 1: model's cut-off against the transistors' at the same code | ±3 % | RANGE1_MODEL | | model, extracted core | met |
+| Range 1: model's cut-off against the transistors' at the same code | ±3 % | −0.07 % (ss_cold) | −0.07 to +0.00 | model, extracted core | met |
 
 The rows from the recal after a −10 % step of iref on are the project's own, for the modes and
 the 0.5 MHz range: their limits are the budgets of the architecture plan, section "Modes".
@@ -138,8 +138,8 @@ too (50 failures), and the crossed drains of the input pair in the layout fail L
 ![Calibrated response at the four corners, extracted core](doc/response.png)
 
 The plot shows the response after calibration at each corner of that run against the ideal
-1 MHz Butterworth response. doc/datasheet.rst has the response before calibration, the noise
-density and the calibration sequence as well (`make datasheet-plots`).
+1 MHz Butterworth response. doc/datasheet.rst has the same at range 1, the response before
+calibration, the noise density and the calibration sequence as well (`make datasheet-plots`).
 
 ![The drawn core](doc/core_layout.png)
 
@@ -165,13 +165,15 @@ it against the schematic in seconds and writes build/extracted/core.spice.
 Block benches for sizing are make targets outside CI, on the schematic: `ota-gm`, `headroom`,
 `dac-steps`, `replica-ramp`, `replica-offset`, `replica-hold`, `comparator-offset`,
 `comparator-offset-direct`, `comparator-delay`, `comparator-step` and `logic-smoke`. Records too
-long for CI are `crossings` (every block, the calibration and the modes at the corners beyond
-the locked four; `modes-crossings` runs the modes alone), `drift-fixed-code`, `mismatch-300`
-and `mismatch-loop`, and on the model `model-corners`, `model-temperature`, `model-mismatch`
-and `model-drift`; doc/design_notes.rst quotes what they printed. Every one runs through
-`signoff sim` on a configuration in records/, which carries the crossings as corners and gates
-nothing. `make model-parameters`
-rewrites model/parameters/tt.txt, the model's parameters at tt, which the logic bench reads.
+long for CI are `crossings` (every block, the calibration and the modes at both ranges at the
+corners beyond the locked four, the leakage crossing ff, 1.9 V, 85 °C among them;
+`modes-crossings` runs the modes alone), `drift-fixed-code`, `mismatch-300` and
+`mismatch-loop`, and on the model `model-corners` and `model-drift` (both at both ranges),
+`model-temperature` and `model-mismatch`; doc/design_notes.rst quotes what they
+printed. Every one runs through `signoff sim` on a configuration in records/, which carries the
+crossings as corners and gates nothing. `make model-parameters` rewrites
+model/parameters/tt.txt and tt_half.txt, the model's parameters at tt at each range, which the
+logic bench reads.
 
 ## Layout of the repository
 
