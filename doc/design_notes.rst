@@ -519,9 +519,11 @@ The transistors' recal bench (``signoff sim signoff/foretunefilter.toml recal`` 
 modes-crossings``, extracted core) ends on the same codes as the model at ff_cold, ff_hot_low
 and ss_cold_lowcap, and one code apart elsewhere: one code higher after −10 % at tt, ss_cold,
 ss_hot and ff_cold_low, and one code lower after +10 % at ff_cold_highcap, where its code 7
-gives 0.947 MHz (the miss in Modes below) and the model's code 8 gives 0.983 MHz. The model's
-step scales every tail alike, and its search rounds on the tables of one block run, so a
-search that lies near the middle between two codes can end on either.
+gave 0.947 MHz and the model's code 8 gives 0.983 MHz. The model's step scales every tail
+alike, and its search rounds on the tables of one block run, so a search that lies near the
+middle between two codes can end on either. The held code's cascode bias, which the model does
+not hold, is the rest (under "Centre of the search"). These model figures predate the replica's
+quarter unit, and ``make model-drift`` was not run again after it.
 
 The parameters of the extracted core also give the loops' margins without the stability
 bench's schematic OTAs. With each OTA's one-pole fit from the model bench at tt (7.5 MHz at code
@@ -551,7 +553,7 @@ Logic and flow
 --------------
 
 The logic bench (``benches/logic/bench.sv``, 249 cases) and the Icarus reset test pass on the
-RTL. The 105 cases of the modes compare all 17 outputs at every clock edge with a sequence built
+RTL. The 105 cases of the modes compare every output at every clock edge with a sequence built
 from the timing alone: recal at every edge of a power-up search, during a recal, while pd is
 high and during a wake, recals to new codes, rst_n and pd during a recal, wakes with and without
 a code, pd at seven points of the power-up search, and six cases with the clock stopped in pd.
