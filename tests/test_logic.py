@@ -140,17 +140,21 @@ def test_bench_accepts_either_code_at_a_tie(logic_bench):
     assert "note: case 36 (factor 1.0000): a ramp lies within 0.05 mV" in text
 
 
+def bench_with_fault(folder, fault):
+    """The logic bench's output on a copy of the RTL with the planted fault's patch applied."""
+    patch = logic.ROOT / "tests/faults" / f"{fault}.patch"
+    (folder / "rtl").mkdir()
+    shutil.copy(modelsim.RTL[0], folder / "rtl/calibration.sv")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=folder, check=True)
+    executable = modelsim.build([folder / "rtl/calibration.sv", *modelsim.MODEL[1:], logic.BENCH], "bench",
+                                folder)
+    (folder / "p.txt").write_text(parameters())
+    (folder / "h.txt").write_text(parameters_half())
+    return modelsim.run(executable, ["+parameters=p.txt", "+parameters_half=h.txt"], folder, "fault")
+
+
 def test_bench_catches_code_following_trial_in_a_recal(tmp_path):
-    # the planted fault, applied to a copy of the RTL
-    patch = logic.ROOT / "tests/faults/recal_code_follows_trial.patch"
-    (tmp_path / "rtl").mkdir()
-    shutil.copy(modelsim.RTL[0], tmp_path / "rtl/calibration.sv")
-    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
-    executable = modelsim.build([tmp_path / "rtl/calibration.sv", *modelsim.MODEL[1:], logic.BENCH], "bench",
-                                tmp_path)
-    (tmp_path / "p.txt").write_text(parameters())
-    (tmp_path / "h.txt").write_text(parameters_half())
-    text = modelsim.run(executable, ["+parameters=p.txt", "+parameters_half=h.txt"], tmp_path, "fault")
+    text = bench_with_fault(tmp_path, "recal_code_follows_trial")
     cases, failures = logic.counts(text)
     assert cases == CASES and failures > 0
     assert re.search(r"^FAIL case \d+ \(recal from code 15 to 16, .*\): code is 16 at edge 77, expected 15",
@@ -160,15 +164,7 @@ def test_bench_catches_code_following_trial_in_a_recal(tmp_path):
 
 
 def test_bench_catches_integrate_seven_clocks_at_both_ranges(tmp_path):
-    patch = logic.ROOT / "tests/faults/integrate_seven_clocks.patch"
-    (tmp_path / "rtl").mkdir()
-    shutil.copy(modelsim.RTL[0], tmp_path / "rtl/calibration.sv")
-    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
-    executable = modelsim.build([tmp_path / "rtl/calibration.sv", *modelsim.MODEL[1:], logic.BENCH], "bench",
-                                tmp_path)
-    (tmp_path / "p.txt").write_text(parameters())
-    (tmp_path / "h.txt").write_text(parameters_half())
-    text = modelsim.run(executable, ["+parameters=p.txt", "+parameters_half=h.txt"], tmp_path, "fault")
+    text = bench_with_fault(tmp_path, "integrate_seven_clocks")
     cases, failures = logic.counts(text)
     assert cases == CASES and failures > 0
     assert re.search(r"^FAIL case \d+ \(factor 1\.0000\): bit 4: integrate high from edge 8 for 7 clocks", text,

@@ -90,20 +90,10 @@ def test_rtl_clears_every_output(tmp_path):
     assert reset.unknown_outputs(reset.simulate(tmp_path)) == 0
 
 
-def test_output_left_out_of_reset_counts(tmp_path):
+@pytest.mark.parametrize("line", ["      strobe        <= 1'b0;\n", "      half  <= 1'b0;\n"])
+def test_output_left_out_of_reset_counts(tmp_path, line):
     rtl, bench = reset.SOURCES
     text = rtl.read_text()
-    line = "      strobe        <= 1'b0;\n"
-    assert text.count(line) == 1
-    copy = tmp_path / "calibration.sv"
-    copy.write_text(text.replace(line, ""))
-    assert reset.unknown_outputs(reset.simulate(tmp_path, [copy, bench])) == 2
-
-
-def test_half_left_out_of_reset_counts(tmp_path):
-    rtl, bench = reset.SOURCES
-    text = rtl.read_text()
-    line = "      half  <= 1'b0;\n"
     assert text.count(line) == 1
     copy = tmp_path / "calibration.sv"
     copy.write_text(text.replace(line, ""))
