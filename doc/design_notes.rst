@@ -140,6 +140,9 @@ Crossings
 core) once at the corners that the specification's ranges allow beyond the locked four.
 ff_cold_low was added after the review of the revised plan. Headroom is the worst VDS − Vdsat
 of the biquad's and the replica's saturated devices at code 16, the first trial of every search.
+The table below is from the DAC with the replica's earlier half unit and without half. The
+calibration and the modes at both ranges on the DAC as it stands, with the leakage crossing,
+are under Range.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +194,9 @@ Margins
 -------
 
 These are design goals beyond the specification's rows. The figures are from the extracted core
-(``signoff sim signoff/foretunefilter.toml calibration noise hd3``) unless named otherwise.
+(the noise, hd3 and calibration benches of the last clean-clone ``signoff run``, and the
+crossings of ``make crossings``) unless named otherwise. The mismatch and headroom rows predate
+the replica's quarter unit.
 
 .. list-table::
    :header-rows: 1
@@ -200,17 +205,19 @@ These are design goals beyond the specification's rows. The figures are from the
      - Result
      - Met
    * - Cut-off within ±3 % at every corner and crossing
-     - 0.968 (ss_cold) to 1.029 MHz (ss_cold_lowcap)
-     - no: −3.2 % at ss_cold, −3.0 % at ss_hot
+     - 0.971 (ss_hot) to 1.029 MHz (ss_cold_lowcap) at range 0; 0.483 (ss_hot) to 0.520 MHz
+       (ss_cold_lowcap) at range 1
+     - yes at range 0 (it was −3.2 % at ss_cold before the replica's quarter unit); no at
+       range 1: −3.4 % at ss_hot and ss_cold, +4.0 % at ss_cold_lowcap
    * - Noise at most 90 µV rms at 85 °C, supply at most 0.2 mA at tt
-     - 91.2 µV rms, 0.158 mA (0.141 mA before the DAC steered into dummies)
-     - no: 1.2 µV over
+     - 91.1 µV rms, 0.158 mA (0.141 mA before the DAC steered into dummies)
+     - no: 1.1 µV over
    * - Error against Butterworth at most 0.35 dB at every corner
-     - 0.04 (tt) to 0.28 dB (ss_cold)
+     - 0.04 (tt) to 0.24 dB (ss_hot)
      - yes
    * - HD3 at most −44 dBc at every corner
-     - −43.7 dBc at ff_cold, −45.8 to −51.3 elsewhere
-     - no: 0.3 dB over at ff_cold
+     - −43.8 dBc at ff_cold, −46.2 to −51.3 elsewhere
+     - no: 0.2 dB over at ff_cold
    * - Mismatch estimate σ at most 1.5 % over 300 samples
      - σ = 1.72 % (``make mismatch-300``)
      - no
@@ -745,6 +752,74 @@ The cut-off sat 3 to 5 % low at range 1
    more into the filter line, which runs at I_u·(12.5 + code) at range 1. A quarter unit, with
    the replica's quarter unit of "Centre of the search", gave 0.488, 0.496, 0.480 and
    0.506 MHz, and half a unit the figures above, whose worst error is smaller.
+
+Both ranges at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make modes-crossings`` and the calibration of ``make crossings`` at both ranges, on the DAC as
+it stands (``signoff sim records/filter.toml recal``, ``power_down`` and ``calibration`` at the
+five crossings with ``--at range=0,1``). Each cell of the recal columns gives the codes at
+power-up, after iref steps by −10 % and after it steps to +10 %, then the cut-off after each
+recal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range 0: code, cut-off (MHz)
+     - Range 0: recal
+     - Range 0: current in pd (µA)
+     - Range 1: code, cut-off (MHz)
+     - Range 1: recal
+     - Range 1: current in pd (µA)
+   * - ff_hot_low
+     - 10, 1.010
+     - 10, 13, 8: 1.028 / 1.008
+     - 0.443
+     - 11, 0.508
+     - 11, 13, 8: 0.499 / 0.489
+     - 0.528
+   * - ss_cold_lowcap
+     - 6, 1.029
+     - 6, 8, 4: 1.030 / 1.010
+     - 0.051
+     - 7, 0.520
+     - 7, 9, 5: 0.517 / 0.513
+     - 0.051
+   * - ff_cold_highcap
+     - 10, 0.986
+     - 10, 13, 8: 1.004 / 0.984
+     - 0.051
+     - 10, 0.487
+     - 10, 13, 8: 0.496 / 0.487
+     - 0.051
+   * - ff_cold_low
+     - 5, 1.027
+     - 5, 7, 3: 1.033 / 1.003
+     - 0.051
+     - 6, 0.518
+     - 6, 8, 4: 0.518 / 0.509
+     - 0.051
+   * - ff_hot_high
+     - 9, 1.004
+     - 9, 12, 7: 1.027 / 0.999
+     - 0.693
+     - 10, 0.503
+     - 10, 13, 8: 0.512 / 0.503
+     - 0.657
+
+Every figure is inside its row's limits at both ranges. The case that missed before the
+replica's quarter unit, the recal at ff_cold_highcap after iref steps to +10 %, ends on code 8
+with 0.984 MHz. The calibrated cut-off at the crossings is 0.986 to 1.029 MHz at range 0 and
+0.487 to 0.520 MHz (−2.6 to +4.0 %) at range 1, on codes 5 to 11. The leakage crossing draws the
+most in pd, 0.693 µA at range 0 and 0.657 µA at range 1, against 1 µA. Every wake ends on its kept code, 6.38 µs
+after pd's fall at range 0 and 14.38 µs at range 1, and out is back within 1 mV of its value
+before pd 4.4 to 5.4 µs (range 0) and 9.1 to 12.1 µs (range 1) after pd's fall.
+
+From v1 and out at vss (``signoff sim records/filter.toml power_down --corner
+tt,ss_cold,ss_hot,ff_cold --at rail=0 --at range=0,1``), out is back within 1 mV of its value
+before pd 3.2 to 5.3 µs after pd's fall at range 0 and 8.0 to 11.3 µs at range 1, sooner than
+from vdd at each corner, with done at 6.38 and 14.38 µs and the code kept.
 
 Centre of the search
 --------------------
