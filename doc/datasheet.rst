@@ -280,6 +280,11 @@ Worst and range are over the four corners unless the row says otherwise.
      - 0.081 µA (ss_hot)
      - 0.051 to 0.081 µA
      - extracted core with the logic
+   * - Range 1: phase margin, biquad loop, damping cell and auto-zero loop, codes 0 and 31
+     - 55°
+     - 64.6° (ff_cold, code 31)
+     - 64.6 to 66.4°
+     - schematic OTAs
    * - Range 1: model cut-off against the transistors at the same code
      - ±3 %
      - −0.07 % (ss_cold)

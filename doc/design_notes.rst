@@ -733,6 +733,8 @@ at range 1, extracted core with the DAC and the comparator as schematics).
 * HD3 for 60 mVpp at 100 kHz is −40.3 dBc at ff_cold and −41.2 to −47.3 dBc at the other
   corners, where the review of the modes plan expected about −40 dBc: at 2/5 of the current
   the pair runs at a higher gm/ID.
+* The loops keep 64.6 to 66.4° of phase margin at range 1, codes 0 and 31, on the schematic
+  OTAs (range1_stability), against 63.9 to 65.9° at range 0.
 * The wake count is 56 clocks at range 1, and done rises 14.38 µs after pd's fall. From v1
   and out at vdd, out is back within 1 mV of its value before pd 8.9 to 12.4 µs after pd's
   fall. The count leaves room for the differential filter that shares this logic, whose wake
@@ -1093,3 +1095,12 @@ Open points
 * The block benches simulate the schematic, whose devices are single wide fingers. The kit
   bins its models by finger width, so the drawn four-finger pair moves the replica's ramp
   about 3 % less than the schematic at a fixed code.
+* Records not run again after the replica's quarter unit and the range: ``make model-drift``
+  (at either range), ``make model-temperature``, ``make model-mismatch``, ``make
+  mismatch-300``, ``make mismatch-loop`` and the block benches and comparator benches of ``make
+  crossings``, so the figures quoted from them under Model, Crossings and Mismatch beyond CI
+  come from the earlier DAC. The calibration and the modes of ``make crossings`` and ``make
+  modes-crossings`` were run at both ranges on the DAC as it stands (under Range).
+* The recal's held-code term (under "Centre of the search") stays: the cascode biases come
+  from the filter's line, so the replica's trip moves by about 0.27 of a code when the held
+  code lies 2 to 5 codes from the trials.

@@ -123,6 +123,7 @@ which only the schematic has, so it runs on the schematic OTAs.
 | Range 1: distance of out from its value before pd, after the wake | ≤ 1 mV | 0.006 mV (ff_cold) | | extracted core | met |
 | Range 1: code after the wake less the code before pd | 0 | 0 | | extracted core | met |
 | Range 1: vdd current with pd high | ≤ 1 µA | 0.081 µA (ss_hot) | 0.051 to 0.081 | extracted core | met |
+| Range 1: phase margin, three loops, codes 0 and 31 | ≥ 55° | 64.6° (ff_cold, code 31) | 64.6 to 66.4 | schematic OTAs | met |
 | Range 1: model's cut-off against the transistors' at the same code | ±3 % | −0.07 % (ss_cold) | −0.07 to +0.00 | model, extracted core | met |
 
 The rows from the recal after a −10 % step of iref on are the project's own, for the modes and
