@@ -360,3 +360,14 @@ def test_range_timing_of_a_bit():
     assert high.integrate_clocks == 2 * low.integrate_clocks
     assert high.cutoff_hz == low.cutoff_hz / 2
     assert 2 + 5 * high.bit_clocks + 1 == 123
+
+
+def test_phase_sources_at_range_zero():
+    # auto-zero ends at 750 ns, reset falls at 1 us, integration runs to the strobe at 3 us
+    text = fb.phase_sources()
+    assert "vautozero autozero 0 pwl(0 {1*vdd} 7.5e-07 {1*vdd} 7.51e-07 {0*vdd})" in text
+    assert "vreset reset 0 pwl(0 {1*vdd} 1e-06 {1*vdd} 1.001e-06 {0*vdd} 3.4e-06 {0*vdd}" in text
+    assert "vintegrate integrate 0 pwl(0 {0*vdd} 1e-06 {0*vdd} 1.001e-06 {1*vdd} 3e-06 {1*vdd}" in text
+    assert "vstrobe strobe 0 pwl(0 {0*vdd} 3e-06 {0*vdd} 3.001e-06 {1*vdd}" in text
+    assert fb.STROBE == pytest.approx(3e-6) and fb.DECIDED == pytest.approx(3.24e-6)
+    assert fb.half_source() == "vhalf half 0 {0*vdd}\n"
