@@ -366,12 +366,13 @@ the transistors' response at code 16 with half high.
      - 5, 0.512
 
 Beyond the four corners the model bench gives, on the extracted core (``make model-corners``),
-0.983 to 1.027 MHz after the model's calibration at the crossings ff_hot_low, ss_cold_lowcap,
-ff_cold_highcap and ff_cold_low, and at tt from −40 to 85 °C at 1.7, 1.8 and 1.9 V
-(``make model-temperature``) 0.980 to 1.009 MHz after calibration against 1.020 to 1.308 MHz
-before. Over 300 mismatch draws of the model's parameters at tt (``make model-mismatch``) the
-cut-off after calibration is 0.988 MHz on average with σ = 2.1 %, 12 draws fall below
-0.95 MHz and one lies above 1.05 MHz.
+0.984 to 1.026 MHz after the model's calibration at the crossings ff_hot_low, ss_cold_lowcap,
+ff_cold_highcap, ff_cold_low and ff_hot_high, and 0.487 to 0.520 MHz at range 1. There the model
+lies within −0.26 to +0.01 % of the transistors at the same code. Two records predate the
+replica's quarter unit and the range: at tt from −40 to 85 °C at 1.7, 1.8 and 1.9 V (``make
+model-temperature``) 0.980 to 1.009 MHz after calibration against 1.020 to 1.308 MHz before,
+and over 300 mismatch draws of the model's parameters at tt (``make model-mismatch``) 0.988 MHz
+on average with σ = 2.1 %, 12 draws below 0.95 MHz and one above 1.05 MHz.
 
 .. image:: precal.png
 

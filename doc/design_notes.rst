@@ -1100,7 +1100,10 @@ Open points
   mismatch-300``, ``make mismatch-loop`` and the block benches and comparator benches of ``make
   crossings``, so the figures quoted from them under Model, Crossings and Mismatch beyond CI
   come from the earlier DAC. The calibration and the modes of ``make crossings`` and ``make
-  modes-crossings`` were run at both ranges on the DAC as it stands (under Range).
+  modes-crossings`` were run at both ranges on the DAC as it stands (under Range), and so was
+  ``make model-corners``: the model's cut-off after its own calibration is 0.984 to 1.026 MHz
+  at the five crossings and 0.487 to 0.520 MHz at range 1, within −0.26 to +0.01 % of the
+  transistors at the same code at every corner and crossing.
 * The recal's held-code term (under "Centre of the search") stays: the cascode biases come
   from the filter's line, so the replica's trip moves by about 0.27 of a code when the held
   code lies 2 to 5 codes from the trials.
