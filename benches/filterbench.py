@@ -47,17 +47,23 @@ RANGES = (Range(0, 1e6, 3, 8, 24, 12.0), Range(1, 0.5e6, 6, 16, 56, 12.5))
 REPLICA_UNITS = 11.25  # the replica line's fixed units: its tail is I_u (REPLICA_UNITS + trial)
 
 
-def bench_range(text):
-    """The range that SIGNOFF_RANGE's text names (signoff writes 1 as 1 or 1.0); 0 when unset."""
+def setting_bit(name, text, default):
+    """0 or 1 from the text of the setting SIGNOFF_NAME (signoff writes 1 as 1 or 1.0), or
+    `default` when it is unset."""
     if text is None:
-        return RANGES[0]
+        return default
     try:
         number = float(text)
     except ValueError:
-        raise BenchError(f"SIGNOFF_RANGE must be 0 or 1, got {text!r}") from None
+        raise BenchError(f"SIGNOFF_{name} must be 0 or 1, got {text!r}") from None
     if number not in (0, 1):
-        raise BenchError(f"SIGNOFF_RANGE must be 0 or 1, got {text!r}")
-    return RANGES[int(number)]
+        raise BenchError(f"SIGNOFF_{name} must be 0 or 1, got {text!r}")
+    return int(number)
+
+
+def bench_range(text):
+    """The range that SIGNOFF_RANGE's text names; 0 when unset."""
+    return RANGES[setting_bit("RANGE", text, 0)]
 
 
 RANGE = bench_range(os.environ.get("SIGNOFF_RANGE"))

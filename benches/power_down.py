@@ -44,15 +44,7 @@ def schedule():
 def rail_level(text):
     """The rail that v1 and out start the wake from, from SIGNOFF_RAIL's text: 1 (vdd, where a
     long power-down leaves them, and the default) or 0 (vss)."""
-    if text is None:
-        return 1
-    try:
-        level = float(text)
-    except ValueError:
-        raise fb.BenchError(f"SIGNOFF_RAIL must be 0 or 1, got {text!r}") from None
-    if level not in (0, 1):
-        raise fb.BenchError(f"SIGNOFF_RAIL must be 0 or 1, got {text!r}")
-    return int(level)
+    return fb.setting_bit("RAIL", text, 1)
 
 
 def transient_deck(env, v1, rail=1):
