@@ -400,6 +400,20 @@ def settling_time(time, v, reference, band, start, stop):
     return float(entry - start)
 
 
+def code_steps(currents):
+    """Steps between successive codes in units of the mean step, and the mean step.
+
+    A line that does not rise from its first code to its last has no unit to measure in.
+    """
+    currents = _series(currents, "currents")
+    if currents.size < 2:
+        raise MeasureError("currents needs at least two codes")
+    unit = (currents[-1] - currents[0]) / (currents.size - 1)
+    if unit <= 0:
+        raise MeasureError("the line does not rise with the code")
+    return np.diff(currents) / unit, float(unit)
+
+
 # LIMITS AND REPORTING
 
 def _margins(values, limit_min, limit_max):
