@@ -144,13 +144,6 @@ def main():
         f"xoff_nbias_replica nbias_replica sleep vss vss {PULL_N}",
         f"xoff_ncas ncas sleep vss vss {PULL_N}",
         "",
-        "* WIRE LOAD ESTIMATES",
-        "cw_nbias nbias vss 50f  $ estimate, line to five OTAs",
-        "cw_nbias_replica nbias_replica vss 20f  $ estimate",
-        "cw_pcas pcas vss 50f  $ estimate",
-        "cw_ncas ncas vss 50f  $ estimate",
-        "cw_pref pref vss 20f  $ estimate",
-        "",
         ".ends dac",
     ]
     path = pathlib.Path(__file__).with_name("dac.spice")
