@@ -228,13 +228,33 @@ def channel_order(nets, sensitive):
     return order
 
 
-def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(), strapped=()):
+def shared_levels(tracks, stubs, spine_x):
+    """Level of each track in its channel; tracks more than 1 um apart can share one."""
+    spans = {}
+    for net in tracks:
+        xs = [x for stub_net, x, foot in stubs if stub_net == net] + ([spine_x[net]] if net in spine_x else [])
+        spans[net] = (min(xs), max(xs))
+    ends = []
+    levels = {}
+    for net in sorted(tracks, key=lambda net: spans[net]):
+        start, end = spans[net]
+        free = [level for level, reach in enumerate(ends) if reach + 1.0 < start]
+        levels[net] = free[0] if free else len(ends)
+        if not free:
+            ends.append(end)
+        ends[levels[net]] = end
+    return levels
+
+
+def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(), strapped=(),
+              spine_pitch=SPINE_PITCH, shared=False):
     """Rows stacked bottom-up, each with a channel of met2 tracks above it, joined by met3 spines.
 
     Nets in left get spines at the cell's left side, so only their own tracks run there. A net
     listed twice in ports or left (vss) adds a shield spine. sizes maps a device's size name to
     its whole width and length; a size in single is drawn as one finger, and an isolated body in
-    strapped joins its tap row on li.
+    strapped joins its tap row on li. With shared set, tracks that do not overlap share a level of
+    a channel that holds no sensitive net.
     """
     cell = layout.create_cell(name)
     sensitive = set(sensitive)
@@ -245,8 +265,8 @@ def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(
             rows_of.setdefault(net, set()).add(index)
     inner = sorted(net for net in rows_of if len(rows_of[net]) > 1 and net not in ports and net not in left)
     right = max(outer[2] for row, stubs, outer, kinds in drawn)
-    spines = [(net, right + 1.0 + index * SPINE_PITCH) for index, net in enumerate(list(ports) + inner)]
-    spines += [(net, -1.0 - index * SPINE_PITCH) for index, net in enumerate(left)]
+    spines = [(net, right + 1.0 + index * spine_pitch) for index, net in enumerate(list(ports) + inner)]
+    spines += [(net, -1.0 - index * spine_pitch) for index, net in enumerate(left)]
     spine_x = {}
     for net, x in spines:
         spine_x.setdefault(net, x)
@@ -269,9 +289,12 @@ def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(
                 sys.exit(f"{name}: {net} has one terminal and no port")
         if sensitive & set(tracks):
             tracks = channel_order(tracks, sensitive)
+        levels = {net: index for index, net in enumerate(tracks)}
+        if shared and not sensitive & set(tracks):
+            levels = shared_levels(tracks, stubs, spine_x)
         reach = [min(x for net, x, y in stubs) - 0.2, max(x for net, x, y in stubs) + 0.2]
-        for index, net in enumerate(tracks):
-            y = base + index * TRACK_PITCH
+        for net in tracks:
+            y = base + levels[net] * TRACK_PITCH
             xs = []
             for stub_net, x, foot in stubs:
                 if stub_net == net:
@@ -291,7 +314,7 @@ def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(
                     rect(cell, "met2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
             else:
                 rect(cell, "met2", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
-        previous = (outer[3] + offset, kinds, base + len(tracks) * TRACK_PITCH)
+        previous = (outer[3] + offset, kinds, base + (max(levels.values()) + 1) * TRACK_PITCH)
 
     # Shield spines run as high as the highest spine.
     top = max(spine_top.values())
