@@ -65,10 +65,11 @@ replica-hold:
 	signoff sim $(BLOCKS) replica_hold --corner $(call commas,$(CORNERS)) --at code=3,11,20 -j 2 \
 	  --out $(RECORDS)/blocks/replica_hold
 
-# CORE LAYOUT
+# LAYOUT
 # Needs a Python with the klayout module, such as the one in PYTHON_EXE.
 layout:
 	$${PYTHON_EXE:-python3} layout/core.py
+	$${PYTHON_EXE:-python3} layout/dac.py
 
 # RECORDS OUTSIDE CI
 # Too long for CI; the design notes quote what they print. The crossings are the corners that
