@@ -36,6 +36,7 @@ unit:
 signoff: cosim layout
 	env -u MAKEFLAGS -u MFLAGS signoff run $(CONFIG)
 	env -u MAKEFLAGS -u MFLAGS signoff run signoff/core.toml
+	env -u MAKEFLAGS -u MFLAGS signoff run signoff/comparator.toml
 
 # BLOCK BENCHES
 # For sizing, outside CI, on the schematic blocks of records/blocks.toml. Each prints its figures
@@ -65,10 +66,11 @@ replica-hold:
 	signoff sim $(BLOCKS) replica_hold --corner $(call commas,$(CORNERS)) --at code=3,11,20 -j 2 \
 	  --out $(RECORDS)/blocks/replica_hold
 
-# CORE LAYOUT
-# Needs a Python with the klayout module, such as the one in PYTHON_EXE.
+# LAYOUTS
+# Need a Python with the klayout module, such as the one in PYTHON_EXE.
 layout:
 	$${PYTHON_EXE:-python3} layout/core.py
+	$${PYTHON_EXE:-python3} layout/comparator.py
 
 # RECORDS OUTSIDE CI
 # Too long for CI; the design notes quote what they print. The crossings are the corners that

@@ -39,10 +39,4 @@ xnorbn2 q setl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xdrvn decision q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ drives the wire to the logic
 xdrvp decision q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ twice the nfet for balanced edges
 
-* WIRE LOADS (ESTIMATES)
-cwoutl outl vss 2f
-cwoutr outr vss 2f
-cwdl dl vss 2f
-cwdr dr vss 2f
-
 .ends comparator

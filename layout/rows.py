@@ -220,24 +220,37 @@ def draw_row(name, groups, devices, sizes, single=(), strapped=()):
 
 # CELLS
 
-def channel_order(nets, sensitive):
-    """Tracks bottom-up; each sensitive net goes next to the row, with a vss track above it."""
+def channel_order(nets, sensitive, pairs=()):
+    """Tracks bottom-up; each sensitive net, or pair side by side, goes next to the row with a vss
+    track above. A pair next to the row gets one below as well, so both its tracks see vss once."""
     order = sorted(net for net in nets if net not in sensitive and net != "vss")
-    for net in sorted(sensitive & set(nets)):
-        order = [net, "vss"] + order
+    paired = {net for pair in pairs for net in pair}
+    places = [[net] for net in sensitive - paired if net in nets]
+    places += [[net for net in pair if net in nets] for pair in pairs]
+    for place in sorted(place for place in places if place):
+        order = place + ["vss"] + order
+    if order[0] in paired:
+        order = ["vss"] + order
     return order
 
 
-def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(), strapped=()):
+def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(), strapped=(), centred=False,
+              both=()):
     """Rows stacked bottom-up, each with a channel of met2 tracks above it, joined by met3 spines.
 
     Nets in left get spines at the cell's left side, so only their own tracks run there. A net
     listed twice in ports or left (vss) adds a shield spine. sizes maps a device's size name to
     its whole width and length; a size in single is drawn as one finger, and an isolated body in
     strapped joins its tap row on li.
+
+    With centred set, every row sits in the middle of the widest. A net in both, listed in ports
+    and in left, has a spine at each side and its tracks run from one to the other. A pair of
+    nets (a tuple) in sensitive gets two tracks side by side along the whole channel.
     """
     cell = layout.create_cell(name)
-    sensitive = set(sensitive)
+    pairs = [group for group in sensitive if isinstance(group, tuple)]
+    sensitive = {net for group in sensitive for net in (group if isinstance(group, tuple) else (group,))}
+    partners = {net: pair for pair in pairs for net in pair}
     drawn = [draw_row(f"{name}_row{index}", groups, devices, sizes, single, strapped) for index, groups in enumerate(rows)]
     rows_of = {}
     for index, (row, stubs, outer, kinds) in enumerate(drawn):
@@ -250,6 +263,7 @@ def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(
     spine_x = {}
     for net, x in spines:
         spine_x.setdefault(net, x)
+    far = {net: x for net, x in spines if net in both and x != spine_x[net]}
 
     spine_top = {}
     offset = 0.5 - drawn[0][2][1]
@@ -258,7 +272,9 @@ def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(
         if previous:
             clearance = max(gap(a, b) for a in previous[1] for b in kinds)
             offset = max(previous[2] + 0.5, previous[0] + clearance) - outer[1]
-        cell.insert(db.CellInstArray(row.cell_index(), db.Trans(0, snap(offset))))
+        shift = on_grid((right - outer[2]) / 2) if centred else 0
+        stubs = [(net, x + shift, y) for net, x, y in stubs]
+        cell.insert(db.CellInstArray(row.cell_index(), db.Trans(snap(shift), snap(offset))))
 
         # CHANNEL
         nets = sorted({net for net, x, y in stubs})
@@ -268,22 +284,27 @@ def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(
             if net not in tracks:
                 sys.exit(f"{name}: {net} has one terminal and no port")
         if sensitive & set(tracks):
-            tracks = channel_order(tracks, sensitive)
+            tracks = channel_order(tracks, sensitive, pairs)
         reach = [min(x for net, x, y in stubs) - 0.2, max(x for net, x, y in stubs) + 0.2]
         for index, net in enumerate(tracks):
             y = base + index * TRACK_PITCH
             xs = []
+
+            # The stubs and spines of a pair rise to its upper track, so both nets carry equal metal.
+            rise = max([y] + [base + tracks.index(other) * TRACK_PITCH
+                              for other in partners.get(net, ()) if other in tracks])
             for stub_net, x, foot in stubs:
                 if stub_net == net:
-                    rect(cell, "met1", x - 0.13, foot + offset, x + 0.13, y + 0.16)
+                    rect(cell, "met1", x - 0.13, foot + offset, x + 0.13, rise + 0.16)
                     rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
                     xs.append(x)
-            if net == "vss" and sensitive & set(tracks):
-                xs += reach  # shield along the whole channel
+            if net == "vss" and sensitive & set(tracks) or net in partners:
+                xs += reach  # shield along the whole channel, and paired tracks of equal length
             if net in spine_x:
-                xs.append(spine_x[net])
-                rect(cell, "via2", spine_x[net] - 0.1, y - 0.1, spine_x[net] + 0.1, y + 0.1)
-                spine_top[net] = y
+                for x in [spine_x[net]] + ([far[net]] if net in far else []):
+                    xs.append(x)
+                    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+                spine_top[net] = rise
             if net in sensitive:
                 # A narrow track with pads at its vias keeps the crossing stubs small.
                 rect(cell, "met2", min(xs) - 0.2, y - 0.07, max(xs) + 0.2, y + 0.07)
@@ -296,7 +317,7 @@ def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(
     # Shield spines run as high as the highest spine.
     top = max(spine_top.values())
     for net, x in spines:
-        rect(cell, "met3", x - 0.2, 0, x + 0.2, (spine_top[net] if spine_x[net] == x else top) + 0.2)
+        rect(cell, "met3", x - 0.2, 0, x + 0.2, (spine_top[net] if x in (spine_x[net], far.get(net)) else top) + 0.2)
     return cell, [(net, x) for net, x in spines if net in ports or net in left]
 
 

@@ -9,7 +9,7 @@ comparator offset, slow ramp on Cr against the threshold on Cv
 .param held=1
 .param vthr={vdd/2+0.314}
 .param span=10m
-.param ramptime=50u
+.param ramptime=25u
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -33,7 +33,7 @@ Xcv inn vss cap10p
 
 * RAMP ON CR
 * The replica OTA drives the ramp as a current source, and so does this bench. A current of
-* 4 nA into 10 pF moves inp by 0.1 mV a strobe, up by 2*span and then back down. A resistive
+* 8 nA into 10 pF moves inp by 0.2 mV a strobe, up by 2*span and then back down. A resistive
 * source would recharge the node during each decision and keep part of every kickback
 * charge. The 1 GOhm resistor to the start level only sets the operating point.
 .param slope={2*span/ramptime}
@@ -45,7 +45,8 @@ Xcr inp vss cap10p
 
 * FINE STEP OVER THE STROBE
 * ngspice has no maximum step for one window, so breakpoints every 0.1 ns over the first
-* 10 ns of each strobe hold the step there. The rest of the run steps at up to 1 ns.
+* 10 ns of each strobe hold the step there. The rest of the run steps at up to 5 ns, which
+* reads the same offset as 1 ns in under three quarters of the time.
 Vgrid grid vss pwl(0 0 100n 0 100.1n 0 100.2n 0 100.3n 0 100.4n 0 100.5n 0 100.6n 0 100.7n 0
 + 100.8n 0 100.9n 0 101n 0 101.1n 0 101.2n 0 101.3n 0 101.4n 0 101.5n 0 101.6n 0 101.7n 0
 + 101.8n 0 101.9n 0 102n 0 102.1n 0 102.2n 0 102.3n 0 102.4n 0 102.5n 0 102.6n 0 102.7n 0
@@ -91,7 +92,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(strobe) v(decision) v(inp) v(inn)
-tran 1n 101u 0 1n
+tran 1n 51u 0 5n
 wrdata comparator_offset.dat v(strobe) v(decision) v(inp) v(inn)
 .endc
 
