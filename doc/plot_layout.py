@@ -31,5 +31,8 @@ while not layer.at_end():
     view.set_layer_properties(layer, properties)
     layer.next()
 
+# The image keeps the block's aspect ratio, 1000 pixels along its longer side.
 view.zoom_fit()
-view.save_image(target, 1000, 320)
+box = view.active_cellview().cell.dbbox()
+scale = 1000 / max(box.width(), box.height())
+view.save_image(target, round(box.width() * scale), round(box.height() * scale))
