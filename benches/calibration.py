@@ -22,7 +22,7 @@ def transient_deck(env):
     # The ramp and the held threshold are saved for the datasheet's plot of the sequence only.
     saves = ("v(done) v(strobe) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) v(xfilter.ramp) "
              "v(xfilter.vthr_held)")
-    control = f"""tran 2n {STOP}
+    control = f"""tran 2n {STOP} 0 {fb.MAX_STEP:.4g}
 let ramp = v(xfilter.ramp)
 let vthr_held = v(xfilter.vthr_held)
 let code_value = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)) / {env["vdd"]}

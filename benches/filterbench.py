@@ -75,6 +75,10 @@ STROBE_PHASE = RANGE.strobe_phase
 FINE_STEP = 0.1e-9
 FINE_SPAN = 20e-9
 
+# Largest step elsewhere, where only the clock's and the phases' edges move the circuit. The
+# print step would cap it at 2 ns.
+MAX_STEP = 10e-9
+
 
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
@@ -309,7 +313,7 @@ foreach weight 16 8 4 2 1
   alterparam code = $&trial
   reset
   save v(decision) v(vdd)
-  tran 2n {DECIDED + 20e-9:.4g}
+  tran 2n {DECIDED + 20e-9:.4g} 0 {MAX_STEP:.4g}
   meas tran decided find v(decision) at={DECIDED:.4g}
   meas tran supply find v(vdd) at={DECIDED:.4g}
   if decided < supply/2

@@ -38,7 +38,7 @@ repeat {HALVINGS}
   alterparam threshold_offset = $middle
   reset
   save v(decision) v(vdd) v(xfilter.ramp)
-  tran 2n {fb.DECIDED + 20e-9:.4g}
+  tran 2n {fb.DECIDED + 20e-9:.4g} 0 {fb.MAX_STEP:.4g}
   meas tran decided find v(decision) at={fb.DECIDED:.4g}
   meas tran supply find v(vdd) at={fb.DECIDED:.4g}
   if decided > supply/2

@@ -67,7 +67,7 @@ vclamp clamp 0 pwl(0 0 {times["clamp_from"]:.6e} 0 {times["clamp_from"] + 1e-9:.
 sclamp_v1 {v1} rail clamp 0 clamp_switch
 sclamp_out out rail clamp 0 clamp_switch
 """)
-    control = f"""tran 2n {times["stop"]:.6e}
+    control = f"""tran 2n {times["stop"]:.6e} 0 {fb.MAX_STEP:.4g}
 wrdata power_down.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(out) v(done)
 meas tran supply_a avg i(vdd) from={times["current_from"]:.6e} to={times["current_from"] + CURRENT_WINDOW:.6e}
 let supply_ua = -supply_a * 1e6

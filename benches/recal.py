@@ -57,7 +57,7 @@ def transient_deck(env):
     stimulus = (fb.digital_source("recal", [edge for rise in rises for edge in (rise, rise + PULSE)])
                 + fb.digital_source("pd", []) + fb.fine_steps(strobes))
     stop = events[-1]["end"] + RECORD_AFTER
-    control = f"""tran 2n {stop:.6e}
+    control = f"""tran 2n {stop:.6e} 0 {fb.MAX_STEP:.4g}
 wrdata recal.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(out)
 {fb.strobe_checks(env["vdd"], strobes)}"""
     saves = "v(code0) v(code1) v(code2) v(code3) v(code4) v(out) v(strobe)"
