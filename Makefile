@@ -8,7 +8,7 @@ empty :=
 space := $(empty) $(empty)
 commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all calibration test checks unit signoff dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings modes-crossings drift-fixed-code model-parameters model-corners model-temperature model-mismatch model-drift
+.PHONY: all calibration test checks unit signoff signoff-filter signoff-blocks dac-netlist ota-gm dac-steps replica-ramp replica-offset replica-hold headroom datasheet-plots layout mismatch-300 mismatch-loop crossings modes-crossings drift-fixed-code model-parameters model-corners model-temperature model-mismatch model-drift
 
 all: cosim dac-netlist calibration
 
@@ -23,18 +23,24 @@ calibration: cosim layout
 
 # TESTS
 # signoff run repeats the calibration at tt, so the tests need only what it builds on. The unit
-# tests and smoke tests run beside the sign-off, whose own runs keep the other cores busy.
+# tests and smoke tests run beside the sign-off, whose own runs keep the other cores busy; each
+# target is one process, so five slots start all of them at once.
 test: cosim dac-netlist layout
-	$(MAKE) -j 2 --output-sync=target checks signoff
+	$(MAKE) -j 5 --output-sync=target signoff-filter signoff-blocks checks
 
 checks: unit logic-smoke comparator-step
 
 unit:
 	python3 -m pytest -p no:cacheprovider -q tests
 
-# The sign-off's own make calls (the flow) must not join this make's job server.
-signoff: cosim layout
+# The sign-off's own make calls (the flow) must not join this make's job server. The drawn
+# blocks' configurations run beside the whole filter's, whose faults leave most cores idle.
+signoff: signoff-filter signoff-blocks
+
+signoff-filter: cosim layout
 	env -u MAKEFLAGS -u MFLAGS signoff run $(CONFIG)
+
+signoff-blocks: layout
 	env -u MAKEFLAGS -u MFLAGS signoff run signoff/core.toml
 	env -u MAKEFLAGS -u MFLAGS signoff run signoff/dac.toml
 	env -u MAKEFLAGS -u MFLAGS signoff run signoff/comparator.toml
