@@ -1,5 +1,7 @@
 dac filter line at every code of both ranges
 
+.include benches/tail_unit.spice
+
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vreference reference 0 {vdd}
@@ -27,25 +29,16 @@ xdac iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4 half 
 
 * OTA TAILS
 * Four tail units on each line, as one OTA's tail, with the drain where the pair's source sits.
-* Each unit is two 6 um fingers, as the core draws it and the DAC draws its diodes.
 vtail tail 0 0.3
 vtailr tailr 0 0.3
-xt1 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt2 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt3 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt4 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt5 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt6 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt7 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xt8 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr1 tailr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr2 tailr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr3 tailr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr4 tailr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr5 tailr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr6 tailr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr7 tailr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr8 tailr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt1 tail nbias 0 tail_unit
+xt2 tail nbias 0 tail_unit
+xt3 tail nbias 0 tail_unit
+xt4 tail nbias 0 tail_unit
+xr1 tailr nbias_replica 0 tail_unit
+xr2 tailr nbias_replica 0 tail_unit
+xr3 tailr nbias_replica 0 tail_unit
+xr4 tailr nbias_replica 0 tail_unit
 
 * CONTROL
 * One operating point a code; dac_line.py reads the table and prints the steps.

@@ -1,5 +1,7 @@
 dac steps
 
+.include benches/tail_unit.spice
+
 * CODE
 .param range=0
 .param code=0
@@ -35,14 +37,14 @@ xdac iref code0 code1 code2 code3 code4 trial0 trial1 trial2 trial3 trial4 half 
 * TAIL COPIES, DRAIN AT A TYPICAL 0.15 V
 vpf tf 0 0.15
 vpr tr 0 0.15
-xtf1 tf nbias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtf2 tf nbias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtf3 tf nbias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtf4 tf nbias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtr1 tr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtr2 tr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtr3 tr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtr4 tr nbias_replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtf1 tf nbias 0 tail_unit
+xtf2 tf nbias 0 tail_unit
+xtf3 tf nbias 0 tail_unit
+xtf4 tf nbias 0 tail_unit
+xtr1 tr nbias_replica 0 tail_unit
+xtr2 tr nbias_replica 0 tail_unit
+xtr3 tr nbias_replica 0 tail_unit
+xtr4 tr nbias_replica 0 tail_unit
 
 * CONTROL
 * Awake from the operating point; the sleep currents from a transient, because a failed
