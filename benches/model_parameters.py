@@ -362,7 +362,7 @@ def ramp_deck(env, codes):
     for code in codes:
         runs += [
             _code_lines(code, env["vdd"]),
-            f"tran 1n {RAMP_END + 20e-9:.4g}",
+            f"tran 1n {RAMP_END + 20e-9:.4g} 0 {fb.MAX_STEP:.4g}",
             f"let ramp = v({RAMP}) - v(vcm)",
             "let step = v(vstep) - v(vcm)",
             f"wrdata ramp_{code:02d}.txt ramp step",
