@@ -7,16 +7,20 @@ import sys
 import filterbench as fb
 import measure
 
-CODE = 11  # the code that the calibration finds at the typical corner
-SPAN_MV = 40.0  # the threshold offset is searched within +/- this
-HALVINGS = 7  # 0.6 mV of threshold resolution
+CODE = 10  # the code that the calibration finds at the typical corner
+BRACKET_MV = 5.0  # the comparator's offset, more than 4 sigma, either side of the ramp's distance
+HALVINGS = 4  # 0.6 mV of threshold resolution
 RAMP_START = 0.99e-6  # reset still high, just before integration
 RAMP_END = 3.0e-6  # integration ends, strobe rises
 
 
 def control(code):
     """The response at `code` and `code - 1`, then a bisection of the threshold offset at which
-    this sample's replica and comparator decide "ramp > vthr" after the full phases."""
+    this sample's replica and comparator decide "ramp > vthr" after the full phases.
+
+    A first transient at no offset gives the ramp's distance from the held threshold at the
+    strobe. The trip lies within the comparator's offset of it, so the bisection starts from a
+    bracket of BRACKET_MV about that distance."""
     if not 1 <= code <= 31:
         raise fb.BenchError(f"code {code} leaves no code below it")
     return f"""ac dec 100 1k 10meg
@@ -29,9 +33,21 @@ let response = v(out)
 wrdata response_lower.txt response
 alterparam code = {code}
 
+alterparam threshold_offset = 0
+reset
+save v(xfilter.ramp) v(xfilter.vthr_held)
+tran 2n {RAMP_END + 20e-9:.4g} 0 {fb.MAX_STEP:.4g}
+meas tran ramp_at_strobe find v(xfilter.ramp) at={RAMP_END:.4g}
+meas tran held_at_strobe find v(xfilter.vthr_held) at={RAMP_END:.4g}
+let distance = ramp_at_strobe - held_at_strobe
+let distance_mv = distance*1000
+echo "distance_mv = $&distance_mv"
+
 * Each tran opens a new plot, so the bounds live in shell variables.
-set low = {-SPAN_MV / 1000}
-set high = {SPAN_MV / 1000}
+let low = distance - {BRACKET_MV / 1000}
+let high = distance + {BRACKET_MV / 1000}
+set low = $&low
+set high = $&high
 repeat {HALVINGS}
   let middle = ($low + $high)/2
   set middle = $&middle
@@ -54,6 +70,16 @@ let swing_mv = (ramp_end - ramp_start)*1000
 echo "trip_mv = $&trip_mv"
 echo "swing_mv = $&swing_mv"
 """
+
+
+def bracketed_trip(log):
+    """The trip point from the log, which must lie inside its bracket: a bisection that only ever
+    moved one bound has not found it."""
+    trip_mv = fb.value(log, "trip_mv")
+    distance_mv = fb.value(log, "distance_mv")
+    if abs(trip_mv - distance_mv) >= BRACKET_MV * (1 - 0.5 ** HALVINGS):
+        raise fb.BenchError(f"the trip at {trip_mv:g} mV ran to the end of its bracket about {distance_mv:g} mV")
+    return trip_mv
 
 
 def calibrated_cutoff_hz(fixed_hz, lower_hz, trip_mv, swing_mv):
@@ -85,10 +111,8 @@ def main():
     for name in ("fixed", "lower"):
         data = measure.read_wrdata(env["dir"] / f"response_{name}.txt")
         cutoffs[name] = measure.cutoff_hz(data["frequency"], data["response"])
-    trip_mv = fb.value(log, "trip_mv")
+    trip_mv = bracketed_trip(log)
     swing_mv = fb.value(log, "swing_mv")
-    if abs(trip_mv) >= SPAN_MV * (1 - 0.5 ** HALVINGS):
-        raise fb.BenchError(f"the threshold offset ran to the end of its span: {trip_mv:g} mV")
     calibrated = calibrated_cutoff_hz(cutoffs["fixed"], cutoffs["lower"], trip_mv, swing_mv)
     measure.print_figure("cutoff_error_pct", (calibrated / 1e6 - 1) * 100)
     measure.print_figure("fixed_code_cutoff_mhz", cutoffs["fixed"] / 1e6)

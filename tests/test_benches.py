@@ -201,6 +201,7 @@ c1 out 0 159.155p
 xfilter vthr vdd decision stand_in
 .subckt stand_in vthr vdd decision
 vramp ramp 0 pwl(0 0.9 1u 0.9 3u 1.2)
+eheld vthr_held 0 vthr 0 1
 bdecision decision 0 v = v(ramp) > v(vthr) + {offset_mv / 1000} ? v(vdd) : 0
 .ends
 .control
@@ -211,16 +212,24 @@ set wr_vecnames
 """
 
 
-@pytest.mark.parametrize("offset_mv", [5.0, -5.0])
+@pytest.mark.parametrize("offset_mv", [3.0, -3.0])
 def test_mismatch_control_finds_the_trip_point(tmp_path, offset_mv):
     log = run_deck(tmp_path, mismatch_stand_in(offset_mv))
 
     # The comparator trips where 1.2 V = 1.214 V + threshold offset + its own offset.
-    assert math.isclose(fb.value(log, "trip_mv"), -14 - offset_mv, abs_tol=0.6)
+    assert math.isclose(fb.value(log, "distance_mv"), -14, abs_tol=0.01)
+    assert math.isclose(mismatch.bracketed_trip(log), -14 - offset_mv, abs_tol=0.6)
     assert math.isclose(fb.value(log, "swing_mv"), 300, abs_tol=0.5)
     for name, cutoff in (("fixed", 1e6), ("lower", 0.9e6)):
         data = measure.read_wrdata(tmp_path / f"response_{name}.txt")
         assert math.isclose(measure.cutoff_hz(data["frequency"], data["response"]), cutoff, rel_tol=2e-3)
+
+
+@pytest.mark.parametrize("offset_mv", [8.0, -8.0])
+def test_mismatch_trip_outside_its_bracket_fails(tmp_path, offset_mv):
+    log = run_deck(tmp_path, mismatch_stand_in(offset_mv))
+    with pytest.raises(fb.BenchError, match="end of its bracket"):
+        mismatch.bracketed_trip(log)
 
 
 def test_calibrated_cutoff_has_the_known_answer():
