@@ -122,174 +122,199 @@ Worst and range are over the four corners unless the row says otherwise.
      - From
    * - Cut-off after calibration
      - 0.95 to 1.05 MHz
-     - 0.971 MHz (ss_hot)
-     - 0.971 to 1.017 MHz
-     - extracted core with the logic
+     - 1.045 MHz (ff_cold)
+     - 0.978 to 1.045 MHz
+     - extracted blocks with the logic
    * - Cut-off after calibration, typical
      - 0.95 to 1.05 MHz
-     - 0.998 MHz (tt)
+     - 0.996 MHz (tt)
      -
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Cut-off error from mismatch, 30 samples at tt
      - ±8 %
-     - −4.24 % (sample 1)
-     - −4.24 to +3.04 %
-     - extracted core, replica ramp and biquad at code 11
+     - −4.14 % (sample 1)
+     - −4.14 to +2.95 %
+     - extracted blocks, replica ramp and biquad at code 10
    * - Output noise, 10 kHz to 1 MHz, code frozen
      - 150 µV rms
-     - 91.1 µV rms (85 °C)
-     - 82.8 (27 °C) to 91.1
-     - extracted core, .noise at tt
+     - 91.2 µV rms (85 °C)
+     - 82.9 (27 °C) to 91.2
+     - extracted blocks, .noise at tt
    * - Output noise, stretch goal
      - 90 µV rms
-     - 91.1 µV rms (85 °C), missed
+     - 91.2 µV rms (85 °C), missed
      -
-     - extracted core, .noise at tt
+     - extracted blocks, .noise at tt
    * - HD3, 60 mVpp at 200 kHz
      - −38 dBc
-     - −43.8 dBc (ff_cold)
-     - −51.3 to −43.8 dBc
-     - extracted core
+     - −44.1 dBc (ff_cold)
+     - −51.3 to −44.1 dBc
+     - extracted blocks
    * - Error against Butterworth, 10 kHz to 1 MHz (stretch goal)
      - 0.5 dB
-     - 0.24 dB (ss_hot)
-     - 0.04 to 0.24 dB
-     - extracted core
+     - 0.37 dB (ff_cold)
+     - 0.05 to 0.37 dB
+     - extracted blocks
    * - Calibration time after rst_n rises
      - 20 µs
      - 16.88 µs
      - 16.88 µs at every corner
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Supply current after calibration, tt
      - 0.3 mA
      - 0.158 mA
      -
-     - extracted core
+     - extracted blocks
    * - Phase margin, biquad loop, damping cell and auto-zero loop, codes 0 and 31
      - 55°
      - 63.9° (ff_cold, code 31)
-     - 63.9 to 65.9°
-     - schematic OTAs
+     - 63.9 to 65.8°
+     - schematic OTAs, extracted DAC
    * - Model cut-off against the transistors at the same code
      - ±3 %
-     - −0.23 % (ff_cold)
-     - −0.23 to −0.03 %
-     - model and extracted core
+     - −0.25 % (ff_cold)
+     - −0.25 to −0.04 %
+     - model and extracted blocks
    * - Calibrated code
      - 2 to 29
      - 4 (ff_cold)
-     - 4 to 21
-     - extracted core with the logic
+     - 4 to 20
+     - extracted blocks with the logic
    * - Cut-off after a recal that follows a −10 % or +10 % step of iref
      - 0.95 to 1.05 MHz
-     - 0.970 MHz (ss_hot, +10 %)
-     - 0.970 to 1.028 MHz
-     - extracted core with the logic
+     - 0.975 MHz (ss_hot, +10 %)
+     - 0.975 to 1.013 MHz
+     - extracted blocks with the logic
    * - Changes of the filter's code before a recal's search ends
      - 0
      - 0
      -
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Smallest move of the code over the two recals
      - at least 1
-     - 2 (ff_cold)
-     - 2 to 5
-     - extracted core with the logic
+     - 1 (ff_cold)
+     - 1 to 4
+     - extracted blocks with the logic
    * - Step of out at a code change (7 → 8, 15 → 16, 23 → 24), in at vcm
      - 1 mV
-     - 0.360 mV (ss_hot)
-     - 0.240 to 0.360 mV
-     - extracted core
+     - 0.505 mV (ss_cold)
+     - 0.412 to 0.505 mV
+     - extracted blocks
    * - vdd current with pd high, iref on its own source, logic apart
      - 1 µA
-     - 0.080 µA (ss_hot)
-     - 0.051 to 0.080 µA
-     - extracted core with the logic
+     - 0.075 µA (ss_hot)
+     - 0.054 to 0.075 µA
+     - extracted blocks with the logic
    * - Wake, pd's fall to done, v1 and out starting at vdd
      - 8 µs
      - 6.38 µs
      - 6.38 µs at every corner
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Distance of out from its value before pd, 1 µs from done's rise
      - 1 mV
-     - 0.087 mV (ff_cold)
+     - 0.045 mV (ff_cold)
      -
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Code after the wake less the code before pd
      - 0
      - 0
      -
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Cut-off after pd in the power-up search and the search it reruns
      - 0.95 to 1.05 MHz
-     - 0.971 MHz (ss_hot)
-     - 0.971 to 1.017 MHz
-     - extracted core with the logic
+     - 1.045 MHz (ff_cold)
+     - 0.978 to 1.045 MHz
+     - extracted blocks with the logic
    * - Area of the drawn core
      - reported
      - 119 120 µm²
      -
      - layout
+   * - Area of the drawn DAC
+     - reported
+     - 25 520 µm²
+     -
+     - layout
+   * - Area of the drawn comparator
+     - reported
+     - 2 895 µm²
+     -
+     - layout
+   * - Area of the three drawn blocks
+     - reported
+     - 147 530 µm²
+     -
+     - layout
+   * - DAC: smallest step of the filter line between codes, both ranges, 30 samples at tt
+     - 0.5 of the mean step
+     - 0.83 (sample 23, range 1)
+     - 0.83 to 0.99
+     - layout
+   * - Comparator: input offset, σ over 30 samples at tt
+     - 2 mV
+     - 1.08 mV
+     -
+     - layout
    * - Range 1: cut-off after calibration
      - 0.475 to 0.525 MHz
-     - 0.483 MHz (ss_hot)
-     - 0.483 to 0.513 MHz
-     - extracted core with the logic
+     - 0.490 MHz (ss_hot)
+     - 0.490 to 0.504 MHz
+     - extracted blocks with the logic
    * - Range 1: calibration time after rst_n rises
      - 35 µs
      - 30.63 µs
      - 30.63 µs at every corner
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Range 1: calibrated code
      - 2 to 29
-     - 5 (ff_cold)
-     - 5 to 19
-     - extracted core with the logic
+     - 4 (ff_cold)
+     - 4 to 18
+     - extracted blocks with the logic
    * - Range 1: supply current after calibration, tt
      - 0.1 mA
      - 0.071 mA
      -
-     - extracted core
+     - extracted blocks
    * - Range 1: output noise, 10 kHz to 500 kHz, code frozen
      - 150 µV rms
      - 88.3 µV rms (85 °C)
-     - 80.5 (27 °C) to 88.3
-     - extracted core, .noise at tt
+     - 80.4 (27 °C) to 88.3
+     - extracted blocks, .noise at tt
    * - Range 1: HD3, 60 mVpp at 100 kHz
      - −38 dBc
-     - −40.3 dBc (ff_cold)
-     - −47.3 to −40.3 dBc
-     - extracted core
+     - −40.0 dBc (ff_cold)
+     - −47.5 to −40.0 dBc
+     - extracted blocks
    * - Range 1: wake, pd's fall to done, v1 and out starting at vdd
      - 16 µs
      - 14.38 µs
      - 14.38 µs at every corner
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Range 1: distance of out from its value before pd, 1 µs from done's rise
      - 1 mV
-     - 0.006 mV (ff_cold)
+     - 0.027 mV (ff_cold)
      -
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Range 1: code after the wake less the code before pd
      - 0
      - 0
      -
-     - extracted core with the logic
+     - extracted blocks with the logic
    * - Range 1: vdd current with pd high
      - 1 µA
-     - 0.081 µA (ss_hot)
-     - 0.051 to 0.081 µA
-     - extracted core with the logic
+     - 0.076 µA (ss_hot)
+     - 0.054 to 0.076 µA
+     - extracted blocks with the logic
    * - Range 1: phase margin, biquad loop, damping cell and auto-zero loop, codes 0 and 31
      - 55°
-     - 64.6° (ff_cold, code 31)
-     - 64.6 to 66.4°
-     - schematic OTAs
+     - 64.5° (ff_cold, code 31)
+     - 64.5 to 66.3°
+     - schematic OTAs, extracted DAC
    * - Range 1: model cut-off against the transistors at the same code
      - ±3 %
-     - −0.07 % (ss_cold)
-     - −0.07 to +0.00 %
-     - model and extracted core
+     - −0.08 % (ff_cold)
+     - −0.08 to +0.00 %
+     - model and extracted blocks
 
 The modes' rows and those of range 1 are the project's own, with the budgets of the plan as
 limits. The supply
@@ -301,7 +326,7 @@ Cut-off before and after calibration
 
 While rst_n is low the code is 16. Before calibration is the transistors' response at code 16,
 after calibration the calibration bench's response at the code the search found, both on the
-extracted core. The model column is the real-number model's own search and response.
+extracted blocks. The model column is the real-number model's own search and response.
 
 .. list-table::
    :header-rows: 1
@@ -312,25 +337,25 @@ extracted core. The model column is the real-number model's own search and respo
      - After (MHz)
      - Model: code, cut-off (MHz)
    * - tt
-     - 1.146
-     - 11
-     - 0.998
-     - 11, 0.996
-   * - ss_cold
-     - 1.075
-     - 13
+     - 1.177
+     - 10
      - 0.996
-     - 13, 0.994
+     - 10, 0.994
+   * - ss_cold
+     - 1.122
+     - 11
+     - 0.983
+     - 11, 0.982
    * - ss_hot
-     - 0.878
-     - 21
-     - 0.971
-     - 21, 0.971
+     - 0.904
+     - 20
+     - 0.978
+     - 20, 0.978
    * - ff_cold
-     - 1.541
+     - 1.574
      - 4
-     - 1.017
-     - 4, 1.014
+     - 1.045
+     - 4, 1.042
 
 At range 1 the code is 16 while rst_n is low as well, but half is 0 until the search starts, so
 the filter passes signal at the 1 MHz range's code 16 in reset. The column before calibration is
@@ -345,25 +370,25 @@ the transistors' response at code 16 with half high.
      - After (MHz)
      - Model: code, cut-off (MHz)
    * - tt
-     - 0.579
-     - 11
-     - 0.492
-     - 11, 0.492
+     - 0.601
+     - 10
+     - 0.494
+     - 10, 0.493
    * - ss_cold
-     - 0.548
-     - 12
-     - 0.483
-     - 13, 0.500
+     - 0.583
+     - 11
+     - 0.498
+     - 11, 0.498
    * - ss_hot
-     - 0.445
-     - 19
-     - 0.483
-     - 19, 0.483
+     - 0.464
+     - 18
+     - 0.490
+     - 18, 0.490
    * - ff_cold
-     - 0.776
-     - 5
-     - 0.513
-     - 5, 0.512
+     - 0.801
+     - 4
+     - 0.504
+     - 4, 0.504
 
 Beyond the four corners the model bench gives, on the extracted core (``make model-corners``),
 0.984 to 1.026 MHz after the model's calibration at the crossings ff_hot_low, ss_cold_lowcap,
@@ -385,7 +410,7 @@ on average with σ = 2.1 %, 12 draws below 0.95 MHz and one above 1.05 MHz.
 Noise
 -----
 
-The noise is from ngspice's .noise on the extracted core with the code frozen at the trim
+The noise is from ngspice's .noise on the extracted blocks with the code frozen at the trim
 search's result. ngspice has no periodic noise analysis, so the figure leaves out what the
 sampled threshold and the switches would add while the filter runs. The calibration is over
 before the filter is used, so they are idle then.
@@ -417,12 +442,13 @@ replica, as a recal does, and a change during a search restarts it at the new ra
 Recalibration
 -------------
 
-A calibration holds only at the temperature where it ran. At tt on the extracted core, the code
-found at 27 °C (11) gives 0.996 MHz at 27 °C, 1.119 MHz at −40 °C and 0.903 MHz at 85 °C
-(``make drift-fixed-code``). The model's ramp at tt (``make model-drift``, with the model's
-parameters from block runs on the extracted core every 10 °C) agrees: held at code 11 the
-cut-off moves by about 1.7 % every 10 °C, from +11.6 % at −40 °C to −9.8 % at 85 °C, while a
-new search every 10 °C keeps it within 0.974 to 1.008 MHz. The receiver therefore asks for a
+A calibration holds only at the temperature where it ran. At tt on the three extracted blocks,
+the code found at 27 °C (10) gives 0.996 MHz at 27 °C, 1.124 MHz at −40 °C and 0.899 MHz at
+85 °C (``make drift-fixed-code``). The model's ramp at tt (``make model-drift``, with the
+model's parameters from block runs on the extracted core and the schematic DAC every 10 °C, a
+record not run again on the drawn DAC) agrees: held at code 11 the cut-off moves by about 1.7 %
+every 10 °C, from +11.6 % at −40 °C to −9.8 % at 85 °C, while a new search every 10 °C keeps it
+within 0.974 to 1.008 MHz. The receiver therefore asks for a
 new search when the temperature or the supply has moved.
 
 .. list-table::
@@ -475,7 +501,7 @@ that a change of range started is the exception: its code belongs to the old ran
 during it clears the code found, and the wake runs a power-up search at the new range.
 
 Each bit of the DAC steers its current between its line and a dummy diode held near the line's
-voltage, so a code change moves out by 0.18 to 0.36 mV at the carries 7 → 8, 15 → 16 and
+voltage, so a code change moves out by 0.14 to 0.50 mV at the carries 7 → 8, 15 → 16 and
 23 → 24, with in at vcm. The dummies carry the bits that are off, so the DAC draws its full
 scale at every code.
 
@@ -498,8 +524,9 @@ after it at range 1.
 Modes at the four corners
 -------------------------
 
-Every figure is from ``signoff sim signoff/foretunefilter.toml`` on the recal, power_down and
-code_step benches, with the extracted core and the DAC and comparator as schematics. In the recal
+Every figure is from the recal, power_down and code_step benches of the ``signoff run`` that
+made the table of electrical characteristics, with the core, the DAC and the comparator
+extracted. In the recal
 bench iref steps from 10 to 9 µA after the power-up search, a recal follows, then iref steps to
 11 µA and a second recal follows. "Uncorrected" is the power-up code with the stepped iref.
 
@@ -515,36 +542,36 @@ bench iref steps from 10 to 9 µA after the power-up search, a recal follows, th
      - Current in pd (µA)
      - Wake (µs)
    * - tt
-     - 11, 14, 9
-     - 1.012 / 1.000
-     - 0.925 / 1.067
-     - 1.84
-     - 0.33
-     - 0.064
+     - 10, 13, 8
+     - 1.013 / 0.994
+     - 0.923 / 1.064
+     - 1.87
+     - 0.41
+     - 0.065
      - 6.38
    * - ss_cold
-     - 13, 16, 10
-     - 1.002 / 0.972
-     - 0.925 / 1.062
-     - 0.58
-     - 0.24
-     - 0.051
+     - 11, 14, 9
+     - 0.997 / 0.985
+     - 0.914 / 1.048
+     - 0.84
+     - 0.50
+     - 0.054
      - 6.38
    * - ss_hot
-     - 21, 26, 18
-     - 0.992 / 0.970
-     - 0.913 / 1.022
-     - 1.20
-     - 0.36
-     - 0.080
+     - 20, 24, 17
+     - 0.986 / 0.975
+     - 0.921 / 1.028
+     - 1.47
+     - 0.43
+     - 0.075
      - 6.38
    * - ff_cold
-     - 4, 6, 2
-     - 1.028 / 0.985
-     - 0.937 / 1.093
-     - 3.44
-     - 0.28
-     - 0.051
+     - 4, 5, 2
+     - 1.011 / 1.013
+     - 0.964 / 1.123
+     - 3.37
+     - 0.48
+     - 0.055
      - 6.38
 
 The plot shows out and the filter's code at tt through the recal bench (left) and through the
@@ -556,20 +583,62 @@ about 34.8 µs, and v1 and out are held at vdd for the last 2 µs of pd.
 Layout
 ------
 
-The core (biquad, replica and threshold sample with Cv) is drawn by layout/core.py and is clean
-in DRC and LVS (``signoff run signoff/core.toml``). The DAC, the comparator and the logic are not
-drawn. The logic goes through the stock OpenROAD flow on sky130hd in a 70 × 70 µm die with no
-routing violation, 6.45 ns of setup slack and 0.127 ns of hold slack at the slow and fast
-corners with a 5 % derate.
+Three analog blocks are drawn with klayout.db, and each is clean in DRC (the kit's KLayout deck
+and Magic's full rules) and LVS (netgen) in its own configuration. The logic goes through the
+stock OpenROAD flow on sky130hd in a 70 × 70 µm die with no routing violation, 6.45 ns of setup
+slack and 0.127 ns of hold slack at the slow and fast corners with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Size (µm)
+     - Area (µm²)
+     - Wiring to other nets (fF)
+   * - Core: biquad, replica, threshold sample with Cv
+     - layout/core.py
+     - 638.7 × 186.5
+     - 119 120
+     - 3 873
+   * - DAC
+     - layout/dac.py
+     - 159.9 × 159.6
+     - 25 520
+     - 2 831
+   * - Comparator
+     - layout/comparator.py
+     - 46.9 × 61.7
+     - 2 895
+     - 268
+   * - All three
+     -
+     -
+     - 147 530
+     -
+
+The DAC's 114 unit current sources (W/L = 2/8) form one array of 11 × 11 places inside a ring of
+dummy units, in which every group (the reference diodes, each line's fixed units and fraction,
+and each bit of both lines) has its centroid at the array's centre. The filter line's smallest
+step between codes is 0.83 of its mean step or more at both ranges in every one of 30 mismatch
+samples at tt (``signoff run signoff/dac.toml``). The comparator's input pair is split into
+eight 8 µm units in the order ABBAABBA, and the latch, precharge devices and set inverters of
+each half mirror those of the other about the pair's axis. Its input offset has σ = 1.08 mV over
+30 mismatch samples at tt (``signoff run signoff/comparator.toml``).
 
 .. image:: core_layout.png
+
+.. image:: dac_layout.png
+
+.. image:: comparator_layout.png
 
 Integration notes
 -----------------
 
 * vcm, vstep and vthr are high-impedance references. Each is rated from a 1 kΩ source, and
   vstep and vthr must stay 25 mV and 314 mV above vcm to within the comparator's offset
-  (σ = 1.11 mV at tt over 20 mismatch samples, ``make comparator-offset``). 1 mV of error on vstep moves the cut-off by
+  (σ = 1.08 mV at tt over 30 mismatch samples on the extracted comparator,
+  ``signoff run signoff/comparator.toml``). 1 mV of error on vstep moves the cut-off by
   about 4 %, 1 mV on vthr by about 0.3 %.
 * iref must be 10 µA. The DAC scales every tail from it, and the search absorbs its error only
   while the code stays inside 0 to 31.
@@ -579,11 +648,11 @@ Integration notes
   relation to clk. The filter passes signal at code 16 while rst_n is low, at the trial codes
   during the calibration, and at its calibrated code once done is high.
 * Ask for a recal between packets. Every bit of its search resets Cr, about 10 pF at
-  vcm + 314 mV, onto vcm, which moves out by up to 1.8 mV at tt and 3.4 mV at ff_cold through
-  vcm's 1 kΩ source. A code step at a carry moves out by at most 0.36 mV with in at vcm.
-* The new code that a recal sets also moves out's dc. The recal bench gives about −0.02 mV a
-  code at tt and ss_cold, −0.06 mV a code at ff_cold and +0.10 to +0.22 mV a code at ss_hot,
-  where a recal that moves the code by 8 moved out's dc by 1.8 mV.
+  vcm + 314 mV, onto vcm, which moves out by up to 1.9 mV at tt and 3.4 mV at ff_cold through
+  vcm's 1 kΩ source. A code step at a carry moves out by at most 0.50 mV with in at vcm.
+* The new code that a recal sets also moves out's dc. The recal bench gives about −0.03 mV a
+  code at tt and ss_cold, −0.07 mV a code at ff_cold and +0.10 to +0.22 mV a code at ss_hot,
+  where a recal that moves the code by 7 moved out's dc by 1.5 mV.
 * range selects the cut-off. It is synchronised inside and read at the start of each search. A
   change while done is high starts a search that takes 65 clocks, or 120 at range 1, with
   the filter at the new range and its old code until the search ends. While rst_n is low the

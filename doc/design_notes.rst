@@ -13,11 +13,12 @@ carry the four locked corners, the four crossings and the leakage crossing ff_ho
 Operating point
 ---------------
 
-* Each OTA runs at I_u·(12 + code) of tail current, with I_u near 0.40 µA from iref/23. On the
-  extracted core the search lands on code 11 at tt, 13 at ss_cold, 21 at ss_hot and 4 at
-  ff_cold (``signoff run signoff/foretunefilter.toml``, the calibration bench).
-* The DAC's filter line gives 11.93 units at code 0 and 42.78 at code 31 at tt (``make
-  dac-steps``). The replica line is I_u·(11.25 + trial): it sat 0.50 to 0.52 of a unit below
+* Each OTA runs at I_u·(12 + code) of tail current, with I_u near 0.41 µA from iref/23. On the
+  three extracted blocks the search lands on code 10 at tt, 11 at ss_cold, 20 at ss_hot and 4
+  at ff_cold (``signoff run signoff/foretunefilter.toml``, the calibration bench). On the
+  extracted core with the schematic DAC it landed on 11, 13, 21 and 4.
+* The drawn DAC's filter line gives 11.95 units of 0.4 µA at code 0 and 42.87 at code 31 at
+  tt, into tail units drawn as the core draws them (``make dac-steps``). The replica line is I_u·(11.25 + trial): it sat 0.50 to 0.52 of a unit below
   the filter line with the earlier half unit, and sits 0.75 to 0.77 below it with the quarter
   unit (``signoff sim records/blocks.toml dac_steps --corner tt,ff_cold_highcap --at
   code=15,16``, under "Centre of the search").
@@ -30,11 +31,15 @@ Operating point
   10, and its hold node moves 0.42 to 0.64 mV during integration at every corner and crossing,
   codes 3, 11 and 20, with −6 to +5 µV of charge left on it when auto-zero ends (``make
   replica-offset``, ``make replica-hold``, schematic).
-* The comparator's offset has σ = 1.11 mV and a mean of +0.59 mV over mismatch samples 1 to 20
-  at tt, with vthr sampled onto Cv, from −1.08 to +3.02 mV. It decides ±1 mV within 1.88 ns at
-  ss_cold, 2.02 ns at ss_hot, 1.49 ns at tt and 1.06 ns at ff_cold, timed from the second strobe
-  on, since the first only sets the latch from its operating point (``make comparator-offset``,
-  ``make comparator-delay``). The block runner used before signoff's, with its own kit section,
+* The drawn comparator's offset has σ = 1.08 mV over 30 mismatch samples at tt, with vthr
+  sampled onto Cv (``signoff run signoff/comparator.toml``). The schematic's, with its wire
+  load estimates, had σ = 1.11 mV and a mean of +0.59 mV over samples 1 to 20, from −1.08 to
+  +3.02 mV (``make comparator-offset``). The drawn comparator decides ±1 mV within 4.23 ns at
+  ss_cold, 4.24 ns at ss_hot, 3.04 ns at tt and 2.15 ns at ff_cold, where the schematic took
+  1.88, 2.02, 1.49 and 1.06 ns, timed from the second strobe on, since the first only sets the
+  latch from its operating point (``make comparator-delay``). Its outputs carry about 29 fF of
+  extracted wiring where the schematic had 2 fF estimates. The logic reads the decision
+  240 ns after the strobe. The block runner used before signoff's, with its own kit section,
   read σ = 0.60 mV and a mean of −0.09 mV on seeds 1 to 20, and the first cut's offset deck read
   σ = 1.17 mV on those seeds: twenty samples leave σ uncertain, and each way of running drew
   differently.
@@ -141,8 +146,9 @@ core) once at the corners that the specification's ranges allow beyond the locke
 ff_cold_low was added after the review of the revised plan. Headroom is the worst VDS − Vdsat
 of the biquad's and the replica's saturated devices at code 16, the first trial of every search.
 The table below is from the DAC with the replica's earlier half unit and without half. The
-calibration and the modes at both ranges on the DAC as it stands, with the leakage crossing,
-are under Range.
+calibration and the modes at both ranges on the schematic DAC that followed, with the leakage
+crossing, are under Range, and the same records on the drawn DAC and comparator under "Drawn
+DAC and comparator".
 
 .. list-table::
    :header-rows: 1
@@ -758,8 +764,8 @@ The cut-off sat 3 to 5 % low at range 1
 Both ranges at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make modes-crossings`` and the calibration of ``make crossings`` at both ranges, on the DAC as
-it stands (``signoff sim records/filter.toml recal``, ``power_down`` and ``calibration`` at the
+``make modes-crossings`` and the calibration of ``make crossings`` at both ranges, on the
+schematic DAC and comparator before they were drawn (``signoff sim records/filter.toml recal``, ``power_down`` and ``calibration`` at the
 five crossings with ``--at range=0,1``). Each cell of the recal columns gives the codes at
 power-up, after iref steps by −10 % and after it steps to +10 %, then the cut-off after each
 recal.
@@ -1082,6 +1088,223 @@ What the change leaves open
   above a whole code the search there ends up to 0.9 of a code high, 4.7 % of cut-off.
 * The held-code term of a recal comes from the shared cascode biases, 0.27 of a code in both
   cases measured. It is why this case missed, and it stays.
+
+Drawn DAC and comparator
+------------------------
+
+The DAC and the comparator are drawn like the core, each by a short klayout.db script that
+shares the device rows of layout/rows.py with the core's. Every analog row of
+signoff/foretunefilter.toml now runs on the extractions of all three blocks, and the DAC's and
+the comparator's own configurations judge DRC, LVS, extraction and one row on each block alone.
+Unless said otherwise, the figures below are from the ``make test`` run on the final blocks,
+which ran the four configurations.
+
+The DAC (layout/dac.py) places its 114 unit PMOS sources (W/L = 2/8, one finger each) on an
+11 × 11 map inside a ring of dummy units tied to vdd. Every group's centroid is at the array's
+centre: the reference diodes, each line's fixed units, the filter line's half-unit trim and the
+replica line's quarter unit, and each bit of both lines. The script checks this and stops when
+a group is off centre. Bit 4 takes the two outer rows on each side, so the bit lines' channels
+stay short. The bias diodes have the OTA tail's unit geometry (two 6 µm fingers) and are
+interleaved ABBAABBA for nbias and nbias_replica with a dummy at each end. The iref diode and
+its copy units share one row, the switches of both lines another, one slice a bit. The block
+is 159.9 × 159.6 µm (25 520 µm²) with 2 831 fF of wiring. The extraction puts 577 fF on pref,
+140 fF on nbias, 160 fF on nbias_replica, 30 fF on pcas and 24 fF on ncas, where the schematic
+carried estimates of 20, 50, 20, 50 and 50 fF.
+
+The comparator (layout/comparator.py) reads its devices and sizes from circuit/comparator.spice.
+The input pair is split into eight 8 µm units in the order ABBAABBA. The latch, the precharge
+devices and the set inverters mirror about the pair's axis, each half's nets have mirrored
+spines, and the shared nets (vss, clk, tail, vdd, decision) have a spine at each side. outl and
+outr, dl and dr, and inp and inn each run as a pair of tracks between vss tracks. The block is
+46.9 × 61.7 µm (2 895 µm²) with 268 fF of wiring. dl and dr carry 27.79 and 27.75 fF, outl and
+outr 28.94 and 29.11 fF. The remaining difference is in the set inverters, whose single-finger
+PMOS cannot be mirrored.
+
+Rows on each block alone
+   The DAC's filter line, read through four drawn tail units at every code of both ranges,
+   steps by at least 0.83 of its mean step between any two codes in every one of 30 mismatch
+   samples at tt (sample 23 at range 1), and by 0.998 without mismatch. The comparator's input
+   offset, with a ramp of 0.2 mV a strobe on Cr against vthr sampled onto Cv, has σ = 1.08 mV
+   over 30 samples at tt, a mean of +0.03 mV and a range of −2.46 to +2.77 mV, and reads
+   −0.22 mV without mismatch where the schematic read +0.03 mV.
+
+Area
+   Core 119 120 µm², DAC 25 520 µm² and comparator 2 895 µm², 147 530 µm² in all (signoff's
+   area rows and the goal that sums them).
+
+Figures that moved
+   The table compares the last clean-clone ``.ci/run`` before the DAC and the comparator were
+   drawn with this run. The codes move down by up to two because the drawn DAC's
+   bias diodes now match the core's drawn tails (below), which raises every tail's current by
+   about 4 % at a given code. At ff_cold the search still ends on code 4, so the cut-off rises
+   to 1.045 MHz, near the top of a 4 % code step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic DAC and comparator
+     - Three extracted blocks
+   * - Codes at tt, ss_cold, ss_hot, ff_cold
+     - 11, 13, 21, 4
+     - 10, 11, 20, 4
+   * - Cut-off after calibration
+     - 0.971 to 1.017 MHz
+     - 0.978 to 1.045 MHz
+   * - Cut-off at code 16 before calibration, tt
+     - 1.146 MHz
+     - 1.177 MHz
+   * - Cut-off error from mismatch
+     - −4.24 to +3.04 % (code 11)
+     - −4.14 to +2.95 % (code 10)
+   * - Noise at 27 / 85 °C
+     - 82.8 / 91.1 µV rms
+     - 82.9 / 91.2 µV rms
+   * - HD3, worst
+     - −43.8 dBc
+     - −44.1 dBc
+   * - Error against Butterworth, worst
+     - 0.24 dB (ss_hot)
+     - 0.37 dB (ff_cold)
+   * - Model against transistors
+     - −0.23 to −0.03 %
+     - −0.25 to −0.04 %
+   * - Smallest rise of the loop's gm between codes
+     - 0.78 %
+     - 0.59 %
+   * - Cut-off after the two recals
+     - 0.970 to 1.028 MHz
+     - 0.975 to 1.013 MHz
+   * - Step of out at a carry
+     - 0.24 to 0.36 mV
+     - 0.41 to 0.50 mV
+   * - Current in pd
+     - 0.051 to 0.080 µA
+     - 0.054 to 0.075 µA
+   * - Range 1: cut-off, codes
+     - 0.483 to 0.513 MHz, 5 to 19
+     - 0.490 to 0.504 MHz, 4 to 18
+   * - Range 1: HD3, worst
+     - −40.3 dBc
+     - −40.0 dBc
+
+The carry step grows because the extracted DAC couples each bit's switch gates onto the lines
+and their dummies (2 831 fF of wiring against the schematic's five estimates). It stays half
+the 1 mV limit. Stability runs on the schematic OTAs, now with the extracted DAC, and moved by
+0.1° at most.
+
+Crossings on the three blocks
+   ``make crossings`` (with ``JOBS=5``, which runs ``make modes-crossings`` too) and ``make
+   drift-fixed-code`` ran again on the drawn DAC and comparator. Each cell of the recal columns
+   gives the codes at power-up, after iref steps by −10 % and after it steps to +10 %, then the
+   cut-off after each recal. Headroom is the block bench's worst VDS − Vdsat at code 16 and
+   range 0, on the schematic OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range 0: code, cut-off (MHz)
+     - Range 0: recal
+     - Range 1: code, cut-off (MHz)
+     - Range 1: recal
+     - Current in pd, range 0 / 1 (µA)
+     - Headroom (mV)
+     - Comparator delay, ±1 mV (ns)
+   * - ff_hot_low
+     - 10, 1.024
+     - 10, 12, 8: 1.013 / 1.023
+     - 10, 0.499
+     - 10, 13, 8: 0.508 / 0.499
+     - 0.218 / 0.228
+     - 82.7
+     - 2.92
+   * - ss_cold_lowcap
+     - 5, 1.039
+     - 5, 7, 3: 1.045 / 1.015
+     - 5, 0.507
+     - 5, 7, 4: 0.509 / 0.523
+     - 0.055 / 0.055
+     - 32.8
+     - 4.23
+   * - ff_cold_highcap
+     - 9, 0.975
+     - 9, 12, 7: 0.998 / 0.971
+     - 9, 0.484
+     - 9, 12, 7: 0.496 / 0.482
+     - 0.054 / 0.054
+     - 40.8
+     - 2.15
+   * - ff_cold_low
+     - 4, 1.007
+     - 4, 6, 3: 1.017 / 1.029
+     - 5, 0.511
+     - 5, 7, 3: 0.513 / 0.499
+     - 0.055 / 0.055
+     - 40.0
+     - 2.90
+   * - ff_hot_high
+     - 9, 1.019
+     - 9, 11, 7: 1.010 / 1.014
+     - 9, 0.492
+     - 9, 12, 7: 0.505 / 0.490
+     - 0.345 / 0.357
+     - 84.1
+     - 2.33
+
+Every figure of a specification or mode row is inside its limits at both ranges: the cut-off
+after calibration or a recal is 0.971 to 1.045 MHz at range 0 and 0.482 to 0.523 MHz at
+range 1, each recal moves the code by 2 or more and leaves the filter's code alone until its
+search ends, every wake ends on its kept code at 6.38 µs (14.38 µs at range 1) with out back
+within 1 mV of its value before pd 4.4 to 5.6 µs (9.5 to 12.4 µs) after pd's fall, and the
+largest step of out at a carry is 0.22 to 0.64 mV. The leakage crossing draws 0.345 µA in pd at range 0, half of the
+0.693 µA on the schematic DAC. At tt the code found at 27 °C (10) gives 1.124 MHz at −40 °C and
+0.899 MHz at 85 °C (``make drift-fixed-code``). The comparator's ±1 mV decisions agree between
+the fine and the 0.05 ns step at every crossing. The headroom goal of 50 mV is missed at the
+three cold crossings by the replica's xm6 at the top of its ramp. With the schematic OTA's
+tails split into two 6 µm fingers, as drawn, the bench reads 41.4, 45.2 and 46.1 mV there
+(a copy with that change, not committed), so about 6 to 9 mV of the drop is the bench's tail
+geometry and the rest is real: the earlier table under Crossings, from the DAC before the
+range, read 54.0 and 48.9 mV at ss_cold_lowcap and ff_cold_low. The searches there end on
+codes 4 to 9 and the calibration is met.
+
+Failures met:
+
+The drawn comparator read −3.5 mV with no mismatch
+   Cause: outr carried 4.9 fF more than outl, mostly from the clk spine beside it and the order
+   of the tracks in its channel. Fix: mirrored spines for the halves, clk and the other shared
+   nets at both sides, and each sensitive pair side by side between vss tracks with equal
+   stubs. It now reads −0.22 mV.
+
+The drawn DAC's lines carried 4 % more into the tails
+   The schematic DAC's bias diodes were single 12 µm devices, while the core draws each tail
+   unit as two 6 µm fingers. The kit bins its models by finger width, and a 12 µm device
+   carries about 4 % more than two 6 µm fingers at the same gate voltage (the DAC line bench
+   with either kind of tail copy on the drawn DAC: 0.42 to 0.44 µA a unit against 0.40 to
+   0.42 µA). Before the DAC was drawn the extracted tails therefore ran about 4 % below the
+   lines that set them. The drawn diodes have the tail's geometry, so the tails now follow the
+   lines, and the DAC benches load each line with tail units drawn the same way
+   (benches/tail_unit.spice). The schematic OTA still has single 12 µm tails, so the block
+   benches that pair it with the extracted DAC run its tail about 4 % high.
+
+Whole-filter transients ran 42 % longer
+   The calibration bench at tt took 146 s with the schematic DAC and comparator, 208 s with
+   the DAC extracted and 222 s with both (two runs at a time on an idle machine). The extracted
+   DAC has 333 devices (its fingers and dummies) where the schematic has 214, and 939
+   capacitors. The whole filter's ``signoff run`` took 37 minutes. Fix: the logic and phase transients step at up to 10 ns
+   outside the strobes' fine windows, where the print step had held them to 2 ns, and the
+   model bench's ramp does the same. At tt that moved no code, done time or supply current.
+   out's excursions during a recal moved by 0.03 mV at most, the other recal and power-down
+   figures by less than 0.1 %, one mismatch sample's trip by one bisection step (0.6 mV), and
+   the model's replica tables by 0.002 %. One calibration
+   transient fell from 99 s to 58 s. The mismatch bench also starts its bisection from the
+   ramp's distance to the held threshold, ±5 mV, which takes five transients a sample instead
+   of seven, and runs at code 10, where the search now lands at tt.
+
+A merge of two drawing options dropped the comparator's shields
+   One option let tracks share a level of a channel, keyed by net, and another added a second
+   vss shield track to a channel. Together they put both vss tracks on one level. Comparing each
+   block's GDS with the one drawn before the merge found it. Fix: a level per track, not per net.
 
 Open points
 -----------

@@ -71,7 +71,7 @@ def sequence_plot(run):
     upper.set_ylabel("V")
     upper.grid(True, linewidth=0.3)
     upper.legend(fontsize=8)
-    upper.set_title("Calibration at tt, extracted core")
+    upper.set_title("Calibration at tt, extracted blocks")
     lower.plot(time, data["code_value"], drawstyle="steps-post")
     lower.set_ylabel("code")
     lower.set_xlabel("time (us)")
@@ -110,20 +110,20 @@ def modes_plot(run):
 
 def main():
     run = pathlib.Path(sys.argv[1])
-    gain_plot(run, "response.png", "Calibrated response, extracted core",
+    gain_plot(run, "response.png", "Calibrated response, extracted blocks",
               lambda run, corner: run / "spec/calibration" / corner / "response.txt")
-    gain_plot(run, "precal.png", f"Response before calibration (code {PRECAL_CODE}), extracted core",
+    gain_plot(run, "precal.png", f"Response before calibration (code {PRECAL_CODE}), extracted blocks",
               lambda run, corner: run / "spec/model" / corner / f"response_code{PRECAL_CODE}.txt")
-    noise_plot(run, "noise.png", "Output noise density, extracted core, code frozen")
+    noise_plot(run, "noise.png", "Output noise density, extracted blocks, code frozen")
     sequence_plot(run)
     modes_plot(run)
 
-    gain_plot(run, "response_range1.png", "Calibrated response at range 1, extracted core",
+    gain_plot(run, "response_range1.png", "Calibrated response at range 1, extracted blocks",
               lambda run, corner: run / "spec/calibration" / f"{corner}{RANGE1}" / "response.txt", 0.5e6)
     gain_plot(run, "precal_range1.png", f"Response at range 1 before calibration (code {PRECAL_CODE})",
               lambda run, corner: run / "spec/model" / f"{corner}{RANGE1}" / f"response_code{PRECAL_CODE}.txt",
               0.5e6)
-    noise_plot(run, "noise_range1.png", "Output noise density at range 1, extracted core, code frozen",
+    noise_plot(run, "noise_range1.png", "Output noise density at range 1, extracted blocks, code frozen",
                RANGE1)
 
 

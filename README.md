@@ -23,13 +23,16 @@ while the filter keeps its code, as a recal does.
 The replica has a DAC line of its own (trial), so the receiver can ask for a new search with
 recal while the filter keeps its code, and the filter takes the result in one step when the
 search ends. Each DAC bit steers its current between its line and a dummy diode, so a code
-change moves out by at most 0.36 mV at the four corners. pd turns every current off and keeps
+change moves out by at most 0.50 mV at the four corners. pd turns every current off and keeps
 the code, and its fall wakes the filter with that code after 24 clocks (56 at range 1).
 
-The biquad, the replica and the threshold sample with Cv are drawn as one matched core by
-`layout/core.py` (klayout.db): the five OTAs in one row, and C1, C2, Cr, Cv and Ch in one array
-of 17 µm MiM tiles with a ring of dummies. Every row of the specification runs on its extracted
-netlist; the DAC, the comparator and the logic stay schematic or RTL. The logic goes through the
+Three analog blocks are drawn with klayout.db. `layout/core.py` draws the biquad, the replica
+and the threshold sample with Cv as one matched core: the five OTAs in one row, and C1, C2, Cr,
+Cv and Ch in one array of 17 µm MiM tiles with a ring of dummies. `layout/dac.py` draws the DAC
+with all 114 unit current sources in one common-centroid array inside a ring of dummies, and
+`layout/comparator.py` draws the StrongARM with a common-centroid input pair and mirrored
+halves. Every analog row of the specification runs on the three extractions, and the logic
+stays RTL. The logic goes through the
 stock OpenROAD flow on sky130hd, and `model/foretunefilter.sv` is a real-number SystemVerilog
 model of the whole filter for the chip's simulations, with its parameters taken from block runs
 at each corner. doc/datasheet.rst is the datasheet.
@@ -72,69 +75,77 @@ at each corner. doc/datasheet.rst is the datasheet.
 
 ## Results
 
-Every figure below was printed by `signoff run` on both configurations under `.ci/run` on a
-clean clone, on 2026-12-26, with signoff 1.6c. The corners are tt (1.8 V, 27 °C), ss_cold
+Every figure below was printed by `signoff run` on the four configurations under `.ci/run` on
+a clean clone, on 2026-12-26, with signoff 1.6c. The corners are tt (1.8 V, 27 °C), ss_cold
 (1.7 V, −40 °C, high MiM), ss_hot (1.7 V, 85 °C, high MiM) and ff_cold (1.9 V, −40 °C, low MiM).
-In every analog row but stability the core is Magic's extraction of the drawn layout and the DAC and
-comparator are schematics; signoff's table marks such mixed rows "schematic", and the run folders'
-cells.spice hold the extracted core. Stability breaks loops inside the biquad and the replica,
-which only the schematic has, so it runs on the schematic OTAs.
+In every analog row but stability the core, the DAC and the comparator are Magic's extractions
+of their layouts, so signoff reads these netlists as "configured". Stability breaks loops inside
+the biquad and the replica, which only the schematic has, so it runs on the schematic OTAs with
+the extracted DAC.
 
 | Row | Limit | Worst (where) | Range over the run | Netlist | Status |
 |---|---|---|---|---|---|
-| Cut-off after calibration, typical | 0.95 to 1.05 MHz | 0.998 MHz (tt) | | extracted core | met |
-| Cut-off after calibration, every corner | 0.95 to 1.05 MHz | 0.971 MHz (ss_hot) | 0.971 to 1.017 | extracted core | met |
-| Calibration time after rst_n release | ≤ 20 µs | 16.88 µs | | extracted core | met |
-| Supply current after calibration, tt | ≤ 0.3 mA | 0.158 mA | | extracted core | met |
-| Cut-off error from mismatch, 30 samples at tt | ±8 % | −4.24 % (sample 1) | −4.24 to +3.04 % | extracted core | met |
-| Output noise, 10 kHz to 1 MHz, tt | ≤ 150 µV rms | 91.1 µV (85 °C) | 82.8 (27 °C) to 91.1 | extracted core | met |
-| Output noise, stretch goal | ≤ 90 µV rms | 91.1 µV (85 °C) | | extracted core | missed (stretch) |
-| HD3, 60 mVpp at 200 kHz | ≤ −38 dBc | −43.8 dBc (ff_cold) | −51.3 to −43.8 | extracted core | met |
-| Error against Butterworth, stretch goal | ≤ 0.5 dB | 0.24 dB (ss_hot) | 0.04 to 0.24 | extracted core | met (stretch) |
-| Phase margin, three loops, codes 0 and 31 | ≥ 55° | 63.9° (ff_cold, code 31) | 63.9 to 65.9 | schematic OTAs | met |
-| Calibrated code | 2 to 29 | 4 (ff_cold) | 4 (ff_cold) to 21 (ss_hot) | extracted core | met |
+| Cut-off after calibration, typical | 0.95 to 1.05 MHz | 0.996 MHz (tt) | | extracted blocks | met |
+| Cut-off after calibration, every corner | 0.95 to 1.05 MHz | 1.045 MHz (ff_cold) | 0.978 to 1.045 | extracted blocks | met |
+| Calibration time after rst_n release | ≤ 20 µs | 16.88 µs | | extracted blocks | met |
+| Supply current after calibration, tt | ≤ 0.3 mA | 0.158 mA | | extracted blocks | met |
+| Cut-off error from mismatch, 30 samples at tt | ±8 % | −4.14 % (sample 1) | −4.14 to +2.95 | extracted blocks | met |
+| Output noise, 10 kHz to 1 MHz, tt | ≤ 150 µV rms | 91.2 µV (85 °C) | 82.9 (27 °C) to 91.2 | extracted blocks | met |
+| Output noise, stretch goal | ≤ 90 µV rms | 91.2 µV (85 °C) | | extracted blocks | missed (stretch) |
+| HD3, 60 mVpp at 200 kHz | ≤ −38 dBc | −44.1 dBc (ff_cold) | −51.3 to −44.1 | extracted blocks | met |
+| Error against Butterworth, stretch goal | ≤ 0.5 dB | 0.37 dB (ff_cold) | 0.05 to 0.37 | extracted blocks | met (stretch) |
+| Phase margin, three loops, codes 0 and 31 | ≥ 55° | 63.9° (ff_cold, code 31) | 63.9 to 65.8 | schematic OTAs | met |
+| Calibrated code | 2 to 29 | 4 (ff_cold) | 4 (ff_cold) to 20 (ss_hot) | extracted blocks | met |
 | Core: DRC (KLayout deck, Magic's full rules), LVS (netgen) | clean | clean | | layout | met |
 | Core: output noise (analog configuration) | ≤ 150 µV rms | 91.1 µV (85 °C) | 82.8 to 91.1 | layout | met |
+| DAC: DRC (KLayout deck, Magic's full rules), LVS (netgen) | clean | clean | | layout | met |
+| DAC: smallest step of the filter line between codes, both ranges, 30 samples at tt | ≥ 0.5 of the mean step | 0.83 (sample 23, range 1) | 0.83 to 0.99 | layout | met |
+| Comparator: DRC (KLayout deck, Magic's full rules), LVS (netgen) | clean | clean | | layout | met |
+| Comparator: input offset, σ over 30 samples at tt | ≤ 2 mV | 1.08 mV | | layout | met |
 | Area of the drawn core | reported | 119 120 µm² | | layout | |
-| Model's cut-off against the transistors' at the same code | ±3 % | −0.23 % (ff_cold) | −0.23 to −0.03 | model, extracted core | met |
-| Tuning monotonic: smallest step of the loop's gm between codes | ≥ 0 % | 0.78 % (ss_hot) | 0.78 to 1.43 | extracted core | met |
+| Area of the drawn DAC | reported | 25 520 µm² | | layout | |
+| Area of the drawn comparator | reported | 2 895 µm² | | layout | |
+| Area of the three drawn blocks | reported | 147 530 µm² | | layout | |
+| Model's cut-off against the transistors' at the same code | ±3 % | −0.25 % (ff_cold) | −0.25 to −0.04 | model, extracted blocks | met |
+| Tuning monotonic: smallest step of the loop's gm between codes | ≥ 0 % | 0.59 % (ss_hot) | 0.59 to 1.40 | extracted blocks | met |
 | Logic bench around the model: failures | 0 | 0 (249 cases) | | RTL and model | met |
 | Reset test in Icarus: unknown outputs | 0 | 0 | | RTL | met |
 | Flow on sky130hd: routing and antenna violations | 0 | 0 | | routed logic | met |
 | Flow: worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 6.45 ns | | routed logic | met |
 | Flow: worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.127 ns | | routed logic | met |
-| Cut-off after a recal that follows a −10 % step of iref | 0.95 to 1.05 MHz | 1.028 MHz (ff_cold) | 0.992 to 1.028 | extracted core | met |
-| Cut-off after a recal that follows a +10 % step of iref | 0.95 to 1.05 MHz | 0.970 MHz (ss_hot) | 0.970 to 1.000 | extracted core | met |
-| Smallest move of the code over the two recals | ≥ 1 | 2 (ff_cold) | 2 to 5 | extracted core | met |
-| Changes of the filter's code before a recal's search ends | 0 | 0 | | extracted core | met |
-| Step of out at a code change (7 → 8, 15 → 16, 23 → 24), in at vcm | ≤ 1 mV | 0.360 mV (ss_hot) | 0.240 to 0.360 | extracted core | met |
-| vdd current with pd high, iref on its own source, logic apart | ≤ 1 µA | 0.080 µA (ss_hot) | 0.051 to 0.080 | extracted core | met |
-| Wake, pd's fall to done, v1 and out starting at vdd | ≤ 8 µs | 6.38 µs | 6.38 at every corner | extracted core | met |
-| Distance of out from its value before pd, after the wake | ≤ 1 mV | 0.087 mV (ff_cold) | | extracted core | met |
-| Code after the wake less the code before pd | 0 | 0 | | extracted core | met |
-| Cut-off after pd in the power-up search and the search it reruns | 0.95 to 1.05 MHz | 0.971 MHz (ss_hot) | 0.971 to 1.017 | extracted core | met |
-| Range 1: cut-off after calibration | 0.475 to 0.525 MHz | 0.483 MHz (ss_hot) | 0.483 to 0.513 | extracted core | met |
-| Range 1: calibration time after rst_n release | ≤ 35 µs | 30.63 µs | | extracted core | met |
-| Range 1: calibrated code | 2 to 29 | 5 (ff_cold) | 5 to 19 (ss_hot) | extracted core | met |
-| Range 1: supply current after calibration, tt | ≤ 0.1 mA | 0.071 mA | | extracted core | met |
-| Range 1: output noise, 10 kHz to 500 kHz, tt | ≤ 150 µV rms | 88.3 µV (85 °C) | 80.5 (27 °C) to 88.3 | extracted core | met |
-| Range 1: HD3, 60 mVpp at 100 kHz | ≤ −38 dBc | −40.3 dBc (ff_cold) | −47.3 to −40.3 | extracted core | met |
-| Range 1: wake, pd's fall to done, v1 and out starting at vdd | ≤ 16 µs | 14.38 µs | 14.38 at every corner | extracted core | met |
-| Range 1: distance of out from its value before pd, after the wake | ≤ 1 mV | 0.006 mV (ff_cold) | | extracted core | met |
-| Range 1: code after the wake less the code before pd | 0 | 0 | | extracted core | met |
-| Range 1: vdd current with pd high | ≤ 1 µA | 0.081 µA (ss_hot) | 0.051 to 0.081 | extracted core | met |
-| Range 1: phase margin, three loops, codes 0 and 31 | ≥ 55° | 64.6° (ff_cold, code 31) | 64.6 to 66.4 | schematic OTAs | met |
-| Range 1: model's cut-off against the transistors' at the same code | ±3 % | −0.07 % (ss_cold) | −0.07 to +0.00 | model, extracted core | met |
+| Cut-off after a recal that follows a −10 % step of iref | 0.95 to 1.05 MHz | 0.986 MHz (ss_hot) | 0.986 to 1.013 | extracted blocks | met |
+| Cut-off after a recal that follows a +10 % step of iref | 0.95 to 1.05 MHz | 0.975 MHz (ss_hot) | 0.975 to 1.013 | extracted blocks | met |
+| Smallest move of the code over the two recals | ≥ 1 | 1 (ff_cold) | 1 to 4 | extracted blocks | met |
+| Changes of the filter's code before a recal's search ends | 0 | 0 | | extracted blocks | met |
+| Step of out at a code change (7 → 8, 15 → 16, 23 → 24), in at vcm | ≤ 1 mV | 0.505 mV (ss_cold) | 0.412 to 0.505 | extracted blocks | met |
+| vdd current with pd high, iref on its own source, logic apart | ≤ 1 µA | 0.075 µA (ss_hot) | 0.054 to 0.075 | extracted blocks | met |
+| Wake, pd's fall to done, v1 and out starting at vdd | ≤ 8 µs | 6.38 µs | 6.38 at every corner | extracted blocks | met |
+| Distance of out from its value before pd, after the wake | ≤ 1 mV | 0.045 mV (ff_cold) | | extracted blocks | met |
+| Code after the wake less the code before pd | 0 | 0 | | extracted blocks | met |
+| Cut-off after pd in the power-up search and the search it reruns | 0.95 to 1.05 MHz | 1.045 MHz (ff_cold) | 0.978 to 1.045 | extracted blocks | met |
+| Range 1: cut-off after calibration | 0.475 to 0.525 MHz | 0.490 MHz (ss_hot) | 0.490 to 0.504 | extracted blocks | met |
+| Range 1: calibration time after rst_n release | ≤ 35 µs | 30.63 µs | | extracted blocks | met |
+| Range 1: calibrated code | 2 to 29 | 4 (ff_cold) | 4 to 18 (ss_hot) | extracted blocks | met |
+| Range 1: supply current after calibration, tt | ≤ 0.1 mA | 0.071 mA | | extracted blocks | met |
+| Range 1: output noise, 10 kHz to 500 kHz, tt | ≤ 150 µV rms | 88.3 µV (85 °C) | 80.4 (27 °C) to 88.3 | extracted blocks | met |
+| Range 1: HD3, 60 mVpp at 100 kHz | ≤ −38 dBc | −40.0 dBc (ff_cold) | −47.5 to −40.0 | extracted blocks | met |
+| Range 1: wake, pd's fall to done, v1 and out starting at vdd | ≤ 16 µs | 14.38 µs | 14.38 at every corner | extracted blocks | met |
+| Range 1: distance of out from its value before pd, after the wake | ≤ 1 mV | 0.027 mV (ff_cold) | | extracted blocks | met |
+| Range 1: code after the wake less the code before pd | 0 | 0 | | extracted blocks | met |
+| Range 1: vdd current with pd high | ≤ 1 µA | 0.076 µA (ss_hot) | 0.054 to 0.076 | extracted blocks | met |
+| Range 1: phase margin, three loops, codes 0 and 31 | ≥ 55° | 64.5° (ff_cold, code 31) | 64.5 to 66.3 | schematic OTAs | met |
+| Range 1: model's cut-off against the transistors' at the same code | ±3 % | −0.08 % (ff_cold) | −0.08 to +0.00 | model, extracted blocks | met |
 
 The rows from the recal after a −10 % step of iref on are the project's own, for the modes and
 the 0.5 MHz range: their limits are the budgets of the architecture plan, section "Modes".
 Every other row is the specification's.
 
-All five planted faults are caught: the comparator's swapped inputs fail cutoff_typical, the
+All six planted faults are caught: the comparator's swapped inputs fail cutoff_typical, the
 DAC's two top code bits swapped at the analog top fail tuning_monotonic, a replica that
 integrates for one clock less (seven instead of eight, fifteen instead of sixteen at range 1)
 fails the logic bench (1204 failures), a filter code that follows trial during a recal fails it
-too (50 failures), and the crossed drains of the input pair in the layout fail LVS.
+too (50 failures), the crossed drains of the input pair in the core's layout fail the core's LVS,
+and two units of the filter line's bit 4 drawn on bit 3 in the DAC's layout fail the DAC's LVS.
 
 ![Calibrated response at the four corners, extracted core](doc/response.png)
 
@@ -147,10 +158,17 @@ calibration, the noise density and the calibration sequence as well (`make datas
 The plot shows the core's layout: the OTA row with the switch cells at the top, the buses, and
 the capacitor array with its dummy ring below.
 
+![The drawn DAC](doc/dac_layout.png) ![The drawn comparator](doc/comparator_layout.png)
+
+The DAC (left) has its unit array with the dummy ring at the top and the bias diodes, the
+switches and the reference below. The comparator (right) has its tail at the bottom, the input
+pair, the latch, the precharge devices, the set inverters and the output logic above it, with
+each half's wiring mirrored about the pair's axis.
+
 ## Use
 
 ```
-make          # builds the co-simulated logic and the core's layout, and runs the calibration at tt
+make          # builds the co-simulated logic and the three layouts, and runs the calibration at tt
 make test     # unit tests, the logic smoke test, the comparator step test and `signoff run` on
               # each configuration in signoff/
 make flow     # the logic through the stock OpenROAD flow alone
@@ -160,10 +178,13 @@ make flow     # the logic through the stock OpenROAD flow alone
 repository). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list in `signoff/pending`, which CI prints.
 
-`make layout` writes build/layout/core.gds, and `signoff extract signoff/core.toml core` matches
-it against the schematic in seconds and writes build/extracted/core.spice.
+`make layout` writes build/layout/core.gds, dac.gds and comparator.gds. `signoff extract
+signoff/dac.toml dac` (or core, comparator) matches one against its schematic in seconds and
+writes build/extracted/dac.spice. `python3 doc/plot_layout.py build/layout/dac.gds
+doc/dac_layout.png` draws the plots above, with the Python that has the klayout module.
 
-Block benches for sizing are make targets outside CI, on the schematic: `ota-gm`, `headroom`,
+Block benches for sizing are make targets outside CI, on the schematic OTA with the extracted
+DAC and comparator: `ota-gm`, `headroom`,
 `dac-steps`, `replica-ramp`, `replica-offset`, `replica-hold`, `comparator-offset`,
 `comparator-offset-direct`, `comparator-delay`, `comparator-step` and `logic-smoke`. Records too
 long for CI are `crossings` (every block, the calibration and the modes at both ranges at the
@@ -172,7 +193,8 @@ corners beyond the locked four, the leakage crossing ff, 1.9 V, 85 °C among the
 `mismatch-loop`, and on the model `model-corners` and `model-drift` (both at both ranges),
 `model-temperature` and `model-mismatch`; doc/design_notes.rst quotes what they
 printed. Every one runs through `signoff sim` on a configuration in records/, which carries the
-crossings as corners and gates nothing. `make model-parameters` rewrites
+crossings as corners and gates nothing, two simulations at a time unless JOBS says otherwise
+(`make crossings JOBS=6`). `make model-parameters` rewrites
 model/parameters/tt.txt and tt_half.txt, the model's parameters at tt at each range, which the
 logic bench reads.
 
@@ -181,7 +203,7 @@ logic bench reads.
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block: ota, biquad, replica, core, dac (generated by gen_dac.py), comparator, filter |
-| layout/ | core.py, which draws the core |
+| layout/ | core.py, dac.py and comparator.py, which draw the three analog blocks, and rows.py, their device rows |
 | rtl/ | calibration.sv and its d_cosim wrapper |
 | model/ | foretunefilter.sv, the real-number model, and its parameters at tt (written by benches/model_parameters.py) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the logic |
