@@ -10,10 +10,10 @@ transconductor until the replica's ramp meets a threshold. The receiver can ask 
 It runs from 1.7 to 1.9 V over −40 to 85 °C and is built from nfet_01v8, pfet_01v8 and
 cap_mim_m3_1 alone.
 
-Every figure below was printed by ``signoff run signoff/foretunefilter.toml`` and
-``signoff run signoff/core.toml`` (signoff 1.6c) on 2026-12-26, unless it names a make target.
-"Extracted core" means Magic's extraction of the drawn biquad, replica and threshold sample,
-with the DAC and the comparator as schematics.
+Every figure below was printed by ``signoff run`` on signoff/foretunefilter.toml, core.toml,
+dac.toml and comparator.toml (signoff 1.6c) on 2026-12-26, unless it names a make target or
+another run. "Extracted blocks" means Magic's extractions of the three drawn blocks: the core
+(biquad, replica and threshold sample), the DAC and the comparator.
 
 Block diagram
 -------------
@@ -390,11 +390,11 @@ the transistors' response at code 16 with half high.
      - 0.504
      - 4, 0.504
 
-Beyond the four corners the model bench gives, on the extracted core (``make model-corners``),
-0.984 to 1.026 MHz after the model's calibration at the crossings ff_hot_low, ss_cold_lowcap,
-ff_cold_highcap, ff_cold_low and ff_hot_high, and 0.487 to 0.520 MHz at range 1. There the model
-lies within −0.26 to +0.01 % of the transistors at the same code. Two records predate the
-replica's quarter unit and the range: at tt from −40 to 85 °C at 1.7, 1.8 and 1.9 V (``make
+Beyond the four corners the model bench gives, on the extracted blocks (``make
+model-corners``), 0.975 to 1.036 MHz after the model's calibration at the crossings ff_hot_low,
+ss_cold_lowcap, ff_cold_highcap, ff_cold_low and ff_hot_high, and 0.484 to 0.512 MHz at range 1.
+There the model lies within −0.29 to +0.00 % of the transistors at the same code. Two records
+predate the replica's quarter unit, the range and the drawn DAC and comparator: at tt from −40 to 85 °C at 1.7, 1.8 and 1.9 V (``make
 model-temperature``) 0.980 to 1.009 MHz after calibration against 1.020 to 1.308 MHz before,
 and over 300 mismatch draws of the model's parameters at tt (``make model-mismatch``) 0.988 MHz
 on average with σ = 2.1 %, 12 draws below 0.95 MHz and one above 1.05 MHz.
@@ -619,7 +619,8 @@ slack and 0.127 ns of hold slack at the slow and fast corners with a 5 % derate.
 
 The DAC's 114 unit current sources (W/L = 2/8) form one array of 11 × 11 places inside a ring of
 dummy units, in which every group (the reference diodes, each line's fixed units and fraction,
-and each bit of both lines) has its centroid at the array's centre. The filter line's smallest
+and each bit of both lines but the replica's single bit-0 unit) has its centroid at the array's
+centre. The filter line's smallest
 step between codes is 0.83 of its mean step or more at both ranges in every one of 30 mismatch
 samples at tt (``signoff run signoff/dac.toml``). The comparator's input pair is split into
 eight 8 µm units in the order ABBAABBA, and the latch, precharge devices and set inverters of

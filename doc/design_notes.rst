@@ -3,10 +3,12 @@ Design notes
 
 These notes keep each design failure met while sizing and drawing the filter, with its cause and
 fix. Every figure is from ngspice with the kit's models and names the command that made it, and
-says whether it comes from the schematic or from the extracted core. Block benches and records
+says whether it comes from the schematic or from extracted blocks. Block benches and records
 run through ``signoff sim`` on two configurations outside CI. ``records/blocks.toml`` holds the
-schematic blocks with their decks, and ``records/filter.toml`` the cells of the signed-off
-configuration, the extracted core included, with the command benches of the whole filter. Both
+schematic OTA and the drawn DAC and comparator with their decks, and ``records/filter.toml`` the
+cells of the signed-off configuration, all three drawn blocks extracted, with the command
+benches of the whole filter. Figures from before the DAC and the comparator were drawn say so,
+or stand in sections written before then. Both
 carry the four locked corners, the four crossings and the leakage crossing ff_hot_high (ff,
 1.9 V, 85 °C), and the blocks' configuration also tt at 85 °C. A figure at range 1 says so.
 
@@ -1102,8 +1104,9 @@ which ran the four configurations.
 The DAC (layout/dac.py) places its 114 unit PMOS sources (W/L = 2/8, one finger each) on an
 11 × 11 map inside a ring of dummy units tied to vdd. Every group's centroid is at the array's
 centre: the reference diodes, each line's fixed units, the filter line's half-unit trim and the
-replica line's quarter unit, and each bit of both lines. The script checks this and stops when
-a group is off centre. Bit 4 takes the two outer rows on each side, so the bit lines' channels
+replica line's quarter unit, and each bit of both lines but the replica's bit 0, a single unit
+beside the filter's bit 0, which takes the centre. The script checks this and stops when a
+group is off centre. Bit 4 takes the two outer rows on each side, so the bit lines' channels
 stay short. The bias diodes have the OTA tail's unit geometry (two 6 µm fingers) and are
 interleaved ABBAABBA for nbias and nbias_replica with a dummy at each end. The iref diode and
 its copy units share one row, the switches of both lines another, one slice a bit. The block
@@ -1315,18 +1318,25 @@ Open points
   PMOS loads' 1.4 V of VSG, and only new PMOS loads would give more.
 * The stability bench breaks the loops inside biquad_loop and replica_loop, which the flat
   extracted core lacks, so its margins come from the schematic OTAs without wiring.
-* The block benches simulate the schematic, whose devices are single wide fingers. The kit
-  bins its models by finger width, so the drawn four-finger pair moves the replica's ramp
-  about 3 % less than the schematic at a fixed code.
-* Records not run again after the replica's quarter unit and the range: ``make model-drift``
-  (at either range), ``make model-temperature``, ``make model-mismatch``, ``make
-  mismatch-300``, ``make mismatch-loop`` and the block benches and comparator benches of ``make
-  crossings``, so the figures quoted from them under Model, Crossings and Mismatch beyond CI
-  come from the earlier DAC. The calibration and the modes of ``make crossings`` and ``make
-  modes-crossings`` were run at both ranges on the DAC as it stands (under Range), and so was
-  ``make model-corners``: the model's cut-off after its own calibration is 0.984 to 1.026 MHz
-  at the five crossings and 0.487 to 0.520 MHz at range 1, within −0.26 to +0.01 % of the
-  transistors at the same code at every corner and crossing.
+* The block benches simulate the schematic OTA, whose devices are single wide fingers, with the
+  drawn DAC and comparator. The kit bins its models by finger width, so the drawn four-finger
+  pair moves the replica's ramp about 3 % less than the schematic at a fixed code, and the
+  schematic's single 12 µm tails carry about 4 % more than the drawn DAC's two-finger diodes
+  set.
+* Run again on the drawn DAC and comparator: ``make crossings`` with ``make modes-crossings``,
+  ``make drift-fixed-code``, ``make dac-steps``, ``make comparator-delay``, ``make
+  model-parameters`` (model/parameters/tt.txt and tt_half.txt) and ``make model-corners``: the
+  model's cut-off after its own calibration is 0.975 to 1.036 MHz at the five crossings and
+  0.484 to 0.512 MHz at range 1, within −0.29 to +0.00 % of the transistors at the same code at
+  every corner and crossing. Its search ends on the transistors' code everywhere but at
+  ff_hot_high at range 1, where it ends one code higher (10 against 9).
+* Not run again on them: ``make model-drift`` (at either range), ``make model-temperature``,
+  ``make model-mismatch``, ``make mismatch-300``, ``make mismatch-loop``, ``make headroom``,
+  ``make ota-gm``, ``make replica-ramp``, ``make replica-offset``, ``make replica-hold`` and
+  ``make comparator-offset`` at the four corners, so the figures quoted from them under
+  Operating point, Model, Margins and Mismatch beyond CI come from earlier DACs and the
+  schematic comparator. The comparator's own configuration measures its offset on the drawn
+  block in CI.
 * The recal's held-code term (under "Centre of the search") stays: the cascode biases come
   from the filter's line, so the replica's trip moves by about 0.27 of a code when the held
   code lies 2 to 5 codes from the trials.
