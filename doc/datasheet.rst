@@ -518,7 +518,7 @@ sleep falls on the second clock edge after pd falls. The logic then counts 24 cl
 range 1) and raises done with the kept code, 6.38 µs after pd's fall (14.38 µs at range 1).
 With no code found yet (pd during the power-up search) it runs the whole search after the same
 count. The wake bench starts v1 and out at vdd, where a long power-down leaves them, and out is
-back within 1 mV of its value before pd 4.3 to 5.8 µs after pd's fall, and 8.9 to 12.4 µs
+back within 1 mV of its value before pd 4.4 to 5.7 µs after pd's fall, and 8.9 to 12.9 µs
 after it at range 1.
 
 Modes at the four corners
