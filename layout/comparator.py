@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rows import LAYER, draw_cell, layout, snap
+from rows import LAYER, draw_cell, snap, write_gds
 
 # DEVICES
 SCHEMATIC = Path(__file__).resolve().parent.parent / "circuit/comparator.spice"
@@ -65,6 +65,4 @@ def draw_comparator():
 
 if __name__ == "__main__":
     draw_comparator()
-    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/comparator.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(target))
+    write_gds("build/layout/comparator.gds")

@@ -1,9 +1,8 @@
-import os
 import sys
 
 import klayout.db as db
 
-from rows import LAYER, cuts, dummies, draw_cell, gap, layout, rect, snap
+from rows import LAYER, cuts, draw_cell, dummies, gap, layout, rect, snap, write_gds
 
 # SIZES
 # Whole-device width and length in um, as in the schematic. A device listed more than once in a
@@ -337,7 +336,5 @@ def draw_core():
 
 
 if __name__ == "__main__":
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
     draw_core()
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
+    write_gds("build/layout/core.gds")

@@ -1,9 +1,8 @@
-import os
 import sys
 
 import klayout.db as db
 
-from rows import LAYER, draw_cell, dummies, layout, snap
+from rows import LAYER, draw_cell, dummies, snap, write_gds
 
 # SIZES
 # Whole-device width and length in um, as in the schematic.
@@ -206,7 +205,5 @@ def draw_dac():
 
 
 if __name__ == "__main__":
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/dac.gds"
     draw_dac()
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
+    write_gds("build/layout/dac.gds")

@@ -1,3 +1,4 @@
+import os
 import sys
 
 import klayout.db as db
@@ -347,3 +348,10 @@ def dummies(devices):
     """The same devices with every terminal on the rail of their type."""
     return {name: (kind, size) + ("vss" if kind == "n" else "vdd",) * 4
             for name, (kind, size, *nets) in devices.items()}
+
+
+def write_gds(default):
+    """Write the layout to the path given on the command line, or to `default`."""
+    path = sys.argv[1] if len(sys.argv) > 1 else default
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
