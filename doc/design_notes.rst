@@ -1099,7 +1099,8 @@ shares the device rows of layout/rows.py with the core's. Every analog row of
 signoff/foretunefilter.toml now runs on the extractions of all three blocks, and the DAC's and
 the comparator's own configurations judge DRC, LVS, extraction and one row on each block alone.
 Unless said otherwise, the figures below are from the ``make test`` run on the final blocks,
-which ran the four configurations.
+which ran the four configurations, and the mismatch row's from ``signoff sim
+signoff/foretunefilter.toml mismatch`` after its bench last changed.
 
 The DAC (layout/dac.py) places its 114 unit PMOS sources (W/L = 2/8, one finger each) on an
 11 × 11 map inside a ring of dummy units tied to vdd. Every group's centroid is at the array's
