@@ -48,8 +48,8 @@ signoff-blocks: layout
 	env -u MAKEFLAGS -u MFLAGS signoff run signoff/comparator.toml
 
 # BLOCK BENCHES
-# For sizing, outside CI, on the schematic blocks of records/blocks.toml. Each prints its figures
-# at the corners named.
+# For sizing, outside CI, on the blocks of records/blocks.toml: the schematic OTA with the drawn
+# DAC and comparator extracted. Each prints its figures at the corners named.
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ss_cold_lowcap ff_cold_highcap ff_cold_low ff_hot_high
 
 ota-gm:

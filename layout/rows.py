@@ -314,7 +314,7 @@ def draw_cell(name, rows, devices, sizes, ports, left=(), sensitive=(), single=(
             xs = []
 
             # The stubs and spines of a pair rise to its upper track, so both nets carry equal metal.
-            rise = max([y] + [base + tracks.index(other) * TRACK_PITCH
+            rise = max([y] + [base + levels[tracks.index(other)] * TRACK_PITCH
                               for other in partners.get(net, ()) if other in tracks])
             for stub_net, x, foot in stubs:
                 if stub_net == net:
